@@ -1,0 +1,41 @@
+KISAL supply rejection
+.include ../circuit/kisal_ldo.sp
+.param vdd=1.8
+
+* SUPPLY AND REFERENCE
+vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd}) ac 1
+rsupply supply vin 1
+vreference reference 0 dc 0.9 pwl(0 0 10u 0.9)
+rreference reference vref 1k
+
+* REGULATOR AND RAIL
+xdut vin 0 vref vout kisal_ldo
+xrail vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
+
+* LOAD
+iload vout 0 dc 5m pwl(0 0 20u 0 20.1u 5m)
+
+.control
+set num_threads=1
+tran 10n 30u
+meas tran vstart avg v(vout) from=28u to=30u
+let started = abs(vstart - 1.35) lt 0.0405
+op
+let vrest = v(vout)
+let bias_ua = v(xdut.xcore.xbias.sdeg) / 19.65e3 * 1e6
+let pass_gm = @m.xdut.xpass.xmpass.msky130_fd_pr__pfet_01v8_lvt[gm]
+let pass_gds = @m.xdut.xpass.xmpass.msky130_fd_pr__pfet_01v8_lvt[gds]
+let pass_gm_gds = pass_gm / pass_gds
+let alive = tran1.started and abs(vrest - 1.35) lt 0.0405 and bias_ua gt 1 and bias_ua lt 10
+if alive
+  print vrest bias_ua pass_gm_gds
+  ac dec 20 100 100meg
+  let rejection = -db(v(vout) / v(supply))
+  meas ac psrr_db find rejection at=10k
+  meas ac psrr_100k_db find rejection at=100k
+  meas ac psrr_1meg_db find rejection at=1meg
+else
+  echo "regulator not alive: vout $&tran1.vstart V after start-up, $&vrest V at the operating point, bias $&bias_ua uA"
+end
+.endc
+.end

@@ -1,0 +1,24 @@
+"""Start-up time of the regulator from the start of the input ramp."""
+
+import os
+import sys
+
+from kisal.measure import read_wrdata, settle_time
+
+NOMINAL = 1.35
+BAND = 0.03 * NOMINAL
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    table = read_wrdata(os.path.join(folder, "startup.txt"), columns=2)
+    settle = settle_time(table[:, 0], table[:, 1], start=0.0, target=NOMINAL, band=BAND)
+    print(f"settle_us = {settle * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
