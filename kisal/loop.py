@@ -6,11 +6,12 @@ import sys
 import numpy as np
 
 
-def loop_gain(vx_voltage_run, iv_voltage_run, vx_current_run, iv_current_run):
+def loop_gain(vx_voltage_run, iv_current_run):
     """Loop gain T, positive at low frequency for negative feedback.
 
-    The voltage probe has its + node on the load side (y) and its - node on the driver side (x);
-    the current probe injects 1 A into x. Vi and Ii are both of unit size.
+    The voltage probe has its + node on the load side (y) and its - node on the driver side (x),
+    and the current probe injects into x. Each run drives one probe with a unit AC value. The first
+    argument is v(x) in the voltage run, the second the probe's branch current in the current run.
     """
     voltage_ratio = -vx_voltage_run / (vx_voltage_run + 1)
     current_ratio = -(iv_current_run + 1) / iv_current_run
@@ -62,20 +63,20 @@ def margins(frequency, gain):
 
 
 def read_probe(path):
-    """The four complex probe vectors from ngspice's wrdata, which repeats the frequency before each column."""
+    """The two complex probe vectors from ngspice's wrdata, which repeats the frequency before each column."""
     if not os.path.isfile(path):
         raise FileNotFoundError(f"no probe data at {path}")
     try:
         table = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise ValueError(f"{path}: unreadable probe data ({error})") from None
-    if table.shape[0] < 3 or table.shape[1] != 16:
-        raise ValueError(f"{path}: expected 16 columns of frequency and value pairs, found {table.shape[1]} in {table.shape[0]} rows")
+    if table.shape[0] < 3 or table.shape[1] != 8:
+        raise ValueError(f"{path}: expected 8 columns of frequency and value pairs, found {table.shape[1]} in {table.shape[0]} rows")
     frequency = table[:, 0]
     if not np.allclose(table[:, 0::2], frequency[:, None], rtol=1e-9):
         raise ValueError(f"{path}: the frequency columns disagree")
     values = table[:, 1::2]
-    vectors = [values[:, 2 * n] + 1j * values[:, 2 * n + 1] for n in range(4)]
+    vectors = [values[:, 2 * n] + 1j * values[:, 2 * n + 1] for n in range(2)]
     return frequency, vectors
 
 
