@@ -43,7 +43,7 @@ if alive
   alter @vprobe[acmag] = 0
   alter @iprobe[acmag] = 1
   ac dec 40 100 1g
-  wrdata loop.txt real(ac1.v(drive)) imag(ac1.v(drive)) real(ac1.i(vprobe)) imag(ac1.i(vprobe)) real(ac2.v(drive)) imag(ac2.v(drive)) real(ac2.i(vprobe)) imag(ac2.i(vprobe))
+  wrdata loop.txt real(ac1.v(drive)) imag(ac1.v(drive)) real(ac2.i(vprobe)) imag(ac2.i(vprobe))
 else
   echo "regulator not alive: vout $&tran1.vstart V after start-up, $&vrest V at the operating point, bias $&bias_ua uA"
 end

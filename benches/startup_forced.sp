@@ -1,0 +1,36 @@
+KISAL start-up from a forced-off bias
+.include ../circuit/kisal_ldo.sp
+.param vdd=1.8 iload=5m
+
+* SUPPLY AND REFERENCE, ALREADY UP
+vsupply supply 0 {vdd}
+rsupply supply vin 1
+vreference reference 0 0.9
+rreference reference vref 1k
+
+* REGULATOR, RAIL AND RESISTIVE LOAD
+xdut vin 0 vref vout kisal_ldo
+xrail vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
+rload vout 0 {1.35 / iload}
+
+* BIAS HELD AT ZERO CURRENT, PASS OFF
+* released at t = 0, so only the start-up branch can bring it up
+.ic v(xdut.xcore.nbias)=0 v(xdut.xcore.xbias.pbias)={vdd} v(xdut.xcore.xbias.sdeg)=0
++ v(xdut.gate)={vdd} v(vout)=0
+
+.control
+set num_threads=1
+tran 10n 50u
+meas tran vstart avg v(xdut.xcore.nbias) from=0 to=10n
+meas tran vend avg v(vout) from=45u to=50u
+meas tran vdeg avg v(xdut.xcore.xbias.sdeg) from=45u to=50u
+let bias_ua = vdeg / 19.65e3 * 1e6
+let alive = abs(vend - 1.35) lt 0.0405 and bias_ua gt 1 and bias_ua lt 10
+if alive
+  print bias_ua
+  wrdata startup.txt v(vout)
+else
+  echo "regulator not alive: vout $&vend V, bias $&bias_ua uA"
+end
+.endc
+.end
