@@ -29,6 +29,13 @@ meas tran v3m avg v(vout) from=78u to=80u
 meas tran v4m avg v(vout) from=88u to=90u
 meas tran v5m avg v(vout) from=98u to=100u
 meas tran vdeg avg v(xdut.xcore.xbias.sdeg) from=38u to=40u
+* AMPLIFIER HEADROOM
+let mirror_vsd = v(vin) - v(xdut.gate)
+let pair_vds = v(xdut.gate) - v(xdut.xcore.xota.tail)
+meas tran mirror_vsd_50u avg mirror_vsd from=38u to=40u
+meas tran mirror_vsd_5m avg mirror_vsd from=98u to=100u
+meas tran pair_vds_50u avg pair_vds from=38u to=40u
+meas tran pair_vds_5m avg pair_vds from=98u to=100u
 * ALIVE CHECK
 * bias current from the drop on rs at its nominal 19.65 kohm
 let bias_ua = vdeg / 19.65e3 * 1e6

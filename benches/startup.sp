@@ -21,12 +21,9 @@ tran 10n 60u
 meas tran vend avg v(vout) from=55u to=60u
 meas tran vdeg avg v(xdut.xcore.xbias.sdeg) from=55u to=60u
 let bias_ua = vdeg / 19.65e3 * 1e6
-let alive = abs(vend - 1.35) lt 0.0405 and bias_ua gt 1 and bias_ua lt 10
-if alive
-  print bias_ua
-  wrdata startup.txt v(vout)
-else
-  echo "regulator not alive: vout $&vend V, bias $&bias_ua uA"
-end
+* A regulator that never comes up is written out too, so its settle time reads as
+* the whole run and fails the row rather than voiding the run.
+print bias_ua vend
+wrdata startup.txt v(vout)
 .endc
 .end

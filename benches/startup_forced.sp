@@ -21,16 +21,12 @@ rload vout 0 {1.35 / iload}
 .control
 set num_threads=1
 tran 10n 50u
-meas tran vstart avg v(xdut.xcore.nbias) from=0 to=10n
 meas tran vend avg v(vout) from=45u to=50u
 meas tran vdeg avg v(xdut.xcore.xbias.sdeg) from=45u to=50u
 let bias_ua = vdeg / 19.65e3 * 1e6
-let alive = abs(vend - 1.35) lt 0.0405 and bias_ua gt 1 and bias_ua lt 10
-if alive
-  print bias_ua
-  wrdata startup.txt v(vout)
-else
-  echo "regulator not alive: vout $&vend V, bias $&bias_ua uA"
-end
+* A regulator that never comes up is written out too, so its settle time reads as
+* the whole run and fails the row rather than voiding the run.
+print bias_ua vend
+wrdata startup.txt v(vout)
 .endc
 .end

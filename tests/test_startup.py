@@ -35,12 +35,19 @@ def test_overshoot_leaving_the_band_counts(tmp_path):
     assert float(done.stdout.split("=")[1]) == pytest.approx(6.0, abs=0.02)
 
 
-def test_output_that_never_settles_fails(tmp_path):
+def test_output_that_never_settles_reads_as_the_whole_run(tmp_path):
     times = np.linspace(0, 20e-6, 201)
     write(tmp_path, times, np.full_like(times, 1.2))
     done = run(tmp_path)
-    assert done.returncode != 0 and "never settles" in done.stderr
-    assert "settle_us" not in done.stdout
+    assert done.returncode == 0, done.stderr
+    assert "settle_us = 20.0000" in done.stdout and "note:" in done.stdout
+
+
+def test_output_that_leaves_the_band_at_the_end_reads_as_the_whole_run(tmp_path):
+    times = np.linspace(0, 20e-6, 201)
+    write(tmp_path, times, np.where(times < 19e-6, 1.35, 1.2))
+    done = run(tmp_path)
+    assert "settle_us = 20.0000" in done.stdout
 
 
 def test_missing_waveform_fails(tmp_path):
