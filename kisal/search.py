@@ -73,6 +73,8 @@ def model_droop(model: Model, pattern, admissible: Admissible, hold: float = 0.5
 
 # LINEAR SEED
 
+TIE = 1e-6                   # of the largest weight
+
 def sign_pattern(impulse, admissible: Admissible) -> np.ndarray:
     """Amplitude-bound optimum for the least v(T): low where h > 0, high where h < 0."""
     impulse = np.asarray(impulse, dtype=float)
@@ -108,7 +110,11 @@ def linear_optimum(model: Model, admissible: Admissible) -> np.ndarray:
     else:
         matrix, limits = None, None
 
-    solution = linprog(weights / scale, A_ub=matrix, b_ub=limits, bounds=bounds, method="highs")
+    # A sample whose weight is below the solver's tolerance can land on any vertex and leave
+    # a spurious pulse, so such weights are set to a small positive value that keeps the load low.
+    objective = weights / scale
+    objective[np.abs(objective) < TIE] = TIE
+    solution = linprog(objective, A_ub=matrix, b_ub=limits, bounds=bounds, method="highs")
     if solution.status != 0:
         raise RuntimeError(f"linear program failed: {solution.message}")
     pattern = np.concatenate([[admissible.rest], admissible.low + admissible.span * solution.x])

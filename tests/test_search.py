@@ -210,6 +210,18 @@ def test_overdamped_answer_is_the_step_with_zero_excess():
     assert -final_value(model, late, admissible) < 0.5 * model_droop(model, late, admissible)
 
 
+def test_negligible_early_response_leaves_no_pulse():
+    """Three fast real poles: h(T, t) near t = 0 is about 1e-15 of its peak, so the load must stay at rest there."""
+    poles = -2 * np.pi * np.array([32.8e6, 17.7e6, 2.68e6])
+    model = Model(np.diag(poles), np.ones(3), np.array([1.0, -3.0, -40.0]) * 1e-3 * np.abs(poles))
+    admissible = Admissible()
+    seed = linear_optimum(model, admissible)
+    changes = np.flatnonzero(np.diff(seed))
+    assert changes[0] > 1000
+    assert np.all(np.diff(changes) == 1)
+    assert seed[-1] == admissible.high
+
+
 def test_bilinear_refinement_improves_on_the_linear_seed():
     model = rlc_model(case("rlc_bilinear"))
     admissible = Admissible()

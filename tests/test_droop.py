@@ -1,0 +1,366 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import signal
+
+from kisal import droop
+from kisal.droop import BenchError
+from kisal.model import Model, simulate
+from kisal.pwl import read_pwl
+
+CASES = Path(__file__).parent / "cases"
+LOG = (CASES / "droop_log_ok.log").read_text()
+
+
+# STAND-IN REGULATOR
+
+def rail_model(quality=0.25, natural_frequency=2.4e6, capacitance=200e-12):
+    """Parallel RLC seen by the load. States are the output deviation and the inductor current."""
+    omega = 2 * math.pi * natural_frequency
+    inductance = 1 / (omega ** 2 * capacitance)
+    resistance = quality * math.sqrt(inductance / capacitance)
+    return Model(A=[[-1 / (resistance * capacitance), -1 / capacitance], [1 / inductance, 0]],
+                 b=[-1 / capacitance, 0], c=[1, 0])
+
+
+class Regulator:
+    """Answers a droop deck the way ngspice would, from a linear model of the rail."""
+
+    def __init__(self, model, level=1.35, bias=3e-6, log=LOG, waveform=True):
+        self.model, self.level, self.bias, self.log, self.waveform = model, level, bias, log, waveform
+        self.decks = []
+
+    def __call__(self, deck):
+        text = deck.read_text()
+        self.decks.append(text)
+        if self.waveform:
+            load = Path(re.search(r'(?m)^\.include "(\S+_load\.sp)"$', text)[1])
+            _, step, stop, start, _ = re.search(r"(?m)^tran (\S+) (\S+) (\S+) (\S+)$", text)[0].split()
+            count = round((float(stop) - float(start)) / 1e-9) + 1
+            times = np.linspace(float(start), float(start) + (count - 1) * 1e-9, count)
+            current = np.interp(times, *read_pwl(load))
+            vout = self.level + simulate(self.model, current - 2e-3, 1e-9).output
+            rows = [f"{t:.10e} {v:.10e} {self.bias * droop.BIAS_RESISTOR:.10e}" for t, v in zip(times, vout)]
+            droop.waveform_of(deck).write_text(" ".join(droop.VECTORS) + "\n" + "\n".join(rows) + "\n")
+        return self.log
+
+
+def loads(folder):
+    return {path.name[len("droop_"):-len("_load.sp")]: read_pwl(path) for path in folder.glob("droop_*_load.sp")}
+
+
+@pytest.fixture
+def environment(tmp_path):
+    (tmp_path / "header.spice").write_text(".temp 27\n.param vdd=1.8\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    return {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
+            "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+            "SIGNOFF_DIR": str(run)}
+
+
+@pytest.fixture
+def corner(environment):
+    return droop.corner_from(environment)
+
+
+def figures(lines):
+    found = {}
+    for line in lines:
+        if not line.startswith("note: "):
+            name, value = re.fullmatch(r"(\w+) = (-?\d+\.\d+)", line).groups()
+            found[name] = float(value)
+    return found
+
+
+def last_rise(times, values):
+    rising = np.diff(values) > 0
+    k = np.flatnonzero(rising)[-1]
+    while k > 0 and rising[k - 1]:
+        k -= 1
+    return times[k]
+
+
+def step_droop(model, change=2e-3, edge=10e-9):
+    """Droop under a plain step, from an independent lsim run."""
+    times = np.linspace(0, 2e-6, 20001)
+    load = change * np.clip(times / edge, 0, 1)
+    system = signal.StateSpace(model.A, model.b[:, None], model.c[None, :], [[0.0]])
+    return -np.min(signal.lsim(system, load, times)[1])
+
+
+# CORNER
+
+def test_corner_reads_every_variable(environment):
+    corner = droop.corner_from(environment)
+    assert (corner.name, corner.vdd, corner.temp) == ("tt", 1.8, 27.0)
+    assert corner.header == Path(environment["SIGNOFF_HEADER"])
+    assert corner.netlist == Path(environment["SIGNOFF_NETLIST"])
+    assert corner.folder == Path(environment["SIGNOFF_DIR"])
+
+
+@pytest.mark.parametrize("name, value", [
+    ("SIGNOFF_CORNER", None), ("SIGNOFF_VDD", None), ("SIGNOFF_TEMP", None), ("SIGNOFF_HEADER", None),
+    ("SIGNOFF_NETLIST", None), ("SIGNOFF_DIR", None), ("SIGNOFF_VDD", "1.8V"), ("SIGNOFF_VDD", "nan"),
+    ("SIGNOFF_VDD", "18"), ("SIGNOFF_TEMP", "hot"), ("SIGNOFF_CORNER", " "),
+    ("SIGNOFF_NETLIST", "/nonexistent/cells.spice"), ("SIGNOFF_HEADER", "/nonexistent/header.spice")])
+def test_corner_missing_or_garbled_variable_fails(environment, name, value):
+    if value is None:
+        del environment[name]
+    else:
+        environment[name] = value
+    with pytest.raises(BenchError, match=name):
+        droop.corner_from(environment)
+
+
+def test_corner_folder_must_be_a_folder(environment):
+    environment["SIGNOFF_DIR"] = environment["SIGNOFF_NETLIST"]
+    with pytest.raises(BenchError, match="SIGNOFF_DIR"):
+        droop.corner_from(environment)
+
+
+# DECKS
+
+def test_deck_includes_the_netlist_before_the_regulator(corner):
+    load = droop.write_load(corner.folder / "load.sp", droop.wake_points(2e-3))
+    text = droop.write_deck(corner, "seed", load, 27.51e-6).read_text()
+    includes = re.findall(r'(?m)^\.include "(.*)"$', text)
+    assert includes == [str(corner.header), str(corner.netlist), str(droop.REGULATOR), str(load.resolve())]
+    assert droop.REGULATOR.is_absolute() and droop.REGULATOR.is_file()
+    assert "set num_threads=1" in text
+    assert re.search(r"(?m)^vsupply supply 0 pwl\(0 0 1\.000000e-05 1\.8\)$", text)
+    assert re.search(r"(?m)^rsupply supply vin 1$", text) and re.search(r"(?m)^rreference reference vref 1k$", text)
+    assert re.search(r"(?m)^xrail vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316$", text)
+    _, step, stop, start, largest = re.search(r"(?m)^tran .*$", text)[0].split()
+    assert (float(stop), float(start), float(largest)) == (27.51e-6, 24e-6, 1e-9)
+
+
+def test_load_waits_for_the_supply_and_round_trips(tmp_path):
+    points = droop.wake_points(2e-3) + [(25e-6, 2e-3), (25.001e-6, 2.2e-3), (27e-6, 2.2e-3)]
+    times, values = read_pwl(droop.write_load(tmp_path / "load.sp", points))
+    assert np.allclose(times, [t for t, _ in points], rtol=0, atol=1e-18)
+    assert np.allclose(values, [v for _, v in points], rtol=0, atol=1e-15)
+    assert np.all(values[times <= droop.WAKE] == 0) and droop.WAKE > droop.RAMP
+    with pytest.raises(BenchError):
+        droop.write_load(tmp_path / "late.sp", droop.wake_points(2e-3) + [(5e-6, 2e-3)])
+
+
+# NGSPICE LOG
+
+def test_clean_log_passes():
+    droop.check_log(LOG, 27.0, Path("droop_seed.sp"))
+
+
+@pytest.mark.parametrize("text, reason", [
+    ((CASES / "droop_log_timestep.log").read_text(), "Timestep too small"),
+    (LOG.replace("Using SPARSE", "Error: unknown subckt: xdut vin 0 vref vout kisal_ldo\nUsing SPARSE"), "unknown subckt"),
+    (LOG.replace("Doing analysis at TEMP = 27.000000", "Doing analysis at TEMP = 85.000000"), "not at the corner"),
+    (LOG.replace("Doing analysis", "Skipping analysis"), "no analysis"),
+    ("", "no analysis")])
+def test_bad_log_fails(text, reason):
+    with pytest.raises(BenchError, match=reason):
+        droop.check_log(text, 27.0, Path("droop_seed.sp"))
+
+
+def test_ngspice_runs_a_deck_and_fails_on_a_broken_one(tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text("rc\nv1 a 0 pwl(0 0 1n 1)\nr1 a b 1k\nc1 b 0 1p\n.control\nset num_threads=1\n"
+                    "tran 10p 5n\nwrdata rc.txt v(b)\n.endc\n.end\n")
+    droop.check_log(droop.run_ngspice(deck), 27.0, deck)
+    assert (tmp_path / "rc.txt").is_file()
+    deck.write_text("broken\nq1 a b c nokit_model\n.control\ntran 1n 10n\n.endc\n.end\n")
+    with pytest.raises(BenchError):
+        droop.check_log(droop.run_ngspice(deck), 27.0, deck)
+
+
+# WAVEFORMS
+
+def write_waveform(path, vout=lambda t: np.full_like(t, 1.35), bias=3e-6, start=24e-6, stop=27.51e-6):
+    times = np.linspace(start, stop, round((stop - start) / 1e-9) + 1)
+    rows = [f"{t:.10e} {v:.10e} {bias * 19.65e3:.10e}" for t, v in zip(times, vout(times))]
+    path.write_text(" ".join(droop.VECTORS) + "\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def dip(depth, at, width=20e-9):
+    return lambda t: 1.35 - depth * np.clip(1 - np.abs(t - at) / width, 0, None)
+
+
+def test_droop_of_a_known_dip(tmp_path):
+    waveform = droop.read_waveform(write_waveform(tmp_path / "w.txt", dip(0.0625, 26.9e-6)), 27.51e-6)
+    droop.check_alive(waveform, "seed")
+    assert droop.pattern_droop(waveform, 2e-6, "seed") == pytest.approx(0.0625, abs=1e-9)
+    assert waveform.bias[0] == pytest.approx(3e-6, rel=1e-9)
+
+
+def test_dip_in_the_hold_counts(tmp_path):
+    shape = lambda t: dip(0.03, 26.9e-6)(t) + dip(0.045, 27.3e-6)(t) - 1.35
+    waveform = droop.read_waveform(write_waveform(tmp_path / "w.txt", shape), 27.51e-6)
+    assert droop.pattern_droop(waveform, 2e-6, "seed") == pytest.approx(0.045, abs=1e-9)
+
+
+@pytest.mark.parametrize("outside", [24.5e-6, 27.6e-6])
+def test_dips_outside_the_window_do_not_count(tmp_path, outside):
+    shape = lambda t: dip(0.03, 26.9e-6)(t) + dip(0.2, outside)(t) - 1.35
+    waveform = droop.read_waveform(write_waveform(tmp_path / "w.txt", shape, stop=27.7e-6), 27.51e-6)
+    assert droop.pattern_droop(waveform, 2e-6, "seed") == pytest.approx(0.03, abs=1e-9)
+
+
+def test_output_still_falling_at_the_window_end_is_undecided(tmp_path):
+    falling = lambda t: 1.35 - 0.05 * np.clip((t - 25e-6) / 2.5e-6, 0, None)
+    waveform = droop.read_waveform(write_waveform(tmp_path / "w.txt", falling), 27.51e-6)
+    with pytest.raises(BenchError, match="undecided"):
+        droop.pattern_droop(waveform, 2e-6, "seed")
+
+
+def test_an_overshoot_is_no_droop(tmp_path):
+    waveform = droop.read_waveform(write_waveform(tmp_path / "w.txt", lambda t: 2.7 - dip(0.05, 26e-6)(t)), 27.51e-6)
+    with pytest.raises(BenchError, match="no droop"):
+        droop.pattern_droop(waveform, 2e-6, "seed")
+
+
+@pytest.mark.parametrize("level, bias, reason", [
+    (1.35 + 0.041, 3e-6, "not alive"), (1.35 - 0.041, 3e-6, "not alive"), (0.0, 0.0, "not alive"),
+    (1.35, 0.5e-6, "not alive"), (1.35, 12e-6, "not alive")])
+def test_dead_regulator_fails(tmp_path, level, bias, reason):
+    path = write_waveform(tmp_path / "w.txt", lambda t: np.full_like(t, level), bias=bias)
+    with pytest.raises(BenchError, match=reason):
+        droop.check_alive(droop.read_waveform(path, 27.51e-6), "seed")
+
+
+def test_output_not_at_rest_fails(tmp_path):
+    drifting = lambda t: 1.35 + 2e3 * (t - 25e-6)
+    with pytest.raises(BenchError, match="not at rest"):
+        droop.check_alive(droop.read_waveform(write_waveform(tmp_path / "w.txt", drifting), 27.51e-6), "seed")
+
+
+def test_missing_garbled_or_short_waveform_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        droop.read_waveform(tmp_path / "none.txt", 27.51e-6)
+    with pytest.raises(ValueError, match="not numeric"):
+        droop.read_waveform(CASES / "droop_wrdata_garbled.txt", 24.003e-6)
+    with pytest.raises(BenchError, match="short of"):
+        droop.read_waveform(write_waveform(tmp_path / "short.txt", stop=27e-6), 27.51e-6)
+    with pytest.raises(BenchError, match="short of"):
+        droop.read_waveform(write_waveform(tmp_path / "late.txt", start=24.5e-6), 27.51e-6)
+    path = write_waveform(tmp_path / "renamed.txt")
+    path.write_text(path.read_text().replace("v(vout)", "v(out)", 1))
+    with pytest.raises(ValueError, match="header"):
+        droop.read_waveform(path, 27.51e-6)
+
+
+# WORST OF THE SEARCHED PATTERNS
+
+@pytest.mark.parametrize("seed, refined, expected", [
+    (0.080, 0.090, ("refined", 0.090)), (0.090, 0.080, ("seed", 0.090))])
+def test_searched_takes_the_worse_pattern_in_either_order(seed, refined, expected):
+    assert droop.searched({"seed": seed, "refined": refined, "step": 0.120}) == expected
+    assert droop.searched({"step": 0.120, "refined": refined, "seed": seed}) == expected
+
+
+def test_searched_never_takes_the_step():
+    assert droop.searched({"seed": 0.080, "step": 0.120}) == ("seed", 0.080)
+    with pytest.raises(ValueError):
+        droop.searched({"step": 0.120})
+
+
+# WHOLE BENCH ON A STAND-IN
+
+def test_bench_on_an_overdamped_rail(corner):
+    model = rail_model()
+    regulator = Regulator(model)
+    lines = droop.bench(corner, regulator)
+    found = figures(lines)
+    assert set(found) == {"searched_mv", "step_mv", "excess_over_step_mv", "model_seed_mv", "model_step_mv"}
+    expected = 1e3 * step_droop(model)
+    assert 20 < expected < 200
+    assert found["searched_mv"] == pytest.approx(expected, rel=2e-3)
+    assert found["step_mv"] == pytest.approx(expected, rel=2e-3)
+    assert found["excess_over_step_mv"] == pytest.approx(found["searched_mv"] - found["step_mv"], abs=2e-4)
+    assert abs(found["excess_over_step_mv"]) < 1e-3
+    assert found["model_seed_mv"] == pytest.approx(expected, rel=5e-3)
+    assert found["model_step_mv"] == pytest.approx(expected, rel=5e-3)
+    assert any("not simulated again" in line for line in lines)
+    assert not any(re.match(r"model_mv|model_error_pct", line) for line in lines)
+
+    # runs
+    assert len(regulator.decks) == 3
+    assert {re.search(r"(?m)^tran .*$", deck)[0].split()[4] for deck in regulator.decks} == {"1.000000e-09"}
+    patterns = loads(corner.folder)
+    assert set(patterns) == {"small", "seed", "step"}
+    assert np.array_equal(patterns["seed"][0], patterns["step"][0])
+    for times, values in patterns.values():
+        assert times[0] == 0 and np.all(values[times <= droop.WAKE] == 0)
+        assert np.max(values) <= 4e-3 + 1e-15
+        assert values[-1] == values[-2]
+
+
+def test_bench_on_an_underdamped_rail(corner):
+    """A ringing rail makes the searched pattern beat the step, which shows the sign of the excess."""
+    model = rail_model(quality=1.0)
+    regulator = Regulator(model)
+    found = figures(droop.bench(corner, regulator))
+    assert found["step_mv"] == pytest.approx(1e3 * step_droop(model), rel=2e-3)
+    assert found["searched_mv"] == pytest.approx(found["model_seed_mv"], rel=2e-3)
+    assert found["searched_mv"] > 1.1 * found["step_mv"]
+    assert found["excess_over_step_mv"] == pytest.approx(found["searched_mv"] - found["step_mv"], abs=2e-4)
+
+    # the step rises with the refined pattern's last rising edge
+    patterns = loads(corner.folder)
+    assert set(patterns) == {"small", "seed", "refined", "step"}
+    assert np.array_equal(patterns["seed"][0], patterns["refined"][0])
+    assert np.array_equal(patterns["seed"][0], patterns["step"][0])
+    assert last_rise(*patterns["step"]) == last_rise(*patterns["refined"]) > droop.START + 1.5e-6
+
+
+def test_step_droop_scales_with_the_rail(corner):
+    """Halving the capacitance of an overdamped rail roughly doubles its droop."""
+    small = figures(droop.bench(corner, Regulator(rail_model(capacitance=100e-12))))
+    expected = 1e3 * step_droop(rail_model(capacitance=100e-12))
+    assert small["step_mv"] == pytest.approx(expected, rel=2e-3)
+    assert 1.5 < expected / (1e3 * step_droop(rail_model())) < 2.5
+
+
+@pytest.mark.parametrize("regulator, reason", [
+    (Regulator(rail_model(), level=0.3), "not alive"),
+    (Regulator(rail_model(), bias=0.0), "not alive"),
+    (Regulator(rail_model(), log=(CASES / "droop_log_timestep.log").read_text()), "Timestep too small"),
+    (Regulator(Model(A=[[-1e8]], b=[1e8], c=[0.0])), "no seed model fits")])
+def test_bench_fails_on_a_bad_run(corner, regulator, reason):
+    with pytest.raises(BenchError, match=reason):
+        droop.bench(corner, regulator)
+
+
+def test_bench_fails_without_a_waveform(corner):
+    with pytest.raises(FileNotFoundError):
+        droop.bench(corner, Regulator(rail_model(), waveform=False))
+
+
+# COMMAND
+
+def test_main_prints_figures_only_on_success(environment, monkeypatch, capsys):
+    monkeypatch.setattr(droop, "run_ngspice", Regulator(rail_model()))
+    assert droop.main(environment) == 0
+    output = capsys.readouterr()
+    assert set(figures(output.out.strip().split("\n"))) >= {"searched_mv", "step_mv", "excess_over_step_mv"}
+    assert output.err == ""
+
+
+@pytest.mark.parametrize("broken", ["SIGNOFF_NETLIST", "SIGNOFF_VDD"])
+def test_main_fails_without_figures(environment, monkeypatch, capsys, broken):
+    monkeypatch.setattr(droop, "run_ngspice", Regulator(rail_model()))
+    del environment[broken]
+    assert droop.main(environment) == 1
+    output = capsys.readouterr()
+    assert output.out == "" and broken in output.err
+
+
+def test_main_fails_on_a_dead_regulator(environment, monkeypatch, capsys):
+    monkeypatch.setattr(droop, "run_ngspice", Regulator(rail_model(), bias=0.0))
+    assert droop.main(environment) == 1
+    output = capsys.readouterr()
+    assert output.out == "" and "not alive" in output.err
