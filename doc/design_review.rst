@@ -1,0 +1,122 @@
+Design review of the plan
+=========================
+
+The plan was reviewed before any design work by reviewers who had no part in it. The findings
+below are the ones that held, each with what we changed and the run that now covers it. Figures
+are from the schematic with estimated wire loads, from ``signoff run signoff/kisal.toml`` or
+``signoff sim`` of the named bench, unless the entry says otherwise.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - At 2 to 4 mA the loop is overdamped, so the searched pattern is one slew-limited step and
+       the excess over the plain step is simulator noise. A transistor peak later than the
+       model's is cut off at the window edge.
+     - fatal as planned
+     - The plain step rises with the searched pattern's last rising edge, with the same
+       breakpoints and maximum time step. The load is held after T and the droop is taken to
+       T + 0.5 us. ``searched_mv`` is the worse of the seed and refined patterns on transistors.
+     - Search test on an overdamped RLC case (excess exactly zero); droop bench at three
+       corners. The shift of the pattern by 0, 5 and 10 ns on transistors is not run yet and is
+       on the pending list.
+   * - R2
+     - Light-load output pole overstated, so the phase margin at fast with 50 uA had no room.
+     - serious
+     - Output pole taken with Cgate and the Miller factor; divider pre-load 84 uA; lvt pass
+       device; Rz 1.2 kohm. Cgate/Cc is nearer 0.45 than 0.3 (see the failure notes).
+     - Loop bench at fast, 50 uA: 54.7 degrees at a UGF of 2.5 MHz.
+   * - R3
+     - PSRR at slow had no margin once the pass device's gds counts, and the lowest UGF falls at
+       85 C with high passives.
+     - serious
+     - Pair current and Cc set for a 2.2 MHz UGF at slow. The planned gm/gds of 10 is not
+       reached (6.1 at slow, 2.7 at slow and 85 C), so PSRR is held directly at both.
+     - Psrr bench at slow, 43.2 dB, printing gm/gds; row ``psrr_slow_hot`` at slow and 85 C,
+       40.3 dB.
+   * - R4
+     - gm1 tracks 1/Rs only at equal current density in the pair and the bias reference device.
+     - serious
+     - The pair devices are four copies each of the bias unit, and the tail is eight, so both
+       run at the unit's density.
+     - Loop bench UGF at 50 uA: 2.20 MHz at slow and 2.50 MHz at fast, a spread of 1.13.
+   * - R5
+     - Narrow divider units alone would use the whole random budget.
+     - serious
+     - Three equal res_high_po units 1.41 um wide with two dummies, top to bottom 1:2.
+     - Mismatch row at slow: 100 of 100 samples in band, sigma of Vout 3.1 mV against the
+       hand figure of 4 mV.
+   * - R6
+     - A current-source load at vin = 0 drives Vout far negative, and a ramp can start a beta
+       multiplier whose start-up branch is broken.
+     - serious
+     - Resistive load in the start-up benches; current loads stay at zero until vin is up. A
+       forced-off start (bias at zero current and the pass device off, vin already up) at slow
+       and fast.
+     - Startup bench (9.6 to 9.7 us from the start of the ramp); row ``startup_forced`` at slow
+       and fast (0.4 to 1.5 us); the planted fault ``startup_gate_tied_low``, which that row
+       catches. The 100 ns and 1 ms ramps are on the pending list.
+   * - R7
+     - A dead regulator could pass the droop and quiescent rows.
+     - serious
+     - Every bench starts from a supply ramp (the forced-off bench from a held-off bias) and
+       prints its figure only when Vout is in band and the bias current is between 1 and
+       10 uA. The start-up benches read a regulator that never settles as the whole run, and
+       the mismatch bench counts a dead sample as out of band. The start-up branch acts
+       statically.
+     - Planted fault ``startup_gate_tied_low``: at slow the regulator stays dead from the
+       ramp and the regulation bench prints no figure. A ``.nodeset`` run of every bench with
+       the bias forced off has not been made.
+   * - R8
+     - A bilinear model fitted with gm at the load current reads 11 to 20% low.
+     - serious, third step
+     - Not built yet. The model will take N from the 2 to 4 mA chord of the pass gate voltage,
+       gm2 at 3 mA and gm1 from a 60 mV input step.
+     - Row ``model_agreement`` is pending until the model exists.
+   * - R9
+     - The droop budget counted the gate-slew charge twice, at the wrong corner.
+     - serious as a budget
+     - One local-loop term, evaluated at fast; Rz 1.2 kohm.
+     - Droop bench ``step_mv`` at three corners.
+   * - R10
+     - The amplifier's output range was tight at both ends.
+     - minor
+     - lvt pass device; mirror W/L of 20 with 80 um2 per device.
+     - Regulation bench prints the mirror's Vsd and the pair's Vds: 0.18 V of mirror Vsd at
+       fast with 50 uA, 0.50 V of pair Vds at slow with 5 mA.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - S1
+     - An alive check of Vout within 3% stops the mismatch bench from ever printing a sample
+       out of band, so the yield is either inflated or rejected outright.
+     - serious
+     - The mismatch bench checks only the bias, prints ``in_band`` = 0 for any sample out of
+       band, and counts a sample whose bias never started as 0.
+     - Mismatch row at slow, 100 samples.
+   * - S2
+     - The corners close without the crossing runs, although the worst PSRR falls at slow
+       transistors and high passives at 85 C.
+     - serious
+     - Project row ``psrr_slow_hot`` at slow, 1.62 V, 85 C. The gm/gds of the pass device is
+       printed there too (2.7), and PSRR rather than gm/gds is the row.
+     - Psrr bench at slow and 85 C: 40.3 dB. The other crossings are on the pending list.
