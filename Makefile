@@ -2,6 +2,7 @@ PYTHON := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= regulation
 CORNER ?= tt
+AT ?=
 
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
@@ -35,7 +36,7 @@ test: unit signoff
 
 # ONE BENCH AT ONE CORNER
 sim: setup
-	signoff sim signoff/kisal.toml $(BENCH) --corner $(CORNER)
+	signoff sim signoff/kisal.toml $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
 
 clean:
 	rm -rf build
