@@ -1,4 +1,3 @@
-* KISAL Miller compensation
 .subckt kisal_comp gate out vss
 * 9 pF sets the main-loop UGF near 2.2 MHz, for PSRR at slow
 xcc mid out sky130_fd_pr__cap_mim_m3_1 w=67 l=67

@@ -1,4 +1,3 @@
-* KISAL core: bias, error amplifier and compensation
 .include kisal_bias.sp
 .include kisal_ota.sp
 .include kisal_comp.sp

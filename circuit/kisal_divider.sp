@@ -1,4 +1,3 @@
-* KISAL feedback divider
 .subckt kisal_divider out fb vss
 * three equal 5.35 kohm units, 84 uA of pre-load; W 1.41 um keeps the head mismatch small
 xrtop out fb vss sky130_fd_pr__res_high_po w=1.41 l=22

@@ -1,4 +1,3 @@
-* KISAL regulator
 .include kisal_core.sp
 .include kisal_pass.sp
 .include kisal_divider.sp

@@ -1,4 +1,3 @@
-* KISAL error amplifier
 .subckt kisal_ota vin vss inp inn out nbias
 * PAIR
 * copies of the bias unit at the same current density, so gm tracks 1/rs

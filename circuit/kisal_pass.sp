@@ -1,4 +1,3 @@
-* KISAL pass device
 .subckt kisal_pass vin gate out
 * lvt for gate headroom at 5 mA when slow. At l 0.35 it leaks more than the 120 uA
 * minimum load at fast, so l is 0.5. 1000 um keeps gm/gds near 6 at 5 mA, 270 mV, slow

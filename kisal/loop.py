@@ -1,13 +1,13 @@
-"""Loop gain from a two-injection probe (Middlebrook's general result, as used by Tian et al.)."""
-
 import os
-import sys
 
 import numpy as np
 
+from kisal.post import run
+
 
 def loop_gain(vx_voltage_run, iv_current_run):
-    """Loop gain T, positive at low frequency for negative feedback.
+    """Loop gain T from a two-injection probe (Middlebrook's general result, as used by Tian et al.),
+    positive at low frequency for negative feedback.
 
     The voltage probe has its + node on the load side (y) and its - node on the driver side (x),
     and the current probe injects into x. Each run drives one probe with a unit AC value. The first
@@ -94,8 +94,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (OSError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

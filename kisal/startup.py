@@ -1,9 +1,7 @@
-"""Start-up time of the regulator from the start of the input ramp."""
-
 import os
-import sys
 
 from kisal.measure import read_wrdata, settle_time
+from kisal.post import run
 
 NOMINAL = 1.35
 BAND = 0.03 * NOMINAL
@@ -23,8 +21,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (OSError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)
