@@ -3,6 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import least_squares
 
+from .measure import waveform
 from .model import Model
 
 
@@ -22,14 +23,7 @@ def fit_step_response(times, voltage, step: float, step_time: float, edge: float
     Raises ValueError when the response is flat (peak deviation below floor, V),
     not at rest before the step, or not matched within tolerance.
     """
-    times = np.asarray(times, dtype=float).reshape(-1)
-    voltage = np.asarray(voltage, dtype=float).reshape(-1)
-    if times.shape != voltage.shape or len(times) < 8:
-        raise ValueError("times and voltage must be equal-length arrays of at least 8 samples")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(voltage))):
-        raise ValueError("response contains a non-finite value")
-    if np.any(np.diff(times) <= 0):
-        raise ValueError("times must increase strictly")
+    times, voltage = waveform(times, voltage, least=8)
     if poles not in (2, 3):
         raise ValueError("the fit takes 2 or 3 poles")
     if not step or not np.isfinite(step) or edge < 0:

@@ -5,11 +5,12 @@ from pathlib import Path
 import numpy as np
 
 
-def _waveform(times, values):
+def waveform(times, values, least: int = 2):
+    """Times and values as flat arrays, checked to be finite, of equal length and on a rising time axis."""
     times = np.asarray(times, dtype=float).reshape(-1)
     values = np.asarray(values, dtype=float).reshape(-1)
-    if times.shape != values.shape or len(times) < 2:
-        raise ValueError("times and values must be equal-length arrays of at least two samples")
+    if times.shape != values.shape or len(times) < least:
+        raise ValueError(f"times and values must be equal-length arrays of at least {least} samples")
     if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
         raise ValueError("waveform contains a non-finite value")
     if np.any(np.diff(times) <= 0):
@@ -19,7 +20,7 @@ def _waveform(times, values):
 
 def droop(times, voltage, change: float, end: float) -> float:
     """Output at the first load change less the lowest output from then up to end (V)."""
-    times, voltage = _waveform(times, voltage)
+    times, voltage = waveform(times, voltage)
     if not times[0] <= change < end <= times[-1]:
         raise ValueError(f"waveform from {times[0]:.4g} s to {times[-1]:.4g} s does not cover "
                          f"the load change at {change:.4g} s and the end at {end:.4g} s")
@@ -35,7 +36,7 @@ def settle_time(times, values, start: float, target: float, band: float) -> floa
     The crossing into the band is interpolated between samples. Raises
     ValueError when the last sample is outside the band.
     """
-    times, values = _waveform(times, values)
+    times, values = waveform(times, values)
     if band <= 0:
         raise ValueError("band must be positive")
     if not times[0] <= start < times[-1]:
