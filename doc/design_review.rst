@@ -53,8 +53,9 @@ Findings of the first review
      - Narrow divider units alone would use the whole random budget.
      - serious
      - Three equal res_high_po units 1.41 um wide with two dummies, top to bottom 1:2.
-     - Mismatch row at slow: 100 of 100 samples in band, sigma of Vout 3.1 mV against the
-       hand figure of 4 mV.
+     - Mismatch row at slow: 100 of 100 samples in band. The sigma of Vout is 3.1 mV against
+       the hand figure of 4 mV (``signoff sim signoff/kisal.toml mismatch --corner slow
+       --samples 100``).
    * - R6
      - A current-source load at vin = 0 drives Vout far negative, and a ramp can start a beta
        multiplier whose start-up branch is broken.
@@ -63,7 +64,7 @@ Findings of the first review
        forced-off start (bias at zero current and the pass device off, vin already up) at slow
        and fast.
      - Startup bench (9.6 to 9.7 us from the start of the ramp); row ``startup_forced`` at slow
-       and fast (0.4 to 1.5 us); the planted fault ``startup_gate_tied_low``, which that row
+       and fast (0.35 to 1.5 us); the planted fault ``startup_gate_tied_low``, which that row
        catches. The 100 ns and 1 ms ramps are on the pending list.
    * - R7
      - A dead regulator could pass the droop and quiescent rows.
