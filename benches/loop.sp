@@ -24,6 +24,11 @@ xrail vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
 * zero until vin is up; the operating point of the AC runs takes the dc value
 iload vout 0 dc {iload} pwl(0 0 20u 0 20.1u {iload})
 
+* BIAS GUESSED AT ZERO CURRENT
+* The operating point of the AC runs starts from the zero-current state, so only a
+* start-up branch that acts statically leads it to the live solution.
+.nodeset v(xcore.nbias)=0 v(xcore.xbias.pbias)={vdd} v(xcore.xbias.sdeg)=0
+
 .control
 set num_threads=1
 tran 10n 30u

@@ -15,6 +15,11 @@ xrail vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
 * LOAD
 iload vout 0 dc 5m pwl(0 0 20u 0 20.1u 5m)
 
+* BIAS GUESSED AT ZERO CURRENT
+* The operating point of the AC run starts from the zero-current state, so only a
+* start-up branch that acts statically leads it to the live solution.
+.nodeset v(xdut.xcore.nbias)=0 v(xdut.xcore.xbias.pbias)={vdd} v(xdut.xcore.xbias.sdeg)=0
+
 .control
 set num_threads=1
 tran 10n 30u

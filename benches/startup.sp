@@ -1,12 +1,13 @@
 KISAL start-up
 .include ../circuit/kisal_ldo.sp
-.param vdd=1.8 iload=5m
+.param vdd=1.8 iload=5m ramp=10u
+.csparam ramp_time={ramp}
 
 * SUPPLY AND REFERENCE
-* 10 us ramp from 0 V
-vsupply supply 0 pwl(0 0 10u {vdd})
+* ramp from 0 V, 10 us unless a record asks for another
+vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vin 1
-vreference reference 0 pwl(0 0 10u 0.9)
+vreference reference 0 pwl(0 0 {ramp} 0.9)
 rreference reference vref 1k
 
 * REGULATOR, RAIL AND RESISTIVE LOAD
@@ -17,9 +18,12 @@ rload vout 0 {1.35 / iload}
 
 .control
 set num_threads=1
-tran 10n 60u
-meas tran vend avg v(vout) from=55u to=60u
-meas tran vdeg avg v(xdut.xcore.xbias.sdeg) from=55u to=60u
+let stop = ramp_time + 50u
+let settled = stop - 5u
+tran 10n $&stop
+meas tran vend avg v(vout) from=$&settled to=$&stop
+meas tran vdeg avg v(xdut.xcore.xbias.sdeg) from=$&settled to=$&stop
+meas tran peak_v max v(vout)
 let bias_ua = vdeg / 19.65e3 * 1e6
 * A regulator that never comes up is written out too, so its settle time reads as
 * the whole run and fails the row rather than voiding the run.

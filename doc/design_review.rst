@@ -27,8 +27,9 @@ Findings of the first review
        breakpoints and maximum time step. The load is held after T and the droop is taken to
        T + 0.5 us. ``searched_mv`` is the worse of the seed and refined patterns on transistors.
      - Search test on an overdamped RLC case (excess exactly zero); droop bench at three
-       corners. The shift of the pattern by 0, 5 and 10 ns on transistors is not run yet and is
-       on the pending list.
+       corners (excess exactly zero at each). ``make records`` moves the refined pattern 0, 5
+       and 10 ns earlier on transistors, and the droop moves by 0.01 mV at most
+       (``doc/records/droop_shift.txt``).
    * - R2
      - Light-load output pole overstated, so the phase margin at fast with 50 uA had no room.
      - serious
@@ -65,7 +66,9 @@ Findings of the first review
        and fast.
      - Startup bench (9.6 to 9.7 us from the start of the ramp); row ``startup_forced`` at slow
        and fast (0.35 to 1.5 us); the planted fault ``startup_gate_tied_low``, which that row
-       catches. The 100 ns and 1 ms ramps are on the pending list.
+       catches. ``make records`` runs the 100 ns and 1 ms ramps at slow and fast
+       (``doc/records/supply_ramps.txt``). The regulator starts in every case, but with a
+       100 ns ramp at fast and 50 uA Vout peaks at 1.60 V, which is listed as open.
    * - R7
      - A dead regulator could pass the droop and quiescent rows.
      - serious
@@ -75,8 +78,10 @@ Findings of the first review
        the mismatch bench counts a dead sample as out of band. The start-up branch acts
        statically.
      - Planted fault ``startup_gate_tied_low``: at slow the regulator stays dead from the
-       ramp and the regulation bench prints no figure. A ``.nodeset`` run of every bench with
-       the bias forced off has not been made.
+       ramp and the regulation bench prints no figure. The loop and psrr benches take their
+       operating point from a ``.nodeset`` with the bias at zero current, and reach the live
+       solution at every corner. The transient benches start from vin = 0 V, where no
+       ``.nodeset`` applies.
    * - R8
      - A bilinear model fitted with gm at the load current reads 11 to 20% low.
      - serious, third step

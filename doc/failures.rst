@@ -57,3 +57,13 @@ A dead regulator voided the start-up run instead of failing it
 - Cause: the start-up benches printed their settle time only when the regulator was alive.
 - Fix: both start-up benches always write the output waveform, and a regulator whose output ends
   outside the band reads as settling after the whole run (a lower bound), which fails the row.
+
+Overshoot at start-up from a fast supply ramp
+---------------------------------------------
+
+- Seen: ``make records``, start-up bench with a 100 ns ramp at fast and 50 uA. Vout peaks at
+  1.603 V and settles within 0.46 us. At slow, and at 5 mA, the peak stays below 1.373 V.
+- Cause: while the bias and the error amplifier come up, the pass gate is still low, so the
+  pass device is fully on when vin arrives and charges the 200 pF rail past its set point. The
+  light load and the hot, fast pass device discharge it slowly.
+- Fix: none yet. It is listed as open until a soft start or a faster gate pull-up is chosen.

@@ -252,23 +252,41 @@ def searched(droops) -> tuple:
     return worst({name: droops[name] for name in ("seed", "refined") if name in droops})
 
 
-def bench(corner: Corner, simulate=None) -> list:
-    simulate = simulate or run_ngspice
-    admissible = Admissible()
+def seed_search(corner: Corner, admissible: Admissible, simulate):
+    """Linear seed fitted to a small step on transistors, and the search on it."""
     rest = admissible.rest
-    lines = []
-
-    # small step at rest
     stop = START + SMALL_RECORD
     points = wake_points(rest) + [(START, rest), (START + SMALL_EDGE, rest + SMALL_STEP), (stop, rest + SMALL_STEP)]
     fit = fit_seed(transient(corner, "small", points, stop, simulate))
     frequencies = ", ".join(f"{abs(pole) / (2 * math.pi) / 1e6:.3g}" for pole in fit.poles)
-    lines.append(f"note: the seed model has {len(fit.poles)} poles of {frequencies} MHz, fitted to a "
-                 f"{SMALL_STEP * 1e3:g} mA step on transistors within {fit.error * 100:.3g}% rms of its peak")
+    note = (f"note: the seed model has {len(fit.poles)} poles of {frequencies} MHz, fitted to a "
+            f"{SMALL_STEP * 1e3:g} mA step on transistors within {fit.error * 100:.3g}% rms of its peak")
+
+    # The seed is linear, so its fit to the small step serves the 2 mA swing unscaled.
+    return fit, worst_case(fit.model, admissible, hold=HOLD), note
+
+
+def transistor_droops(corner: Corner, admissible: Admissible, patterns: dict, simulate) -> dict:
+    """Droop of each pattern on transistors, every run on the same breakpoints."""
+    breakpoints = np.unique(np.concatenate([needed_breakpoints(admissible, pattern) for pattern in patterns.values()]))
+    stop = START + admissible.duration + HOLD + MARGIN
+    droops = {}
+    for name, pattern in patterns.items():
+        written = write_pwl(corner.folder / f"droop_{name}.pwl", admissible, pattern, element="iload",
+                            positive="vout", negative="0", delay=START, hold=HOLD, breakpoints=breakpoints)
+        times, values = read_pwl(written)
+        waveform = transient(corner, name, wake_points(admissible.rest) + list(zip(times, values)), stop, simulate)
+        droops[name] = pattern_droop(waveform, admissible.duration, name)
+    return droops
+
+
+def bench(corner: Corner, simulate=None) -> list:
+    simulate = simulate or run_ngspice
+    admissible = Admissible()
 
     # search
-    # The seed is linear, so its fit to the small step serves the 2 mA swing unscaled.
-    result = worst_case(fit.model, admissible, hold=HOLD)
+    fit, result, note = seed_search(corner, admissible, simulate)
+    lines = [note]
     step = aligned_step(admissible, result.refined)
     patterns = {"seed": result.seed}
     if np.max(np.abs(result.refined - result.seed)) <= EQUAL * admissible.span:
@@ -277,17 +295,9 @@ def bench(corner: Corner, simulate=None) -> list:
     else:
         patterns["refined"] = result.refined
     patterns["step"] = step
-    breakpoints = np.unique(np.concatenate([needed_breakpoints(admissible, pattern) for pattern in patterns.values()]))
 
     # transistor runs
-    stop = START + admissible.duration + HOLD + MARGIN
-    droops = {}
-    for name, pattern in patterns.items():
-        written = write_pwl(corner.folder / f"droop_{name}.pwl", admissible, pattern, element="iload",
-                            positive="vout", negative="0", delay=START, hold=HOLD, breakpoints=breakpoints)
-        times, values = read_pwl(written)
-        waveform = transient(corner, name, wake_points(rest) + list(zip(times, values)), stop, simulate)
-        droops[name] = pattern_droop(waveform, admissible.duration, name)
+    droops = transistor_droops(corner, admissible, patterns, simulate)
 
     # figures
     searched_name, searched_droop = searched(droops)
@@ -306,9 +316,42 @@ def bench(corner: Corner, simulate=None) -> list:
     return lines
 
 
-def main(environment=os.environ) -> int:
+# SHIFT RECORD
+
+SHIFTS = (0, 5, 10)             # ns earlier
+
+
+def earlier(admissible: Admissible, pattern, samples: int) -> np.ndarray:
+    """The pattern moved earlier by a number of samples, its last value held at the end."""
+    pattern = admissible.check(pattern)
+    if samples < 0 or samples >= admissible.steps:
+        raise ValueError(f"a shift of {samples} samples does not fit the window")
+    moved = np.concatenate([pattern[samples:], np.full(samples, pattern[-1])])
+    if not admissible.contains(moved):
+        raise BenchError(f"the pattern moved {samples} samples earlier leaves the admissible set")
+    return moved
+
+
+def shift_record(corner: Corner, simulate=None) -> list:
+    """The refined pattern moved earlier on transistors, to show that no peak is cut off at T."""
+    simulate = simulate or run_ngspice
+    admissible = Admissible()
+    _, result, note = seed_search(corner, admissible, simulate)
+    patterns = {f"shift_{shift}ns": earlier(admissible, result.refined, round(shift * 1e-9 / admissible.dt))
+                for shift in SHIFTS}
+    droops = transistor_droops(corner, admissible, patterns, simulate)
+    values = [droops[name] * 1e3 for name in patterns]
+    return [note] + [f"{name}_mv = {droops[name] * 1e3:.4f}" for name in patterns] + [
+        f"shift_spread_mv = {max(values) - min(values):.4f}"]
+
+
+def main(environment=os.environ, arguments=()) -> int:
+    arguments = list(arguments)
+    if arguments not in ([], ["--shifts"]):
+        print(f"error: unknown arguments {arguments}; the only option is --shifts", file=sys.stderr)
+        return 1
     try:
-        lines = bench(corner_from(environment))
+        lines = (shift_record if arguments else bench)(corner_from(environment))
     except (BenchError, OSError, ValueError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -317,4 +360,4 @@ def main(environment=os.environ) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(arguments=sys.argv[1:]))

@@ -7,6 +7,7 @@ import pytest
 from scipy import signal
 
 from kisal import droop
+from kisal.admissible import Admissible, aligned_step
 from kisal.droop import BenchError
 from kisal.model import Model, simulate
 from kisal.pwl import read_pwl
@@ -364,3 +365,38 @@ def test_main_fails_on_a_dead_regulator(environment, monkeypatch, capsys):
     assert droop.main(environment) == 1
     output = capsys.readouterr()
     assert output.out == "" and "not alive" in output.err
+
+
+# SHIFT RECORD
+
+def test_earlier_moves_the_edge_and_holds_the_end():
+    admissible = Admissible()
+    pattern = aligned_step(admissible, np.concatenate([np.full(1500, 2e-3), np.full(501, 4e-3)]))
+    moved = droop.earlier(admissible, pattern, 10)
+    assert np.flatnonzero(np.diff(moved))[0] == np.flatnonzero(np.diff(pattern))[0] - 10
+    assert moved[-1] == pattern[-1] and admissible.contains(moved)
+    assert np.array_equal(droop.earlier(admissible, pattern, 0), pattern)
+
+
+def test_earlier_refuses_a_shift_out_of_the_window_or_the_set():
+    admissible = Admissible()
+    pattern = aligned_step(admissible, np.concatenate([np.full(1500, 2e-3), np.full(501, 4e-3)]))
+    with pytest.raises(ValueError):
+        droop.earlier(admissible, pattern, -1)
+    early = aligned_step(admissible, np.concatenate([np.full(3, 2e-3), np.full(1998, 4e-3)]))
+    with pytest.raises(BenchError, match="admissible"):
+        droop.earlier(admissible, early, 5)
+
+
+def test_shift_record_on_an_overdamped_rail(corner):
+    """Held load and a window to T + 0.5 us: moving the step earlier leaves its droop unchanged."""
+    lines = droop.shift_record(corner, Regulator(rail_model()))
+    found = figures(lines)
+    assert set(found) == {"shift_0ns_mv", "shift_5ns_mv", "shift_10ns_mv", "shift_spread_mv"}
+    assert found["shift_0ns_mv"] == pytest.approx(1e3 * step_droop(rail_model()), rel=2e-3)
+    assert found["shift_spread_mv"] < 0.01
+
+
+def test_main_refuses_unknown_arguments(environment, capsys):
+    assert droop.main(environment, ["--shift"]) == 1
+    assert "unknown arguments" in capsys.readouterr().err
