@@ -63,7 +63,7 @@ Overshoot at start-up from a fast supply ramp
 
 - Seen: ``make records``, start-up bench with a 100 ns ramp at fast and 50 uA. Vout peaks at
   1.603 V and settles within 0.46 us. At slow, and at 5 mA, the peak stays below 1.373 V.
-- Cause: while the bias and the error amplifier come up, the pass gate is still low, so the
-  pass device is fully on when vin arrives and charges the 200 pF rail past its set point. The
-  light load and the hot, fast pass device discharge it slowly.
+- Cause: while the bias comes up, the pass gate lags vin by about 0.5 V (1.38 V against
+  1.88 V at 95 ns), so the pass device is well on and charges the 200 pF rail past its set
+  point. The 50 uA load and the divider then discharge it slowly.
 - Fix: none yet. It is listed as open until a soft start or a faster gate pull-up is chosen.
