@@ -60,6 +60,10 @@ an overdamped loop at 2 to 4 mA, so the excess over the aligned plain step is ex
 linear seed model, fitted to each corner's small-step response, reads about 11% above the
 transistors.
 
+Outside CI, `make records` moved the searched pattern 0, 5 and 10 ns earlier on transistors (the
+droop moves by 0.01 mV at most) and ran 100 ns and 1 ms supply ramps. Every ramp starts the
+regulator, but a 100 ns ramp at fast with 50 uA overshoots to 1.60 V for about 0.4 us.
+
 What is not built yet, and every unmet row, is listed in `signoff/pending`. Design failures met
 on the way are in `doc/failures.rst`, and the review of the plan in `doc/design_review.rst`.
 
@@ -73,6 +77,7 @@ with the packages of `requirements.txt`):
 | `make` | the main job: `signoff run` on every configuration in `signoff/`, with the table of rows |
 | `make test` | the unit tests, then the same sign-off; CI runs this through `.ci/run` |
 | `make sim BENCH=loop CORNER=slow AT=iload=50u` | one bench at one corner while designing |
+| `make records` | runs outside CI (droop pattern moved earlier, 100 ns and 1 ms supply ramps) into `doc/records/` |
 
 The project needs ngspice, the sky130A PDK under `$PDK_ROOT` and the `signoff` command, which
 judges every row of the specification and runs the planted faults. Only a last line of
@@ -88,4 +93,4 @@ list.
 | `kisal/` | the worst-case search, the droop command bench and the measurements, in Python |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | design review and failure notes |
+| `doc/` | design review, failure notes and the records of runs outside CI |
