@@ -2,6 +2,7 @@ import os
 
 import numpy as np
 
+from kisal.measure import read_wrdata
 from kisal.post import run
 
 
@@ -64,14 +65,9 @@ def margins(frequency, gain):
 
 def read_probe(path):
     """The two complex probe vectors from ngspice's wrdata, which repeats the frequency before each column."""
-    if not os.path.isfile(path):
-        raise FileNotFoundError(f"no probe data at {path}")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"{path}: unreadable probe data ({error})") from None
-    if table.shape[0] < 3 or table.shape[1] != 8:
-        raise ValueError(f"{path}: expected 8 columns of frequency and value pairs, found {table.shape[1]} in {table.shape[0]} rows")
+    table = read_wrdata(path, columns=8)
+    if table.shape[0] < 3:
+        raise ValueError(f"{path}: {table.shape[0]} frequencies are too few for a loop gain")
     frequency = table[:, 0]
     if not np.allclose(table[:, 0::2], frequency[:, None], rtol=1e-9):
         raise ValueError(f"{path}: the frequency columns disagree")

@@ -1,10 +1,8 @@
 import os
 
+from kisal.droop import BAND, NOMINAL
 from kisal.measure import read_wrdata, settle_time
 from kisal.post import run
-
-NOMINAL = 1.35
-BAND = 0.03 * NOMINAL
 
 
 def main():
