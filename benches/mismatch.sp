@@ -1,6 +1,6 @@
 KISAL output error under mismatch
 .include ../circuit/kisal_ldo.sp
-.param vdd=1.8
+.param vdd=1.8 iload=5m
 
 * SUPPLY AND REFERENCE
 vsupply supply 0 pwl(0 0 10u {vdd})
@@ -13,7 +13,7 @@ xdut vin 0 vref vout kisal_ldo
 xrail vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
 
 * LOAD
-iload vout 0 pwl(0 0 20u 0 20.1u 5m)
+iload vout 0 pwl(0 0 20u 0 20.1u {iload})
 
 .control
 set num_threads=1
