@@ -15,9 +15,7 @@ xcore vin 0 vref fb drive vout kisal_core
 vprobe gate drive dc 0 ac 0
 iprobe 0 drive dc 0 ac 0
 xpass vin gate vout kisal_pass
-xdivider vout fb 0 kisal_divider
-* gate wire estimate, as in the regulator
-cwire gate 0 50f
+xdiv vout fb 0 kisal_divider
 xrail vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
 
 * LOAD

@@ -9,7 +9,11 @@ vreference reference 0 pwl(0 0 10u 0.9)
 rreference reference vref 1k
 
 * REGULATOR AND RAIL
-xdut vin 0 vref vout kisal_ldo
+* The cells of kisal_ldo are placed here and connected as there, because signoff renames
+* a probe into the extracted core only below an instance in the deck itself.
+xcore vin 0 vref fb gate vout kisal_core
+xpass vin gate vout kisal_pass
+xdiv vout fb 0 kisal_divider
 xrail vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
 
 * LOAD
@@ -19,7 +23,7 @@ iload vout 0 pwl(0 0 20u 0 20.1u {iload})
 set num_threads=1
 tran 10n 40u
 meas tran vrest avg v(vout) from=38u to=40u
-meas tran vdeg avg v(xdut.xcore.xbias.sdeg) from=38u to=40u
+meas tran vdeg avg v(xcore.xbias.sdeg) from=38u to=40u
 * A sample out of the band must count as a miss, so only the bias is checked here.
 * A sample whose bias never started counts as a miss too.
 let bias_ua = vdeg / 19.65e3 * 1e6

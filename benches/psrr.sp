@@ -9,7 +9,11 @@ vreference reference 0 dc 0.9 pwl(0 0 10u 0.9)
 rreference reference vref 1k
 
 * REGULATOR AND RAIL
-xdut vin 0 vref vout kisal_ldo
+* The cells of kisal_ldo are placed here and connected as there, because signoff renames
+* a probe into the extracted core only below an instance in the deck itself.
+xcore vin 0 vref fb gate vout kisal_core
+xpass vin gate vout kisal_pass
+xdiv vout fb 0 kisal_divider
 xrail vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
 
 * LOAD
@@ -18,7 +22,7 @@ iload vout 0 dc 5m pwl(0 0 20u 0 20.1u 5m)
 * BIAS GUESSED AT ZERO CURRENT
 * The operating point of the AC run starts from the zero-current state, so only a
 * start-up branch that acts statically leads it to the live solution.
-.nodeset v(xdut.xcore.nbias)=0 v(xdut.xcore.xbias.pbias)={vdd} v(xdut.xcore.xbias.sdeg)=0
+.nodeset v(xcore.nbias)=0 v(xcore.xbias.pbias)={vdd} v(xcore.xbias.sdeg)=0
 
 .control
 set num_threads=1
@@ -27,9 +31,9 @@ meas tran vstart avg v(vout) from=28u to=30u
 let started = abs(vstart - 1.35) lt 0.0405
 op
 let vrest = v(vout)
-let bias_ua = v(xdut.xcore.xbias.sdeg) / 19.65e3 * 1e6
-let pass_gm = @m.xdut.xpass.xmpass.msky130_fd_pr__pfet_01v8_lvt[gm]
-let pass_gds = @m.xdut.xpass.xmpass.msky130_fd_pr__pfet_01v8_lvt[gds]
+let bias_ua = v(xcore.xbias.sdeg) / 19.65e3 * 1e6
+let pass_gm = @m.xpass.xmpass.msky130_fd_pr__pfet_01v8_lvt[gm]
+let pass_gds = @m.xpass.xmpass.msky130_fd_pr__pfet_01v8_lvt[gds]
 let pass_gm_gds = pass_gm / pass_gds
 let alive = tran1.started and abs(vrest - 1.35) lt 0.0405 and bias_ua gt 1 and bias_ua lt 10
 if alive

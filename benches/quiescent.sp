@@ -9,14 +9,18 @@ vreference reference 0 pwl(0 0 10u 0.9)
 rreference reference vref 1k
 
 * REGULATOR AND RAIL, NO LOAD
-xdut vin 0 vref vout kisal_ldo
+* The cells of kisal_ldo are placed here and connected as there, because signoff renames
+* a probe into the extracted core only below an instance in the deck itself.
+xcore vin 0 vref fb gate vout kisal_core
+xpass vin gate vout kisal_pass
+xdiv vout fb 0 kisal_divider
 xrail vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
 
 .control
 set num_threads=1
 tran 10n 60u
 meas tran vrest avg v(vout) from=50u to=60u
-meas tran vdeg avg v(xdut.xcore.xbias.sdeg) from=50u to=60u
+meas tran vdeg avg v(xcore.xbias.sdeg) from=50u to=60u
 meas tran isupply avg i(vsupply) from=50u to=60u
 let bias_ua = vdeg / 19.65e3 * 1e6
 let alive = abs(vrest - 1.35) lt 0.0405 and bias_ua gt 1 and bias_ua lt 10

@@ -9,7 +9,11 @@ vreference reference 0 pwl(0 0 10u 0.9)
 rreference reference vref 1k
 
 * REGULATOR AND RAIL
-xdut vin 0 vref vout kisal_ldo
+* The cells of kisal_ldo are placed here and connected as there, because signoff renames
+* a probe into the extracted core only below an instance in the deck itself.
+xcore vin 0 vref fb gate vout kisal_core
+xpass vin gate vout kisal_pass
+xdiv vout fb 0 kisal_divider
 xrail vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
 
 * LOAD STAIRCASE
@@ -28,10 +32,10 @@ meas tran v2m avg v(vout) from=68u to=70u
 meas tran v3m avg v(vout) from=78u to=80u
 meas tran v4m avg v(vout) from=88u to=90u
 meas tran v5m avg v(vout) from=98u to=100u
-meas tran vdeg avg v(xdut.xcore.xbias.sdeg) from=38u to=40u
+meas tran vdeg avg v(xcore.xbias.sdeg) from=38u to=40u
 * AMPLIFIER HEADROOM
-let mirror_vsd = v(vin) - v(xdut.gate)
-let pair_vds = v(xdut.gate) - v(xdut.xcore.xota.tail)
+let mirror_vsd = v(vin) - v(gate)
+let pair_vds = v(gate) - v(xcore.xota.tail)
 meas tran mirror_vsd_50u avg mirror_vsd from=38u to=40u
 meas tran mirror_vsd_5m avg mirror_vsd from=98u to=100u
 meas tran pair_vds_50u avg pair_vds from=38u to=40u

@@ -11,9 +11,13 @@ vreference reference 0 pwl(0 0 {ramp} 0.9)
 rreference reference vref 1k
 
 * REGULATOR, RAIL AND RESISTIVE LOAD
-* a resistor, since a current source would drive vout far below ground while vin is low
-xdut vin 0 vref vout kisal_ldo
+* The cells of kisal_ldo are placed here and connected as there, because signoff renames
+* a probe into the extracted core only below an instance in the deck itself.
+xcore vin 0 vref fb gate vout kisal_core
+xpass vin gate vout kisal_pass
+xdiv vout fb 0 kisal_divider
 xrail vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
+* a resistor, since a current source would drive vout far below ground while vin is low
 rload vout 0 {1.35 / iload}
 
 .control
@@ -22,7 +26,7 @@ let stop = ramp_time + 50u
 let settled = stop - 5u
 tran 10n $&stop
 meas tran vend avg v(vout) from=$&settled to=$&stop
-meas tran vdeg avg v(xdut.xcore.xbias.sdeg) from=$&settled to=$&stop
+meas tran vdeg avg v(xcore.xbias.sdeg) from=$&settled to=$&stop
 meas tran peak_v max v(vout)
 let bias_ua = vdeg / 19.65e3 * 1e6
 * A regulator that never comes up is written out too, so its settle time reads as

@@ -6,8 +6,4 @@
 xcore vin vss vref fb gate vout kisal_core
 xpass vin gate vout kisal_pass
 xdiv vout fb vss kisal_divider
-
-* WIRE ESTIMATE
-* the gate net runs from the core to the pass array
-cw1 gate vss 50f
 .ends kisal_ldo
