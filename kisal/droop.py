@@ -11,13 +11,14 @@ import numpy as np
 from .admissible import Admissible, aligned_step
 from .fit import fit_step_response
 from .measure import droop, read_wrdata, worst
+from .netlist import read_netlist
 from .pwl import needed_breakpoints, read_pwl, write_pwl
 from .search import model_droop, worst_case
 
-ROOT = Path(__file__).resolve().parent.parent
-REGULATOR = ROOT / "circuit" / "kisal_ldo.sp"
-BIAS_NODE = "xdut.xcore.xbias.sdeg"
-VECTORS = ("time", "v(vout)", f"v({BIAS_NODE})")
+# TOP LEVEL
+# the leaf cells, placed as kisal_ldo connects them
+CELLS = {"xcore": "kisal_core", "xpass": "kisal_pass", "xdiv": "kisal_divider"}
+BIAS_NET = "xcore.xbias.sdeg"   # by its schematic name
 
 # ALIVE CHECK
 NOMINAL = 1.35                  # V
@@ -63,6 +64,7 @@ class Corner:
     header: Path
     netlist: Path
     folder: Path
+    bias_node: str              # BIAS_NET as the netlist names it
 
 
 def corner_from(environment) -> Corner:
@@ -91,8 +93,28 @@ def corner_from(environment) -> Corner:
     vdd = number("SIGNOFF_VDD")
     if not 1.0 < vdd < 2.5:
         raise BenchError(f"SIGNOFF_VDD of {vdd} V is no supply of this regulator")
+    netlist = existing("SIGNOFF_NETLIST")
     return Corner(text("SIGNOFF_CORNER"), vdd, number("SIGNOFF_TEMP"), existing("SIGNOFF_HEADER"),
-                  existing("SIGNOFF_NETLIST"), existing("SIGNOFF_DIR", folder=True))
+                  netlist, existing("SIGNOFF_DIR", folder=True), inner_net(netlist, BIAS_NET))
+
+
+def inner_net(netlist: Path, net: str) -> str:
+    """An inner net by the name that the netlist gives it.
+
+    A schematic cell keeps its hierarchy (xcore.xbias.sdeg). An extracted one is flat
+    (xcore.xbias_sdeg), and under a layout fault only the labelled flat names are left.
+    """
+    instance, *path = net.lower().split(".")
+    cell = CELLS[instance]
+    found = read_netlist(netlist)
+    if cell not in found.subcircuits:
+        raise BenchError(f"SIGNOFF_NETLIST {netlist} holds no subcircuit {cell}")
+    if found.reaches(cell, path):
+        return net
+    flat = "_".join(path)
+    if flat in found.subcircuits[cell].nets:
+        return f"{instance}.{flat}"
+    raise BenchError(f"SIGNOFF_NETLIST {netlist} holds neither {net} nor {instance}.{flat}")
 
 
 # DECKS
@@ -113,11 +135,12 @@ def write_load(path, points) -> Path:
 
 
 def write_deck(corner: Corner, name: str, load: Path, stop: float) -> Path:
+    # kisal_ldo.sp is left out, because it would bring the schematic core back over an
+    # extracted one. signoff never rewrites these decks.
     deck = corner.folder / f"droop_{name}.sp"
     deck.write_text(f"""KISAL droop, {name} load at corner {corner.name}
 .include "{corner.header}"
 .include "{corner.netlist}"
-.include "{REGULATOR}"
 
 * SUPPLY AND REFERENCE
 vsupply supply 0 pwl(0 0 {RAMP:.6e} {corner.vdd:.6g})
@@ -126,7 +149,9 @@ vreference reference 0 pwl(0 0 {RAMP:.6e} 0.9)
 rreference reference vref 1k
 
 * REGULATOR AND RAIL
-xdut vin 0 vref vout kisal_ldo
+xcore vin 0 vref fb gate vout kisal_core
+xpass vin gate vout kisal_pass
+xdiv vout fb 0 kisal_divider
 xrail vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
 
 * LOAD
@@ -136,9 +161,9 @@ xrail vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) v({BIAS_NODE})
+save v(vout) v({corner.bias_node})
 tran {MAX_STEP:.6e} {stop:.9e} {START - REST:.9e} {MAX_STEP:.6e}
-wrdata {waveform_of(deck).name} v(vout) v({BIAS_NODE})
+wrdata {waveform_of(deck).name} v(vout) v({corner.bias_node})
 .endc
 .end
 """)
@@ -147,6 +172,10 @@ wrdata {waveform_of(deck).name} v(vout) v({BIAS_NODE})
 
 def waveform_of(deck: Path) -> Path:
     return deck.with_suffix(".txt")
+
+
+def vectors(bias_node: str) -> tuple:
+    return ("time", "v(vout)", f"v({bias_node})")
 
 
 # NGSPICE
@@ -182,8 +211,8 @@ class Waveform:
     bias: np.ndarray            # A through rs
 
 
-def read_waveform(path, stop: float) -> Waveform:
-    table = read_wrdata(path, names=VECTORS)
+def read_waveform(path, stop: float, bias_node: str) -> Waveform:
+    table = read_wrdata(path, names=vectors(bias_node))
     times = table[:, 0]
     if len(times) < 3 or np.any(np.diff(times) <= 0):
         raise BenchError(f"{path}: time does not increase")
@@ -210,7 +239,7 @@ def transient(corner: Corner, name: str, points, stop: float, simulate) -> Wavef
     load = write_load(corner.folder / f"droop_{name}_load.sp", points)
     deck = write_deck(corner, name, load, stop)
     check_log(simulate(deck), corner.temp, deck)
-    waveform = read_waveform(waveform_of(deck), stop)
+    waveform = read_waveform(waveform_of(deck), stop, corner.bias_node)
     check_alive(waveform, name)
     return waveform
 

@@ -14,6 +14,7 @@ from kisal.pwl import read_pwl
 
 CASES = Path(__file__).parent / "cases"
 LOG = (CASES / "droop_log_ok.log").read_text()
+BIAS = "xcore.xbias.sdeg"
 
 
 # STAND-IN REGULATOR
@@ -45,7 +46,8 @@ class Regulator:
             current = np.interp(times, *read_pwl(load))
             vout = self.level + simulate(self.model, current - 2e-3, 1e-9).output
             rows = [f"{t:.10e} {v:.10e} {self.bias * droop.BIAS_RESISTOR:.10e}" for t, v in zip(times, vout)]
-            droop.waveform_of(deck).write_text(" ".join(droop.VECTORS) + "\n" + "\n".join(rows) + "\n")
+            header = "time " + re.search(r"(?m)^wrdata \S+ (.*)$", text)[1]
+            droop.waveform_of(deck).write_text(header + "\n" + "\n".join(rows) + "\n")
         return self.log
 
 
@@ -56,7 +58,7 @@ def loads(folder):
 @pytest.fixture
 def environment(tmp_path):
     (tmp_path / "header.spice").write_text(".temp 27\n.param vdd=1.8\n")
-    (tmp_path / "cells.spice").write_text("* cells\n")
+    (tmp_path / "cells.spice").write_text((CASES / "netlist_schematic.spice").read_text())
     run = tmp_path / "run"
     run.mkdir()
     return {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
@@ -98,7 +100,7 @@ def step_droop(model, change=2e-3, edge=10e-9):
 
 def test_corner_reads_every_variable(environment):
     corner = droop.corner_from(environment)
-    assert (corner.name, corner.vdd, corner.temp) == ("tt", 1.8, 27.0)
+    assert (corner.name, corner.vdd, corner.temp, corner.bias_node) == ("tt", 1.8, 27.0, BIAS)
     assert corner.header == Path(environment["SIGNOFF_HEADER"])
     assert corner.netlist == Path(environment["SIGNOFF_NETLIST"])
     assert corner.folder == Path(environment["SIGNOFF_DIR"])
@@ -124,14 +126,48 @@ def test_corner_folder_must_be_a_folder(environment):
         droop.corner_from(environment)
 
 
+# INNER NETS
+
+@pytest.mark.parametrize("netlist, name", [
+    ("netlist_schematic.spice", "xcore.xbias.sdeg"), ("netlist_flat.spice", "xcore.xbias_sdeg")])
+def test_inner_net_takes_the_netlist_name(netlist, name):
+    assert droop.inner_net(CASES / netlist, BIAS) == name
+
+
+def test_inner_net_missing_from_the_netlist_fails(tmp_path):
+    with pytest.raises(BenchError, match=r"neither xcore\.xbias\.sdeg nor xcore\.xbias_sdeg"):
+        droop.inner_net(CASES / "netlist_unlabelled.spice", BIAS)
+    (tmp_path / "cells.spice").write_text(".subckt kisal_pass vin gate out\n.ends kisal_pass\n")
+    with pytest.raises(BenchError, match="no subcircuit kisal_core"):
+        droop.inner_net(tmp_path / "cells.spice", BIAS)
+
+
+def test_flat_netlist_reaches_the_decks(environment, tmp_path):
+    environment["SIGNOFF_NETLIST"] = str(CASES / "netlist_flat.spice")
+    corner = droop.corner_from(environment)
+    load = droop.write_load(tmp_path / "load.sp", droop.wake_points(2e-3))
+    text = droop.write_deck(corner, "seed", load, 27.51e-6).read_text()
+    assert re.search(r"(?m)^save v\(vout\) v\(xcore\.xbias_sdeg\)$", text)
+    assert re.search(r"(?m)^wrdata \S+ v\(vout\) v\(xcore\.xbias_sdeg\)$", text)
+    assert figures(droop.bench(corner, Regulator(rail_model())))["step_mv"] > 0
+
+
+def test_main_fails_on_an_unlabelled_net(environment, capsys):
+    environment["SIGNOFF_NETLIST"] = str(CASES / "netlist_unlabelled.spice")
+    assert droop.main(environment) == 1
+    output = capsys.readouterr()
+    assert output.out == "" and "xcore.xbias_sdeg" in output.err
+
+
 # DECKS
 
-def test_deck_includes_the_netlist_before_the_regulator(corner):
+def test_deck_includes_the_netlist_and_places_the_leaf_cells(corner):
     load = droop.write_load(corner.folder / "load.sp", droop.wake_points(2e-3))
     text = droop.write_deck(corner, "seed", load, 27.51e-6).read_text()
     includes = re.findall(r'(?m)^\.include "(.*)"$', text)
-    assert includes == [str(corner.header), str(corner.netlist), str(droop.REGULATOR), str(load.resolve())]
-    assert droop.REGULATOR.is_absolute() and droop.REGULATOR.is_file()
+    assert includes == [str(corner.header), str(corner.netlist), str(load.resolve())]
+    assert set(re.findall(r"(?m)^(x\w+) .* (kisal_\w+)$", text)) == set(droop.CELLS.items())
+    assert re.search(r"(?m)^wrdata \S+ v\(vout\) v\(xcore\.xbias\.sdeg\)$", text)
     assert "set num_threads=1" in text
     assert re.search(r"(?m)^vsupply supply 0 pwl\(0 0 1\.000000e-05 1\.8\)$", text)
     assert re.search(r"(?m)^rsupply supply vin 1$", text) and re.search(r"(?m)^rreference reference vref 1k$", text)
@@ -158,7 +194,7 @@ def test_clean_log_passes():
 
 @pytest.mark.parametrize("text, reason", [
     ((CASES / "droop_log_timestep.log").read_text(), "Timestep too small"),
-    (LOG.replace("Using SPARSE", "Error: unknown subckt: xdut vin 0 vref vout kisal_ldo\nUsing SPARSE"), "unknown subckt"),
+    (LOG.replace("Using SPARSE", "Error: unknown subckt: xdiv vout fb 0 kisal_divider\nUsing SPARSE"), "unknown subckt"),
     (LOG.replace("Doing analysis at TEMP = 27.000000", "Doing analysis at TEMP = 85.000000"), "not at the corner"),
     (LOG.replace("Doing analysis", "Skipping analysis"), "no analysis"),
     ("", "no analysis")])
@@ -183,7 +219,7 @@ def test_ngspice_runs_a_deck_and_fails_on_a_broken_one(tmp_path):
 def write_waveform(path, vout=lambda t: np.full_like(t, 1.35), bias=3e-6, start=24e-6, stop=27.51e-6):
     times = np.linspace(start, stop, round((stop - start) / 1e-9) + 1)
     rows = [f"{t:.10e} {v:.10e} {bias * 19.65e3:.10e}" for t, v in zip(times, vout(times))]
-    path.write_text(" ".join(droop.VECTORS) + "\n" + "\n".join(rows) + "\n")
+    path.write_text(" ".join(droop.vectors(BIAS)) + "\n" + "\n".join(rows) + "\n")
     return path
 
 
@@ -192,7 +228,7 @@ def dip(depth, at, width=20e-9):
 
 
 def test_droop_of_a_known_dip(tmp_path):
-    waveform = droop.read_waveform(write_waveform(tmp_path / "w.txt", dip(0.0625, 26.9e-6)), 27.51e-6)
+    waveform = droop.read_waveform(write_waveform(tmp_path / "w.txt", dip(0.0625, 26.9e-6)), 27.51e-6, BIAS)
     droop.check_alive(waveform, "seed")
     assert droop.pattern_droop(waveform, 2e-6, "seed") == pytest.approx(0.0625, abs=1e-9)
     assert waveform.bias[0] == pytest.approx(3e-6, rel=1e-9)
@@ -200,26 +236,26 @@ def test_droop_of_a_known_dip(tmp_path):
 
 def test_dip_in_the_hold_counts(tmp_path):
     shape = lambda t: dip(0.03, 26.9e-6)(t) + dip(0.045, 27.3e-6)(t) - 1.35
-    waveform = droop.read_waveform(write_waveform(tmp_path / "w.txt", shape), 27.51e-6)
+    waveform = droop.read_waveform(write_waveform(tmp_path / "w.txt", shape), 27.51e-6, BIAS)
     assert droop.pattern_droop(waveform, 2e-6, "seed") == pytest.approx(0.045, abs=1e-9)
 
 
 @pytest.mark.parametrize("outside", [24.5e-6, 27.6e-6])
 def test_dips_outside_the_window_do_not_count(tmp_path, outside):
     shape = lambda t: dip(0.03, 26.9e-6)(t) + dip(0.2, outside)(t) - 1.35
-    waveform = droop.read_waveform(write_waveform(tmp_path / "w.txt", shape, stop=27.7e-6), 27.51e-6)
+    waveform = droop.read_waveform(write_waveform(tmp_path / "w.txt", shape, stop=27.7e-6), 27.51e-6, BIAS)
     assert droop.pattern_droop(waveform, 2e-6, "seed") == pytest.approx(0.03, abs=1e-9)
 
 
 def test_output_still_falling_at_the_window_end_is_undecided(tmp_path):
     falling = lambda t: 1.35 - 0.05 * np.clip((t - 25e-6) / 2.5e-6, 0, None)
-    waveform = droop.read_waveform(write_waveform(tmp_path / "w.txt", falling), 27.51e-6)
+    waveform = droop.read_waveform(write_waveform(tmp_path / "w.txt", falling), 27.51e-6, BIAS)
     with pytest.raises(BenchError, match="undecided"):
         droop.pattern_droop(waveform, 2e-6, "seed")
 
 
 def test_an_overshoot_is_no_droop(tmp_path):
-    waveform = droop.read_waveform(write_waveform(tmp_path / "w.txt", lambda t: 2.7 - dip(0.05, 26e-6)(t)), 27.51e-6)
+    waveform = droop.read_waveform(write_waveform(tmp_path / "w.txt", lambda t: 2.7 - dip(0.05, 26e-6)(t)), 27.51e-6, BIAS)
     with pytest.raises(BenchError, match="no droop"):
         droop.pattern_droop(waveform, 2e-6, "seed")
 
@@ -230,28 +266,28 @@ def test_an_overshoot_is_no_droop(tmp_path):
 def test_dead_regulator_fails(tmp_path, level, bias, reason):
     path = write_waveform(tmp_path / "w.txt", lambda t: np.full_like(t, level), bias=bias)
     with pytest.raises(BenchError, match=reason):
-        droop.check_alive(droop.read_waveform(path, 27.51e-6), "seed")
+        droop.check_alive(droop.read_waveform(path, 27.51e-6, BIAS), "seed")
 
 
 def test_output_not_at_rest_fails(tmp_path):
     drifting = lambda t: 1.35 + 2e3 * (t - 25e-6)
     with pytest.raises(BenchError, match="not at rest"):
-        droop.check_alive(droop.read_waveform(write_waveform(tmp_path / "w.txt", drifting), 27.51e-6), "seed")
+        droop.check_alive(droop.read_waveform(write_waveform(tmp_path / "w.txt", drifting), 27.51e-6, BIAS), "seed")
 
 
 def test_missing_garbled_or_short_waveform_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
-        droop.read_waveform(tmp_path / "none.txt", 27.51e-6)
+        droop.read_waveform(tmp_path / "none.txt", 27.51e-6, BIAS)
     with pytest.raises(ValueError, match="not numeric"):
-        droop.read_waveform(CASES / "droop_wrdata_garbled.txt", 24.003e-6)
+        droop.read_waveform(CASES / "droop_wrdata_garbled.txt", 24.003e-6, BIAS)
     with pytest.raises(BenchError, match="short of"):
-        droop.read_waveform(write_waveform(tmp_path / "short.txt", stop=27e-6), 27.51e-6)
+        droop.read_waveform(write_waveform(tmp_path / "short.txt", stop=27e-6), 27.51e-6, BIAS)
     with pytest.raises(BenchError, match="short of"):
-        droop.read_waveform(write_waveform(tmp_path / "late.txt", start=24.5e-6), 27.51e-6)
+        droop.read_waveform(write_waveform(tmp_path / "late.txt", start=24.5e-6), 27.51e-6, BIAS)
     path = write_waveform(tmp_path / "renamed.txt")
     path.write_text(path.read_text().replace("v(vout)", "v(out)", 1))
     with pytest.raises(ValueError, match="header"):
-        droop.read_waveform(path, 27.51e-6)
+        droop.read_waveform(path, 27.51e-6, BIAS)
 
 
 # WORST OF THE SEARCHED PATTERNS
