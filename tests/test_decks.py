@@ -1,0 +1,117 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from kisal import droop
+from kisal.netlist import GROUND, cards, is_short, nodes, read_netlist, subcircuit_of
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+REGULATOR = ROOT / "circuit" / "kisal_ldo.sp"
+DECKS = sorted((ROOT / "benches").glob("*.sp"))
+CELLS = ("kisal_core", "kisal_pass", "kisal_divider", "kisal_ldo")
+TOP_NETS = {"vss": "0"}         # kisal_ldo's ports as a deck names them
+
+
+# LEAF-CELL CONNECTIONS
+
+def joined(statements):
+    """A function giving each net the name of its group, where 0 V sources join nets."""
+    parent = {}
+
+    def find(net):
+        net = "0" if net in GROUND else net
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+
+    for card in statements:
+        if is_short(card):
+            first, second = (find(net) for net in nodes(card))
+            if first != second:
+                parent[first] = second
+    return find
+
+
+def placements(statements, find) -> dict:
+    return {card[0]: (subcircuit_of(card), [find(net) for net in nodes(card)])
+            for card in statements if card[0].startswith("x") and subcircuit_of(card) in CELLS}
+
+
+def differences(deck: Path) -> list:
+    """Where the deck's top level places the leaf cells otherwise than kisal_ldo does."""
+    statements = read_netlist(deck, title=True).top
+    find = joined(statements)
+    regulator = read_netlist(REGULATOR).subcircuits["kisal_ldo"]
+    expected = placements(regulator.cards, lambda net: find(TOP_NETS.get(net, net)))
+    found = placements(statements, find)
+    return [f"{name}: {found.get(name)} where kisal_ldo has {expected.get(name)}"
+            for name in sorted(set(expected) | set(found)) if found.get(name) != expected.get(name)]
+
+
+def test_regulator_holds_only_the_leaf_cells():
+    regulator = read_netlist(REGULATOR).subcircuits["kisal_ldo"]
+    assert {card[0]: subcircuit_of(card) for card in regulator.cards} == {
+        "xcore": "kisal_core", "xpass": "kisal_pass", "xdiv": "kisal_divider"}
+    assert regulator.ports == ["vin", "vss", "vref", "vout"]
+
+
+@pytest.mark.parametrize("deck", DECKS, ids=lambda path: path.stem)
+def test_deck_places_the_leaf_cells_as_the_regulator(deck):
+    assert differences(deck) == []
+    assert re.search(r"(?m)^\.include \.\./circuit/kisal_ldo\.sp$", deck.read_text())
+
+
+def test_deck_has_no_wrapper_or_gate_wire_of_its_own():
+    for deck in DECKS:
+        text = deck.read_text()
+        assert "xdut" not in text, deck.name
+        assert not re.search(r"(?m)^c\w* gate ", text), deck.name
+
+
+def test_droop_deck_places_the_leaf_cells_as_the_regulator(tmp_path):
+    corner = droop.Corner("tt", 1.8, 27.0, tmp_path / "header.spice", CASES / "netlist_schematic.spice", tmp_path,
+                          "xcore.xbias.sdeg")
+    load = droop.write_load(tmp_path / "load.sp", droop.wake_points(2e-3))
+    assert differences(droop.write_deck(corner, "seed", load, 27.51e-6)) == []
+
+
+def test_swapped_inputs_are_found():
+    assert differences(CASES / "deck_inputs_swapped.sp") == [
+        "xcore: ('kisal_core', ['vin', '0', 'fb', 'vref', 'gate', 'vout']) "
+        "where kisal_ldo has ('kisal_core', ['vin', '0', 'vref', 'fb', 'gate', 'vout'])"]
+
+
+@pytest.mark.parametrize("deck, old, new, name", [
+    ("loop", "vprobe gate drive dc 0 ac 0", "vprobe gate drive dc 10m ac 0", "xcore"),
+    ("loop", "vprobe gate drive dc 0 ac 0", "vprobe gate drive pwl(0 0 1u 0)", "xcore"),
+    ("regulation", "xdiv vout fb 0 kisal_divider", "xdiv vout fb vin kisal_divider", "xdiv"),
+    ("regulation", "xdiv vout fb 0 kisal_divider\n", "", "xdiv"),
+    ("psrr", "xrail", "xdut vin 0 vref vout kisal_ldo\nxrail", "xdut")])
+def test_wrong_connection_is_found(tmp_path, deck, old, new, name):
+    text = (ROOT / "benches" / f"{deck}.sp").read_text()
+    assert old in text
+    broken = tmp_path / f"{deck}.sp"
+    broken.write_text(text.replace(old, new, 1))
+    assert [line.split(":")[0] for line in differences(broken)] == [name]
+
+
+# SPICE READER
+
+def test_cards_join_continuations_and_drop_comments_and_control():
+    text = ("title\n* comment\nxcore vin 0 vref fb gate vout kisal_core $ the core\n"
+            "rload vout 0 { 1.35 / iload }\n.ic v(gate)={vdd}\n+ v(vout) = 0\n.control\ntran 1n 1u\n.endc\n")
+    assert cards(text, title=True) == [
+        ["xcore", "vin", "0", "vref", "fb", "gate", "vout", "kisal_core"],
+        ["rload", "vout", "0", "{1.35/iload}"],
+        [".ic", "v(gate)={vdd}", "v(vout)=0"]]
+
+
+@pytest.mark.parametrize("line, short", [
+    ("vprobe gate drive dc 0 ac 0", True), ("vprobe gate drive 0", True), ("vprobe gate drive", True),
+    ("vprobe gate drive ac 1", True), ("vprobe gate drive 0v", True), ("vprobe gate drive dc 1m", False),
+    ("vsupply supply 0 {vdd}", False), ("vsupply supply 0 dc 0 pwl(0 0 10u 1.8)", False),
+    ("iprobe 0 drive dc 0 ac 0", False), ("rprobe gate drive 0", False)])
+def test_short_is_a_voltage_source_at_zero(line, short):
+    assert is_short(cards(line)[0]) is short
