@@ -14,8 +14,10 @@ xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=
 xmld diode diode vin vin sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xmlo out diode vin vin sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
-* WIRE ESTIMATE
-cw1 tail vss 5f
-cw2 diode vss 5f
-cw3 out vss 10f
+* DUMMIES
+* end fingers of the two pair rows, one unit finger each: gate on vss, drain and source on the end strip
+xmdo1 out vss out vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmdo2 out vss out vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmdd1 diode vss diode vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmdd2 diode vss diode vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends kisal_ota
