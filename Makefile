@@ -1,4 +1,5 @@
 PYTHON := build/venv/bin/python
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= regulation
 CORNER ?= tt
@@ -7,7 +8,7 @@ AT ?=
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup signoff unit test sim records clean
+.PHONY: all setup gds layout-png signoff unit test sim records clean
 
 all: signoff
 
@@ -19,9 +20,21 @@ build/venv/.installed: requirements.txt
 	$(PYTHON) -m pip install --disable-pip-version-check --no-cache-dir -q -r requirements.txt
 	touch $@
 
+# LAYOUT
+# The kit's PCells do not load here, so the core is drawn from rectangles by klayout's own Python.
+gds: build/gds/kisal_core.gds
+
+build/gds/kisal_core.gds: layout/kisal_core.py
+	$(LAYOUT_PYTHON) layout/kisal_core.py
+
+layout-png: doc/kisal_core_layout.png
+
+doc/kisal_core_layout.png: build/gds/kisal_core.gds layout/render.py
+	$(LAYOUT_PYTHON) layout/render.py
+
 # SIGN-OFF
 # Every configuration runs even when one fails, and the verdicts decide the exit status.
-signoff: setup
+signoff: setup gds
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	  name=$$(basename $$config .toml); \
