@@ -1,5 +1,6 @@
 .subckt kisal_pass vin gate out
-* lvt for gate headroom at 5 mA when slow. At l 0.35 it leaks more than the 120 uA
-* minimum load at fast, so l is 0.5. 1000 um keeps gm/gds near 6 at 5 mA, 270 mV, slow
-xmpass out gate vin vin sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.5 nf=100 ad=145 as=147.9 pd=1029 ps=1049.6
+* lvt for gate headroom at 5 mA when slow. At l 0.5 the device leaks past the 134 uA of light
+* load at fs and 85 C, and the mirror leaves saturation, so l is 0.6. W 1300 um holds PSRR at
+* slow and 85 C, where the device is near triode at 5 mA
+xmpass out gate vin vin sky130_fd_pr__pfet_01v8_lvt w=1300 l=0.6 nf=100 ad=188.5 as=192.3 pd=1329 ps=1355.6
 .ends kisal_pass
