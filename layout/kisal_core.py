@@ -17,7 +17,7 @@ XMT = (80, 2, 8)
 XMLD = (40, 2, 4)
 XMLO = (40, 2, 4)
 XRS = (1.41, 84)  # w, l
-XRZ = (1.41, 9)
+XRZ = (1.41, 6)
 XCC = (67, 67)  # top plate on mid, bottom plate on out
 
 OUTPUT = "build/gds/kisal_core.gds"
