@@ -41,9 +41,10 @@ meas tran mirror_vsd_5m avg mirror_vsd from=98u to=100u
 meas tran pair_vds_50u avg pair_vds from=38u to=40u
 meas tran pair_vds_5m avg pair_vds from=98u to=100u
 * ALIVE CHECK
-* bias current from the drop on rs at its nominal 19.65 kohm
+* Only the bias is checked, so that an output outside the band is printed as the miss it is.
+* The bias current comes from the drop on rs at its nominal 19.65 kohm.
 let bias_ua = vdeg / 19.65e3 * 1e6
-let alive = abs(v50u - 1.35) lt 0.0405 and bias_ua gt 1 and bias_ua lt 10
+let alive = bias_ua gt 1 and bias_ua lt 10
 if alive
   let errors = abs(vector(7))
   let errors[0] = abs(v50u - 1.35)
@@ -56,7 +57,7 @@ if alive
   let error_pct = vecmax(errors) / 1.35 * 100
   print error_pct bias_ua
 else
-  echo "regulator not alive: vout $&v50u V, bias $&bias_ua uA"
+  echo "bias not alive: $&bias_ua uA, vout $&v50u V"
 end
 .endc
 .end
