@@ -126,3 +126,78 @@ Cases of the second review
      - Project row ``psrr_slow_hot`` at slow, 1.62 V, 85 C. The gm/gds of the pass device is
        printed there too (2.7), and PSRR rather than gm/gds is the row.
      - Psrr bench at slow and 85 C: 40.3 dB. The other crossings are on the pending list.
+
+Findings of the review after the first cut
+------------------------------------------
+
+These cases came from a sweep of the first cut at 24 crossings and a review of the revised plan.
+Figures are from the extracted core with the schematic pass device and divider, from
+``signoff run signoff/kisal_crossings.toml`` and ``make crossings``
+(``doc/records/crossings.txt``), unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R11
+     - Phase margin at 50 uA below 45 degrees with slow transistors, low passives and 85 C
+       (42.5 degrees at 1.98 V), and 44.2 degrees at tt with low passives.
+     - serious, measured
+     - Rz at 9 um first, then a lead capacitor across the divider's top leg (70 x 70 um MIM,
+       about 9.8 pF) with Rz at 6 um and the pass device at 1300/0.6. The attempts are in the
+       failure notes.
+     - Row ``phase_margin_crossings`` at nine crossings: 48.33 degrees at 50 uA
+       (ss_198_hot_low). Droop row at every corner: 102.5 mV at fast, and 107.0 mV at
+       fs_198_hot_low in the crossing record.
+   * - R12
+     - The pass device leaks past the light load at fs, 1.98 V, 85 C, so the gate sits 0.12 V
+       from vin and the output error is 2.70%, with 91 of 100 mismatch samples in band.
+     - serious, measured
+     - Pass device at l = 0.6 um (1300 um wide to hold PSRR). The gate now sits 0.15 V from vin.
+     - Row ``regulation_crossings``: 1.91% at fs_198_hot_low. Row ``mismatch_fs_hot`` (100
+       fixed seeds, 50 uA): 1.00.
+   * - R13
+     - Inner-net probes through an included top level are not renamed once the core is
+       extracted, and the droop command brought the schematic core back over the extracted one.
+     - fatal as planned
+     - Every deck places ``xcore``, ``xpass`` and ``xdiv`` at its top level and probes from
+       ``xcore``. The droop command includes only the sign-off netlist and finds the bias net
+       under its schematic or flat name. The probed nets are labelled in the layout.
+     - Every bench runs on the extracted core at tt, slow and fast (``signoff run
+       signoff/kisal.toml``). Unit tests ``tests/test_decks.py`` (each deck's connection
+       against ``kisal_ldo.sp``, and a wrong deck that must be rejected) and the lookup tests
+       in ``tests/test_droop.py`` (schematic name, flat name, neither).
+   * - R14
+     - Faults planted in the core's schematic reach no simulation once the core is drawn.
+     - fatal for the faults check
+     - The start-up slip is a patch of ``layout/kisal_core.py`` that straps the injector's gate
+       to vss, and the circuit fault is a divider dummy strapped to the feedback tap in the
+       schematic divider.
+     - Faults check: LVS in ``signoff/kisal_core.toml`` catches the layout patch, and row
+       ``startup`` in ``signoff/kisal.toml`` catches the divider patch (the output settles
+       near 1.75 V).
+   * - R15
+     - A folded Rs simulates 4 to 7% high, because every segment adds two contact heads.
+     - serious
+     - Rs is drawn as one straight 84 um strip with a dummy strip on each side.
+     - Bias current from the regulation bench, extracted against schematic: 2.841 against
+       2.841 uA at tt, 2.192 against 2.206 at slow, 3.469 against 3.455 at fast.
+   * - R16
+     - More pass current at light load cannot buy the missing phase margin inside the
+       quiescent limit.
+     - serious as a plan
+     - Dropped as a lever. The divider stays at 84 uA.
+     - As R11. Quiescent row at tt: 113.6 uA.
+   * - R17
+     - A longer Rz trades light-load margin for heavy-load margin, because its pole with Cgate
+       falls onto the 5 mA local-loop crossing.
+     - serious, measured
+     - Rz at 6 um with the larger pass device, so that the lead capacitor, not Rz, gives the
+       light-load phase.
+     - Row ``phase_margin_crossings`` at 5 mA: 48.46 degrees at ss_198_cold_high, 51.21 at
+       ff_198_cold_low.

@@ -67,3 +67,236 @@ Overshoot at start-up from a fast supply ramp
   1.88 V at 95 ns), so the pass device is well on and charges the 200 pF rail past its set
   point. The 50 uA load and the divider then discharge it slowly.
 - Fix: none yet. It is listed as open until a soft start or a faster gate pull-up is chosen.
+
+Light-load phase margin below 45 degrees at the crossings
+---------------------------------------------------------
+
+- Seen: loop bench at the crossings of ``signoff/kisal_crossings.toml``, 50 uA, with Rz at 4 um
+  (about 1.2 kohm): 42.5 degrees at ss, 1.98 V, 85 C with low passives, 44.2 at tt with low
+  passives. The locked corners never pair low passives with slow transistors when hot.
+- Cause: low passives raise the UGF (gm1 follows 1/Rs and Cc is low) while the light-load output
+  pole stays where the pass device's current puts it.
+- Fix: Rz at 9 um (about 2.3 kohm), whose left-half-plane zero sits near the light-load UGF. It
+  gave 46.25 degrees at 50 uA (ss_198_hot_low) and 47.41 at 5 mA (ss_198_cold_high), from
+  ``signoff sim signoff/kisal_crossings.toml loop --corner <all nine> --at iload=50u,5m`` on the
+  schematic. The window was then widened as below.
+
+Widening the light-load window
+------------------------------
+
+We looked for 2 degrees of phase margin over 45 at both load ends and 0.5 dB of PSRR over 40 dB
+at every crossing, starting from Rz at 9 um. Each attempt was one copy of the schematic (core wire
+estimates still in place) with only the listed edits, run with ``signoff sim`` of the loop, psrr
+and regulation benches at the nine crossings and at tt, slow and fast, the quiescent bench at tt,
+the droop bench at fast, and the mismatch bench at fs_198_hot_low with 100 samples where a yield
+is given. PM is the worst over those twelve corners, PSRR is at ss_162_hot_high (the lowest in
+every attempt), and the error is at fs_198_hot_low and 50 uA. Quiescent current stayed at 113.6 to
+113.7 uA throughout. Cff is a cap_mim_m3_1 of the given side across the divider's top leg.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 14 14 8 8 12 14
+
+   * - #
+     - change from Rz at 9 um
+     - PM 50 uA (deg)
+     - PM 5 mA (deg)
+     - PSRR (dB)
+     - droop fast (mV)
+     - error fs hot (%)
+     - verdict
+   * - 0
+     - none
+     - 46.25 (ss_198_hot_low)
+     - 47.41 (ss_198_cold_high)
+     - 40.29
+     - 100.2
+     - 2.70, yield 0.91
+     - starting point
+   * - 1
+     - pass device 1000/0.55
+     - 45.28
+     - 46.39
+     - 39.86
+     - 106.3
+     - 1.95
+     - dropped, PSRR
+   * - 2
+     - pass device 1000/0.6
+     - 44.41
+     - 45.57
+     - 39.40
+     - 112.3
+     - 1.49, yield 1.00
+     - dropped, PSRR and PM
+   * - 3
+     - pass device 1000/0.7
+     - 42.86
+     - 44.37
+     - 38.43
+     - 124.4
+     - 0.99
+     - dropped, PSRR and PM
+   * - 4
+     - pass device 1200/0.5
+     - 46.07
+     - 44.75
+     - 41.24
+     - 99.9
+     - 3.21
+     - dropped, error and PM at 5 mA
+   * - 5
+     - Cff 30 um (1.8 pF)
+     - 47.97
+     - 47.95
+     - 40.29
+     - 96.4
+     - 2.70, yield 0.92
+     - dropped, PSRR margin and error unchanged
+   * - 6
+     - Cff 50 um
+     - 50.37
+     - 45.51
+     - 40.29
+     - 94.1
+     - 2.70
+     - dropped, PM at 5 mA
+   * - 7
+     - Cff 70 um
+     - 51.99
+     - 44.48
+     - 40.29
+     - 93.0
+     - 2.70
+     - dropped, PM at 5 mA
+   * - 8
+     - pass device 1200/0.6, Cff 35 um
+     - 46.34
+     - 43.06
+     - 40.52
+     - 107.8
+     - 1.79
+     - dropped, PM at 5 mA
+   * - 9
+     - pass device 1400/0.6, Cff 35 um
+     - 45.98
+     - 41.12
+     - 41.33
+     - 108.3
+     - 2.09
+     - dropped, PM at 5 mA
+   * - 10
+     - pass device 1200/0.55, Cff 30 um
+     - 46.72
+     - 44.44
+     - 40.90
+     - 102.4
+     - 2.34
+     - dropped, PM at 5 mA
+   * - 11
+     - pass device 1200/0.55, Cff 40 um
+     - 47.88
+     - 43.02
+     - 40.90
+     - 101.0
+     - 2.34
+     - dropped, PM at 5 mA
+   * - 12
+     - Cff 45 um, Rz 7 um
+     - 48.31
+     - 52.01
+     - 40.29
+     - 93.3
+     - 2.70
+     - dropped, PSRR margin and error unchanged
+   * - 13
+     - pass device 1200/0.55, Cff 55 um, Rz 6.5 um
+     - 47.98
+     - 49.35
+     - 40.90
+     - 97.3
+     - 2.34, yield 1.00
+     - runner-up, error
+   * - 14
+     - pass device 1300/0.6, Cff 65 um, Rz 6 um
+     - 47.52
+     - 48.83
+     - 40.96
+     - 102.0
+     - 1.94
+     - dropped for 15
+   * - 15
+     - pass device 1300/0.6, Cff 70 um, Rz 6 um
+     - 47.78
+     - 48.67
+     - 40.96
+     - 101.8
+     - 1.94, yield 1.00
+     - kept
+   * - 16
+     - mirror 80/2
+     - 45.46
+     - 47.82
+     - 39.96
+     - 101.4
+     - 1.72, yield 1.00
+     - dropped, PSRR and PM
+   * - 17
+     - 15 with the mirror at 80/2
+     - 47.05
+     - 48.90
+     - 40.69
+     - 103.1
+     - 1.16, yield 1.00
+     - dropped, costs 0.3 dB and 0.7 degrees for an error already in band
+
+- Cause of the narrow window: a longer pass device lowers its leakage at fs and 85 C (its threshold
+  rises with length), but costs about 0.9 dB of PSRR at slow and 85 C for each 0.1 um and lowers
+  both margins, while a wider one does the opposite. With a larger device the Rz·Cgate pole must
+  move back above the 5 mA local-loop crossing, so Rz has to shorten and loses its light-load zero.
+- Fix: attempt 15. The lead capacitor across the divider's top leg adds phase near the light-load
+  UGF without entering the local Miller loop, which does not pass through the divider. Its zero
+  sits at 1/2πRtopCff and its pole 1.5 times higher (the divider is 1:2), so the light-load margin
+  levels off near 48 degrees. Rtop is res_high_po and Cff a MIM, so the pair follows the UGF over
+  the passives. A sweep of Cff from 40 to 80 um and Rz from 5 to 7 um with the 1300/0.6 device
+  gave no better balance than 70 um and 6 um.
+- On the extracted core (``signoff run signoff/kisal_crossings.toml``) attempt 15 gives 48.33
+  degrees at 50 uA (ss_198_hot_low), 48.46 at 5 mA (ss_198_cold_high), 40.71 dB of PSRR
+  (ss_162_hot_high), 1.91% of error at fs_198_hot_low and 100 of 100 mismatch samples in band
+  there.
+
+Pass device leaks past the light load at fs and 85 C
+----------------------------------------------------
+
+- Seen: regulation bench at fs, 1.98 V, 85 C, low passives: 2.70% of output error at 50 uA with
+  the 1000/0.5 pass device, and 91 of 100 mismatch samples in band
+  (``signoff run signoff/kisal_crossings.toml``, row ``mismatch_fs_hot``).
+- Cause: the pass device still carries the 134 uA of light load at about 120 mV of Vsg, so the
+  gate sits 0.12 V from vin, the mirror's output leaves saturation and the amplifier's gain into
+  the gate falls to 9 dB (gain bench, fs_198_hot_low, 50 uA).
+- Fix: the pass device at 1300/0.6 (attempt 15 above). The mirror keeps 146 mV of Vsd at 50 uA,
+  the error falls to 1.91% and every mismatch sample is in band, on the extracted core. The three
+  attempts on this row alone were a longer pass device (1 to 3, which cost PSRR and margin one for
+  one), a longer and wider one (8, 9, 13 to 15) and a wider mirror (16, 17).
+
+Extraction adds the MIM's plate overlap a second time
+-----------------------------------------------------
+
+- Seen: psrr bench at slow and 85 C, 40.30 dB on the schematic and 40.06 dB on the extracted core,
+  with Rz at 9 um (``signoff sim signoff/kisal.toml psrr --corner slow --at temp=85``, with and
+  without ``--schematic``).
+- Cause: Magic's extraction puts 380 fF of met3 to met4 capacitance between the plates of Cc, in
+  parallel with the MIM device, whose model already holds the plate capacitance. Cc reads about
+  4% high, so the UGF and PSRR at 10 kHz read low.
+- Fix: none to the circuit, because the extracted netlist is the one that is signed off and the
+  error is on the safe side for PSRR. The PSRR margin was sought on the extracted core.
+
+A regulation miss read as a dead regulator
+------------------------------------------
+
+- Seen: attempt 4 above put the output 3.21% high at fs and 85 C, and the regulation bench printed
+  no ``error_pct`` but "regulator not alive", so the run was void rather than a miss with its
+  figure.
+- Cause: the bench's alive check required Vout within the band at 50 uA as well as a live bias.
+- Fix: the regulation bench now checks only the bias current before it prints, as the mismatch
+  bench does, so an output outside the band is printed and fails the row with its value.

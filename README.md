@@ -33,36 +33,71 @@ The error amplifier, the Miller capacitor with its nulling resistor and the bias
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (the core is not drawn yet),
-from one run of `make signoff` (`signoff run signoff/kisal.toml`) on 2026-12-24. The corners are
-tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high passives) and fast (ff, 1.98 V, 85 C, low
-passives).
+The core (bias, error amplifier, Cc and Rz) is drawn and extracted, and the pass device and the
+divider stay schematic. Every figure below is from that view, the extracted core with the schematic
+pass device and divider, and from the runs of 2026-12-24 named under the table. The corners are tt
+(1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high passives) and fast (ff, 1.98 V, 85 C, low passives).
+The crossings are the nine corners of `signoff/kisal_crossings.toml`, which set transistors,
+passives, supply and temperature apart.
 
-| row | limit | tt | slow | fast |
-|---|---|---|---|---|
-| output error, 50 uA to 5 mA | at most 3% | 0.24% | 0.16% | 1.16% |
-| droop under the searched pattern | at most 200 mV (stretch 150) | 84.7 mV | 70.0 mV | 97.2 mV |
-| searched droop less plain step droop | at least 0 mV | 0 | 0 | 0 |
-| phase margin at 50 uA | at least 45 degrees | (46.1) | 52.6 | 54.7 |
-| phase margin at 5 mA | at least 45 degrees | (69.2) | 75.0 | 68.4 |
-| PSRR at 10 kHz, 5 mA | at least 40 dB | 47.0 dB | 43.2 dB | 49.4 dB |
-| PSRR at 10 kHz, 5 mA, slow taken to 85 C (project row) | at least 40 dB | | 40.3 dB | |
-| mismatch yield, 100 samples, 5 mA | at least 0.97 | | 1.00 | |
-| quiescent current, no load | at most 120 uA | 113.6 uA | | |
-| start-up from a 10 us ramp, 50 uA and 5 mA | at most 30 us | 9.7 us | 9.7 us | 9.7 us |
-| start-up from a forced-off bias (project row) | at most 30 us | | 1.5 us | 0.5 us |
-| model droop against transistors | within 15% | not built | not built | not built |
+| row | limit | tt | slow | fast | worst crossing | run |
+|---|---|---|---|---|---|---|
+| output error, 50 uA to 5 mA | at most 3% | 0.22% | 0.16% | 0.84% | 1.91% (fs_198_hot_low) | A, B |
+| droop under the searched pattern | at most 200 mV (stretch 150) | 90.9 mV | 76.6 mV | 102.5 mV | 107.0 mV (fs_198_hot_low) | A, D |
+| searched droop less plain step droop | at least 0 mV | 0 | 0 | 0 | 0 at every crossing | A, D |
+| phase margin at 50 uA | at least 45 degrees | (51.6) | 57.2 | 55.0 | 48.3 (ss_198_hot_low) | A, B |
+| phase margin at 5 mA | at least 45 degrees | (53.5) | 58.4 | 54.0 | 48.5 (ss_198_cold_high) | A, B |
+| PSRR at 10 kHz, 5 mA | at least 40 dB | 46.9 dB | 43.2 dB | 49.3 dB | 40.7 dB (ss_162_hot_high) | A, B |
+| PSRR, slow taken to 85 C (project row) | at least 40 dB | | 40.7 dB | | | A |
+| mismatch yield, 100 samples | at least 0.97 | | 1.00 (5 mA) | | 1.00 (fs_198_hot_low, 50 uA) | A, B |
+| quiescent current, no load | at most 120 uA, at tt | 113.6 uA | | | (not a row there) | A |
+| start-up from a 10 us ramp, 50 uA and 5 mA | at most 30 us | 9.7 us | 9.7 us | 9.7 us | 9.7 us | A, D |
+| start-up from a forced-off bias (project row) | at most 30 us | | 1.6 us | 0.5 us | 1.4 us (ss_198_cold_high) | A, D |
+| amplifier gain into the pass gate, 5 mA (core alone) | at least 37.5 dB | 41.4 dB | 39.4 dB | 42.5 dB | 39.8 dB (ss_162_cold_low) | C, D |
+| model droop against transistors | within 15% | not built | not built | not built | | |
+
+- A: `signoff run signoff/kisal.toml` (SIGNOFF OPEN, only `model_agreement` open).
+- B: `signoff run signoff/kisal_crossings.toml` (SIGNOFF PASS).
+- C: `signoff run signoff/kisal_core.toml` (SIGNOFF PASS, with DRC in KLayout and Magic and LVS).
+- D: `make crossings`, outside CI (`doc/records/crossings.txt`).
 
 The phase margins at tt, in parentheses, are from `make sim BENCH=loop CORNER=tt AT=iload=50u`
-(and `5m`) and are not a row. The unity-gain frequency at 50 uA is 2.20 MHz at slow and
-2.50 MHz at fast. The searched pattern is one slew-limited step at every corner, as expected for
-an overdamped loop at 2 to 4 mA, so the excess over the aligned plain step is exactly zero. The
-linear seed model, fitted to each corner's small-step response, reads about 11% above the
-transistors.
+(and `5m`) and are not a row. The unity-gain frequency at 50 uA is 2.39 MHz at slow and 2.67 MHz
+at fast. At the crossings with low passives the divider draws more, so the quiescent current reads
+up to 139.7 uA there (fs_198_hot_low), where the specification sets no limit. The searched pattern
+is one slew-limited step at every corner and crossing, as expected for an overdamped loop at 2 to
+4 mA, so the excess over the aligned plain step is exactly zero. The linear seed model, fitted to
+each corner's small-step response, reads 3 to 6% above the transistors (`model_seed_mv` of the droop bench).
 
-Outside CI, `make records` moved the searched pattern 0, 5 and 10 ns earlier on transistors (the
-droop moves by 0.01 mV at most) and ran 100 ns and 1 ms supply ramps. Every ramp starts the
-regulator, but a 100 ns ramp at fast with 50 uA overshoots to 1.60 V for about 0.4 us.
+### Gain of the error amplifier
+
+Over the load range the pass gate moves by at most 0.36 V (fast, from the regulation bench's
+mirror Vsd at 50 uA and 5 mA), and the output moves by that swing divided by the amplifier's gain
+A1 and the feedback factor β = 0.9/1.35. The static budget gives 10 mV to the finite-gain terms,
+and we hold 8 mV of it for load regulation and 2 mV for line, systematic offset and drift. Rounding
+the swing up to 0.40 V, A1 must be at least 0.40/(β × 8 mV) = 75, or 37.5 dB. The row holds it at
+5 mA, where the pair's Vds is smallest. At light load with fast PMOS and 85 C the gate sits within
+0.15 to 0.20 V of vin, the mirror leaves saturation and the gain falls below this figure, so the
+finite-gain term exceeds its 8 mV share there (the output error at 50 uA is 11 mV at fast and
+26 mV at fs_198_hot_low). The
+reserve of the budget takes it, and the regulation rows hold the whole error at every corner and
+crossing.
+
+### Layout of the core
+
+![drawn core](doc/kisal_core_layout.png)
+
+The core is drawn by `layout/kisal_core.py` (117.8 by 101.4 um, 11,943 um2) and rendered by
+`layout/render.py`. Rs is one straight 84 um strip with a dummy on each side, the pair is in common
+centroid in two rows with end dummies, the bias unit and K are in common centroid beside the
+start-up sense device, and the mirror is interdigitated in its own n-well. Cc is one 67 x 67 um
+MIM whose bottom plate is on `out`. Magic's extraction adds 380 fF of metal capacitance between
+the plates of Cc in parallel with the device, about 4% of Cc, which costs about 0.25 dB of PSRR at
+slow and 85 C against the schematic.
+
+Outside CI, `make records` moves the searched pattern 0, 5 and 10 ns earlier on transistors and
+runs 100 ns and 1 ms supply ramps (`doc/records/`). Every ramp starts the regulator, but a 100 ns
+ramp at fast with 50 uA overshoots, which is listed as open.
 
 What is not built yet, and every unmet row, is listed in `signoff/pending`. Design failures met
 on the way are in `doc/failures.rst`, and the review of the plan in `doc/design_review.rst`.
