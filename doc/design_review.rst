@@ -9,6 +9,10 @@ are from the schematic with estimated wire loads, from ``signoff run signoff/kis
 Findings of the first review
 ----------------------------
 
+The figures in this table are those of the first cut (schematic with estimated wire loads, pass
+device 1000/0.5, Rz 1.2 kohm, no lead capacitor) and were not rerun after the changes of the
+second table. Today's figures are in the README.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 9 30 25
@@ -91,7 +95,8 @@ Findings of the first review
    * - R9
      - The droop budget counted the gate-slew charge twice, at the wrong corner.
      - serious as a budget
-     - One local-loop term, evaluated at fast; Rz 1.2 kohm.
+     - One local-loop term, evaluated at fast; Rz 1.2 kohm. Rz is now about 1.6 kohm (R17),
+       a little over the 1.5 kohm guideline, and the droop rows measure its effect.
      - Droop bench ``step_mv`` at three corners.
    * - R10
      - The amplifier's output range was tight at both ends.

@@ -10,19 +10,21 @@ guaranteed worst-case droop. A search finds the worst admissible load pattern (2
  vin ─┬─────────────┬──────────────────────────┬──────────────
       │             │                          │ source
  ┌────┴─────┐  ┌────┴────────┐   gate    ┌─────┴─────┐
- │ bias     │  │ error amp   ├─────┬─────┤ pass      │  pfet_01v8_lvt 1000/0.5
+ │ bias     │  │ error amp   ├─────┬─────┤ pass      │  pfet_01v8_lvt 1300/0.6
  │ beta     ├──┤ NMOS pair,  │     │     └─────┬─────┘
  │ mult.    │nb│ PMOS mirror │   ┌─┴──┐        │ drain
  │ +startup │  └──┬───────┬──┘   │ Rz │        ├──────── vout ── 200 pF MIM (bench)
  └────┬─────┘  vref       fb     │ Cc │        │
       │   (0.9 V, 1 kohm)  │     └─┬──┘   ┌────┴─────┐
-      │                    │       └──────┤ divider  │  res_high_po, 1:2
+      │                    │       └──────┤ divider  │  res_high_po, 1:2, lead MIM on top leg
       │                    └──────────────┤ fb tap   │
  vss ─┴───────────────────────────────────┴──────────┴──────────
 ```
 
 The error amplifier, the Miller capacitor with its nulling resistor and the bias form the core
-(`kisal_core`). The pass device (`kisal_pass`) and the divider (`kisal_divider`) stay schematic.
+(`kisal_core`), which is drawn. The pass device (`kisal_pass`) and the divider (`kisal_divider`)
+stay schematic. A 9.8 pF MIM across the divider's top leg adds phase near the light-load
+unity-gain frequency, outside the local Miller loop of the pass device.
 
 | port | direction | function |
 |---|---|---|
@@ -112,9 +114,13 @@ with the packages of `requirements.txt`):
 | `make` | the main job: `signoff run` on every configuration in `signoff/`, with the table of rows |
 | `make test` | the unit tests, then the same sign-off; CI runs this through `.ci/run` |
 | `make sim BENCH=loop CORNER=slow AT=iload=50u` | one bench at one corner while designing |
+| `make gds` | the core's GDS from `layout/kisal_core.py` into `build/gds/` (made by `make` and `make test` too) |
+| `make layout-png` | the PNG of the drawn core under `doc/` |
 | `make records` | runs outside CI (droop pattern moved earlier, 100 ns and 1 ms supply ramps) into `doc/records/` |
+| `make crossings` | every block's shortest bench at each crossing, outside CI, into `doc/records/crossings.txt` |
 
-The project needs ngspice, the sky130A PDK under `$PDK_ROOT` and the `signoff` command, which
+The project needs ngspice, the sky130A PDK under `$PDK_ROOT`, KLayout's Python module in
+`$PYTHON_EXE` for the layout script, and the `signoff` command, which
 judges every row of the specification and runs the planted faults. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list.
@@ -126,6 +132,7 @@ list.
 | `circuit/` | one hand-written SPICE subcircuit for each block, and the core and top levels |
 | `benches/` | ngspice decks for each row |
 | `kisal/` | the worst-case search, the droop command bench and the measurements, in Python |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/` | the klayout.db script that draws the core, and its renderer |
+| `signoff/` | the configurations (locked corners, crossings, drawn core), the locked limits and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design review, failure notes and the records of runs outside CI |
