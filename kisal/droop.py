@@ -1,7 +1,5 @@
 import math
 import os
-import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,22 +7,14 @@ from pathlib import Path
 import numpy as np
 
 from .admissible import Admissible, aligned_step
+from .band import BAND, BIAS_RANGE, BIAS_RESISTOR, NOMINAL
 from .fit import fit_step_response
 from .measure import droop, read_wrdata, worst
-from .netlist import read_netlist
 from .pwl import needed_breakpoints, read_pwl, write_pwl
 from .search import model_droop, worst_case
-
-# TOP LEVEL
-# the leaf cells, placed as kisal_ldo connects them
-CELLS = {"xcore": "kisal_core", "xpass": "kisal_pass", "xdiv": "kisal_divider"}
-BIAS_NET = "xcore.xbias.sdeg"   # by its schematic name
+from .spice import BenchError, Corner, check_log, corner_from, run_ngspice, write_deck
 
 # ALIVE CHECK
-NOMINAL = 1.35                  # V
-BAND = 0.03 * NOMINAL           # V
-BIAS_RESISTOR = 19.65e3         # ohm, rs at its nominal value
-BIAS_RANGE = (1e-6, 10e-6)      # A
 REST_RIPPLE = 1e-3              # V peak to peak over the rest window
 
 # TIMING
@@ -45,78 +35,6 @@ FIT_LEAD = 0.5e-6               # s of rest given to the fit
 
 EQUAL = 1e-9                    # of the span, seed against refined
 
-ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-                    r"no such vector|undefined parameter|unable to open|could not find|cannot open|"
-                    r"too (few|many) parameters for subcircuit|singular matrix|no convergence", re.I)
-
-
-class BenchError(Exception):
-    pass
-
-
-# CORNER
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    vdd: float                  # V
-    temp: float                 # C
-    header: Path
-    netlist: Path
-    folder: Path
-    bias_node: str              # BIAS_NET as the netlist names it
-
-
-def corner_from(environment) -> Corner:
-    def text(name):
-        value = environment.get(name, "").strip()
-        if not value:
-            raise BenchError(f"{name} is not set")
-        return value
-
-    def number(name):
-        value = text(name)
-        try:
-            result = float(value)
-        except ValueError:
-            raise BenchError(f"{name} is not a number: {value!r}") from None
-        if not math.isfinite(result):
-            raise BenchError(f"{name} is not finite: {value!r}")
-        return result
-
-    def existing(name, folder=False):
-        path = Path(text(name)).resolve()
-        if not (path.is_dir() if folder else path.is_file()):
-            raise BenchError(f"{name} names no {'folder' if folder else 'file'}: {path}")
-        return path
-
-    vdd = number("SIGNOFF_VDD")
-    if not 1.0 < vdd < 2.5:
-        raise BenchError(f"SIGNOFF_VDD of {vdd} V is no supply of this regulator")
-    netlist = existing("SIGNOFF_NETLIST")
-    return Corner(text("SIGNOFF_CORNER"), vdd, number("SIGNOFF_TEMP"), existing("SIGNOFF_HEADER"),
-                  netlist, existing("SIGNOFF_DIR", folder=True), inner_net(netlist, BIAS_NET))
-
-
-def inner_net(netlist: Path, net: str) -> str:
-    """An inner net by the name that the netlist gives it.
-
-    A schematic cell keeps its hierarchy (xcore.xbias.sdeg). An extracted one is flat
-    (xcore.xbias_sdeg), and under a layout fault only the labelled flat names are left.
-    """
-    instance, *path = net.lower().split(".")
-    cell = CELLS[instance]
-    found = read_netlist(netlist)
-    if cell not in found.subcircuits:
-        raise BenchError(f"SIGNOFF_NETLIST {netlist} holds no subcircuit {cell}")
-    if found.reaches(cell, path):
-        return net
-    flat = "_".join(path)
-    if flat in found.subcircuits[cell].nets:
-        return f"{instance}.{flat}"
-    raise BenchError(f"SIGNOFF_NETLIST {netlist} holds neither {net} nor {instance}.{flat}")
-
-
 # DECKS
 
 def wake_points(rest: float) -> list:
@@ -134,14 +52,8 @@ def write_load(path, points) -> Path:
     return path
 
 
-def write_deck(corner: Corner, name: str, load: Path, stop: float) -> Path:
-    # kisal_ldo.sp is left out, because it would bring the schematic core back over an
-    # extracted one. signoff never rewrites these decks.
-    deck = corner.folder / f"droop_{name}.sp"
-    deck.write_text(f"""KISAL droop, {name} load at corner {corner.name}
-.include "{corner.header}"
-.include "{corner.netlist}"
-
+def write_transient(corner: Corner, name: str, load: Path, stop: float) -> Path:
+    return write_deck(corner, f"droop_{name}", f"""
 * SUPPLY AND REFERENCE
 vsupply supply 0 pwl(0 0 {RAMP:.6e} {corner.vdd:.6g})
 rsupply supply vin 1
@@ -163,11 +75,9 @@ set wr_singlescale
 set wr_vecnames
 save v(vout) v({corner.bias_node})
 tran {MAX_STEP:.6e} {stop:.9e} {START - REST:.9e} {MAX_STEP:.6e}
-wrdata {waveform_of(deck).name} v(vout) v({corner.bias_node})
+wrdata {waveform_of(corner.folder / f"droop_{name}.sp").name} v(vout) v({corner.bias_node})
 .endc
-.end
 """)
-    return deck
 
 
 def waveform_of(deck: Path) -> Path:
@@ -176,30 +86,6 @@ def waveform_of(deck: Path) -> Path:
 
 def vectors(bias_node: str) -> tuple:
     return ("time", "v(vout)", f"v({bias_node})")
-
-
-# NGSPICE
-
-def run_ngspice(deck: Path) -> str:
-    log = deck.with_suffix(".log")
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    text = log.read_text()
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode} on {deck}, see {log}")
-    return text
-
-
-def check_log(text: str, temp: float, deck: Path):
-    for line in text.splitlines():
-        if ERRORS.search(line):
-            raise BenchError(f"ngspice on {deck.name}: {line.strip()}")
-    temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
-    if not temperatures:
-        raise BenchError(f"ngspice ran no analysis on {deck.name}")
-    if any(abs(value - temp) > 0.01 for value in temperatures):
-        raise BenchError(f"{deck.name} ran at {sorted(temperatures)} C, not at the corner's {temp} C")
 
 
 # WAVEFORMS
@@ -237,7 +123,7 @@ def check_alive(waveform: Waveform, name: str):
 
 def transient(corner: Corner, name: str, points, stop: float, simulate) -> Waveform:
     load = write_load(corner.folder / f"droop_{name}_load.sp", points)
-    deck = write_deck(corner, name, load, stop)
+    deck = write_transient(corner, name, load, stop)
     check_log(simulate(deck), corner.temp, deck)
     waveform = read_waveform(waveform_of(deck), stop, corner.bias_node)
     check_alive(waveform, name)

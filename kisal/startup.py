@@ -1,6 +1,6 @@
 import os
 
-from kisal.droop import BAND, NOMINAL
+from kisal.band import BAND, NOMINAL
 from kisal.measure import read_wrdata, settle_time
 from kisal.post import run
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from kisal import droop
+from kisal import droop, spice
 from kisal.netlist import GROUND, cards, is_short, nodes, read_netlist, subcircuit_of
 
 ROOT = Path(__file__).parent.parent
@@ -74,7 +74,7 @@ def test_droop_deck_places_the_leaf_cells_as_the_regulator(tmp_path):
     corner = droop.Corner("tt", 1.8, 27.0, tmp_path / "header.spice", CASES / "netlist_schematic.spice", tmp_path,
                           "xcore.xbias.sdeg")
     load = droop.write_load(tmp_path / "load.sp", droop.wake_points(2e-3))
-    assert differences(droop.write_deck(corner, "seed", load, 27.51e-6)) == []
+    assert differences(droop.write_transient(corner, "seed", load, 27.51e-6)) == []
 
 
 def test_swapped_inputs_are_found():

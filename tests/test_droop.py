@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from kisal import droop
+from kisal import droop, spice
 from kisal.admissible import Admissible, aligned_step
 from kisal.droop import BenchError
 from kisal.model import Model, simulate
@@ -56,17 +56,6 @@ def loads(folder):
 
 
 @pytest.fixture
-def environment(tmp_path):
-    (tmp_path / "header.spice").write_text(".temp 27\n.param vdd=1.8\n")
-    (tmp_path / "cells.spice").write_text((CASES / "netlist_schematic.spice").read_text())
-    run = tmp_path / "run"
-    run.mkdir()
-    return {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
-            "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
-            "SIGNOFF_DIR": str(run)}
-
-
-@pytest.fixture
 def corner(environment):
     return droop.corner_from(environment)
 
@@ -96,57 +85,13 @@ def step_droop(model, change=2e-3, edge=10e-9):
     return -np.min(signal.lsim(system, load, times)[1])
 
 
-# CORNER
-
-def test_corner_reads_every_variable(environment):
-    corner = droop.corner_from(environment)
-    assert (corner.name, corner.vdd, corner.temp, corner.bias_node) == ("tt", 1.8, 27.0, BIAS)
-    assert corner.header == Path(environment["SIGNOFF_HEADER"])
-    assert corner.netlist == Path(environment["SIGNOFF_NETLIST"])
-    assert corner.folder == Path(environment["SIGNOFF_DIR"])
-
-
-@pytest.mark.parametrize("name, value", [
-    ("SIGNOFF_CORNER", None), ("SIGNOFF_VDD", None), ("SIGNOFF_TEMP", None), ("SIGNOFF_HEADER", None),
-    ("SIGNOFF_NETLIST", None), ("SIGNOFF_DIR", None), ("SIGNOFF_VDD", "1.8V"), ("SIGNOFF_VDD", "nan"),
-    ("SIGNOFF_VDD", "18"), ("SIGNOFF_TEMP", "hot"), ("SIGNOFF_CORNER", " "),
-    ("SIGNOFF_NETLIST", "/nonexistent/cells.spice"), ("SIGNOFF_HEADER", "/nonexistent/header.spice")])
-def test_corner_missing_or_garbled_variable_fails(environment, name, value):
-    if value is None:
-        del environment[name]
-    else:
-        environment[name] = value
-    with pytest.raises(BenchError, match=name):
-        droop.corner_from(environment)
-
-
-def test_corner_folder_must_be_a_folder(environment):
-    environment["SIGNOFF_DIR"] = environment["SIGNOFF_NETLIST"]
-    with pytest.raises(BenchError, match="SIGNOFF_DIR"):
-        droop.corner_from(environment)
-
-
 # INNER NETS
-
-@pytest.mark.parametrize("netlist, name", [
-    ("netlist_schematic.spice", "xcore.xbias.sdeg"), ("netlist_flat.spice", "xcore.xbias_sdeg")])
-def test_inner_net_takes_the_netlist_name(netlist, name):
-    assert droop.inner_net(CASES / netlist, BIAS) == name
-
-
-def test_inner_net_missing_from_the_netlist_fails(tmp_path):
-    with pytest.raises(BenchError, match=r"neither xcore\.xbias\.sdeg nor xcore\.xbias_sdeg"):
-        droop.inner_net(CASES / "netlist_unlabelled.spice", BIAS)
-    (tmp_path / "cells.spice").write_text(".subckt kisal_pass vin gate out\n.ends kisal_pass\n")
-    with pytest.raises(BenchError, match="no subcircuit kisal_core"):
-        droop.inner_net(tmp_path / "cells.spice", BIAS)
-
 
 def test_flat_netlist_reaches_the_decks(environment, tmp_path):
     environment["SIGNOFF_NETLIST"] = str(CASES / "netlist_flat.spice")
     corner = droop.corner_from(environment)
     load = droop.write_load(tmp_path / "load.sp", droop.wake_points(2e-3))
-    text = droop.write_deck(corner, "seed", load, 27.51e-6).read_text()
+    text = droop.write_transient(corner, "seed", load, 27.51e-6).read_text()
     assert re.search(r"(?m)^save v\(vout\) v\(xcore\.xbias_sdeg\)$", text)
     assert re.search(r"(?m)^wrdata \S+ v\(vout\) v\(xcore\.xbias_sdeg\)$", text)
     assert figures(droop.bench(corner, Regulator(rail_model())))["step_mv"] > 0
@@ -163,10 +108,10 @@ def test_main_fails_on_an_unlabelled_net(environment, capsys):
 
 def test_deck_includes_the_netlist_and_places_the_leaf_cells(corner):
     load = droop.write_load(corner.folder / "load.sp", droop.wake_points(2e-3))
-    text = droop.write_deck(corner, "seed", load, 27.51e-6).read_text()
+    text = droop.write_transient(corner, "seed", load, 27.51e-6).read_text()
     includes = re.findall(r'(?m)^\.include "(.*)"$', text)
     assert includes == [str(corner.header), str(corner.netlist), str(load.resolve())]
-    assert set(re.findall(r"(?m)^(x\w+) .* (kisal_\w+)$", text)) == set(droop.CELLS.items())
+    assert set(re.findall(r"(?m)^(x\w+) .* (kisal_\w+)$", text)) == set(spice.CELLS.items())
     assert re.search(r"(?m)^wrdata \S+ v\(vout\) v\(xcore\.xbias\.sdeg\)$", text)
     assert "set num_threads=1" in text
     assert re.search(r"(?m)^vsupply supply 0 pwl\(0 0 1\.000000e-05 1\.8\)$", text)
@@ -184,34 +129,6 @@ def test_load_waits_for_the_supply_and_round_trips(tmp_path):
     assert np.all(values[times <= droop.WAKE] == 0) and droop.WAKE > droop.RAMP
     with pytest.raises(BenchError):
         droop.write_load(tmp_path / "late.sp", droop.wake_points(2e-3) + [(5e-6, 2e-3)])
-
-
-# NGSPICE LOG
-
-def test_clean_log_passes():
-    droop.check_log(LOG, 27.0, Path("droop_seed.sp"))
-
-
-@pytest.mark.parametrize("text, reason", [
-    ((CASES / "droop_log_timestep.log").read_text(), "Timestep too small"),
-    (LOG.replace("Using SPARSE", "Error: unknown subckt: xdiv vout fb 0 kisal_divider\nUsing SPARSE"), "unknown subckt"),
-    (LOG.replace("Doing analysis at TEMP = 27.000000", "Doing analysis at TEMP = 85.000000"), "not at the corner"),
-    (LOG.replace("Doing analysis", "Skipping analysis"), "no analysis"),
-    ("", "no analysis")])
-def test_bad_log_fails(text, reason):
-    with pytest.raises(BenchError, match=reason):
-        droop.check_log(text, 27.0, Path("droop_seed.sp"))
-
-
-def test_ngspice_runs_a_deck_and_fails_on_a_broken_one(tmp_path):
-    deck = tmp_path / "rc.sp"
-    deck.write_text("rc\nv1 a 0 pwl(0 0 1n 1)\nr1 a b 1k\nc1 b 0 1p\n.control\nset num_threads=1\n"
-                    "tran 10p 5n\nwrdata rc.txt v(b)\n.endc\n.end\n")
-    droop.check_log(droop.run_ngspice(deck), 27.0, deck)
-    assert (tmp_path / "rc.txt").is_file()
-    deck.write_text("broken\nq1 a b c nokit_model\n.control\ntran 1n 10n\n.endc\n.end\n")
-    with pytest.raises(BenchError):
-        droop.check_log(droop.run_ngspice(deck), 27.0, deck)
 
 
 # WAVEFORMS
