@@ -8,8 +8,10 @@ import numpy as np
 
 from .admissible import Admissible, aligned_step
 from .band import BAND, BIAS_RANGE, BIAS_RESISTOR, NOMINAL
-from .fit import fit_step_response
+from .blocks import measure
+from .macromodel import build
 from .measure import droop, read_wrdata, worst
+from .model import Model, simulate as model_response
 from .pwl import needed_breakpoints, read_pwl, write_pwl
 from .search import model_droop, worst_case
 from .spice import BenchError, Corner, check_log, corner_from, run_ngspice, write_deck
@@ -26,12 +28,6 @@ REST = 1e-6                     # s, rest window before START
 MAX_STEP = 1e-9                 # s, every run
 HOLD = 0.5e-6                   # s, load held after T
 MARGIN = 10e-9                  # s, run past the last window
-
-# SMALL STEP
-SMALL_STEP = 0.2e-3             # A
-SMALL_EDGE = 1e-9               # s, the slew bound
-SMALL_RECORD = 2e-6             # s after the step
-FIT_LEAD = 0.5e-6               # s of rest given to the fit
 
 EQUAL = 1e-9                    # of the span, seed against refined
 
@@ -143,23 +139,6 @@ def pattern_droop(waveform: Waveform, duration: float, name: str) -> float:
     return value
 
 
-# SEED MODEL
-
-def fit_seed(waveform: Waveform):
-    """Best of a 2-pole and a 3-pole fit to the small step."""
-    window = waveform.times >= START - FIT_LEAD
-    fits, failures = [], []
-    for poles in (2, 3):
-        try:
-            fits.append(fit_step_response(waveform.times[window], waveform.vout[window], SMALL_STEP,
-                                          START, SMALL_EDGE, poles=poles))
-        except ValueError as error:
-            failures.append(f"{poles} poles, {error}")
-    if not fits:
-        raise BenchError("no seed model fits the small step: " + ", ".join(failures))
-    return min(fits, key=lambda fit: fit.error)
-
-
 # BENCH
 
 def searched(droops) -> tuple:
@@ -167,40 +146,51 @@ def searched(droops) -> tuple:
     return worst({name: droops[name] for name in ("seed", "refined") if name in droops})
 
 
-def seed_search(corner: Corner, admissible: Admissible, simulate):
-    """Linear seed fitted to a small step on transistors, and the search on it."""
-    rest = admissible.rest
-    stop = START + SMALL_RECORD
-    points = wake_points(rest) + [(START, rest), (START + SMALL_EDGE, rest + SMALL_STEP), (stop, rest + SMALL_STEP)]
-    fit = fit_seed(transient(corner, "small", points, stop, simulate))
-    frequencies = ", ".join(f"{abs(pole) / (2 * math.pi) / 1e6:.3g}" for pole in fit.poles)
-    note = (f"note: the seed model has {len(fit.poles)} poles of {frequencies} MHz, fitted to a "
-            f"{SMALL_STEP * 1e3:g} mA step on transistors within {fit.error * 100:.3g}% rms of its peak")
+def block_model(corner: Corner, simulate) -> Model:
+    """The bilinear macromodel from block runs of the core, the pass device and the divider."""
+    return build(measure(corner, simulate))
 
-    # The seed is linear, so its fit to the small step serves the 2 mA swing unscaled.
-    return fit, worst_case(fit.model, admissible, hold=HOLD), note
+
+def model_search(corner: Corner, admissible: Admissible, simulate, model_of):
+    model = model_of(corner, simulate)
+    poles = ", ".join(f"{abs(pole) / (2 * math.pi) / 1e6:.3g}" for pole in sorted(model.poles(), key=abs))
+    note = f"note: the macromodel from block runs has poles of {poles} MHz"
+    return model, worst_case(model, admissible, hold=HOLD), note
+
+
+def write_model_waveform(path, model: Model, admissible: Admissible, pattern, rest: float) -> Path:
+    """The model's output under a pattern, from its start to T + hold, on the transistor run's rest level."""
+    extra = int(round(HOLD / admissible.dt))
+    held = np.concatenate([pattern, np.full(extra, pattern[-1])])
+    output = rest + model_response(model, held - admissible.rest, admissible.dt).output
+    times = np.arange(len(held)) * admissible.dt
+    rows = "\n".join(f"{time:.6e} {value:.9e}" for time, value in zip(times, output))
+    path = Path(path)
+    path.write_text("time vout\n" + rows + "\n")
+    return path
 
 
 def transistor_droops(corner: Corner, admissible: Admissible, patterns: dict, simulate) -> dict:
     """Droop of each pattern on transistors, every run on the same breakpoints."""
     breakpoints = np.unique(np.concatenate([needed_breakpoints(admissible, pattern) for pattern in patterns.values()]))
     stop = START + admissible.duration + HOLD + MARGIN
-    droops = {}
+    droops, rests = {}, {}
     for name, pattern in patterns.items():
         written = write_pwl(corner.folder / f"droop_{name}.pwl", admissible, pattern, element="iload",
                             positive="vout", negative="0", delay=START, hold=HOLD, breakpoints=breakpoints)
         times, values = read_pwl(written)
         waveform = transient(corner, name, wake_points(admissible.rest) + list(zip(times, values)), stop, simulate)
         droops[name] = pattern_droop(waveform, admissible.duration, name)
-    return droops
+        rests[name] = float(np.interp(START, waveform.times, waveform.vout))
+    return droops, rests
 
 
-def bench(corner: Corner, simulate=None) -> list:
+def bench(corner: Corner, simulate=None, model_of=None) -> list:
     simulate = simulate or run_ngspice
     admissible = Admissible()
 
     # search
-    fit, result, note = seed_search(corner, admissible, simulate)
+    model, result, note = model_search(corner, admissible, simulate, model_of or block_model)
     lines = [note]
     step = aligned_step(admissible, result.refined)
     patterns = {"seed": result.seed}
@@ -212,7 +202,7 @@ def bench(corner: Corner, simulate=None) -> list:
     patterns["step"] = step
 
     # transistor runs
-    droops = transistor_droops(corner, admissible, patterns, simulate)
+    droops, rests = transistor_droops(corner, admissible, patterns, simulate)
 
     # figures
     searched_name, searched_droop = searched(droops)
@@ -221,13 +211,15 @@ def bench(corner: Corner, simulate=None) -> list:
                      f"pattern {droops['refined'] * 1e3:.4f} mV")
     lines.append(f"note: searched_mv is the {searched_name} pattern's, and the plain step rises with the refined "
                  f"pattern's last rising edge, {np.flatnonzero(np.diff(step))[0] * admissible.dt * 1e9:.0f} ns into the window")
-    lines.append("note: model_mv and model_error_pct are not printed, because the bilinear model from block "
-                 "simulations does not exist yet. The model figures are those of the linear seed fitted above")
+    model_droop_searched = model_droop(model, patterns[searched_name], admissible, HOLD)
+    write_model_waveform(corner.folder / "model_searched.txt", model, admissible, patterns[searched_name],
+                         rests[searched_name])
     lines += [f"searched_mv = {searched_droop * 1e3:.4f}",
               f"step_mv = {droops['step'] * 1e3:.4f}",
               f"excess_over_step_mv = {(searched_droop - droops['step']) * 1e3:.4f}",
-              f"model_seed_mv = {result.seed_droop * 1e3:.4f}",
-              f"model_step_mv = {model_droop(fit.model, step, admissible, HOLD) * 1e3:.4f}"]
+              f"model_mv = {model_droop_searched * 1e3:.4f}",
+              f"model_error_pct = {100 * abs(model_droop_searched - searched_droop) / searched_droop:.4f}",
+              f"model_step_mv = {model_droop(model, step, admissible, HOLD) * 1e3:.4f}"]
     return lines
 
 
@@ -247,14 +239,14 @@ def earlier(admissible: Admissible, pattern, samples: int) -> np.ndarray:
     return moved
 
 
-def shift_record(corner: Corner, simulate=None) -> list:
+def shift_record(corner: Corner, simulate=None, model_of=None) -> list:
     """The refined pattern moved earlier on transistors, to show that no peak is cut off at T."""
     simulate = simulate or run_ngspice
     admissible = Admissible()
-    _, result, note = seed_search(corner, admissible, simulate)
+    _, result, note = model_search(corner, admissible, simulate, model_of or block_model)
     patterns = {f"shift_{shift}ns": earlier(admissible, result.refined, round(shift * 1e-9 / admissible.dt))
                 for shift in SHIFTS}
-    droops = transistor_droops(corner, admissible, patterns, simulate)
+    droops, _ = transistor_droops(corner, admissible, patterns, simulate)
     values = [droops[name] * 1e3 for name in patterns]
     return [note] + [f"{name}_mv = {droops[name] * 1e3:.4f}" for name in patterns] + [
         f"shift_spread_mv = {max(values) - min(values):.4f}"]

@@ -50,6 +50,14 @@ class Regulator:
             droop.waveform_of(deck).write_text(header + "\n" + "\n".join(rows) + "\n")
         return self.log
 
+    def model_of(self, corner, simulate):
+        """The stand-in's own model, in place of the block runs."""
+        return self.model
+
+
+def run_bench(corner, regulator):
+    return droop.bench(corner, regulator, regulator.model_of)
+
 
 def loads(folder):
     return {path.name[len("droop_"):-len("_load.sp")]: read_pwl(path) for path in folder.glob("droop_*_load.sp")}
@@ -94,7 +102,7 @@ def test_flat_netlist_reaches_the_decks(environment, tmp_path):
     text = droop.write_transient(corner, "seed", load, 27.51e-6).read_text()
     assert re.search(r"(?m)^save v\(vout\) v\(xcore\.xbias_sdeg\)$", text)
     assert re.search(r"(?m)^wrdata \S+ v\(vout\) v\(xcore\.xbias_sdeg\)$", text)
-    assert figures(droop.bench(corner, Regulator(rail_model())))["step_mv"] > 0
+    assert figures(run_bench(corner, Regulator(rail_model())))["step_mv"] > 0
 
 
 def test_main_fails_on_an_unlabelled_net(environment, capsys):
@@ -227,25 +235,28 @@ def test_searched_never_takes_the_step():
 def test_bench_on_an_overdamped_rail(corner):
     model = rail_model()
     regulator = Regulator(model)
-    lines = droop.bench(corner, regulator)
+    lines = run_bench(corner, regulator)
     found = figures(lines)
-    assert set(found) == {"searched_mv", "step_mv", "excess_over_step_mv", "model_seed_mv", "model_step_mv"}
+    assert set(found) == {"searched_mv", "step_mv", "excess_over_step_mv", "model_mv", "model_error_pct",
+                          "model_step_mv"}
     expected = 1e3 * step_droop(model)
     assert 20 < expected < 200
     assert found["searched_mv"] == pytest.approx(expected, rel=2e-3)
     assert found["step_mv"] == pytest.approx(expected, rel=2e-3)
     assert found["excess_over_step_mv"] == pytest.approx(found["searched_mv"] - found["step_mv"], abs=2e-4)
     assert abs(found["excess_over_step_mv"]) < 1e-3
-    assert found["model_seed_mv"] == pytest.approx(expected, rel=5e-3)
+    assert found["model_mv"] == pytest.approx(expected, rel=5e-3)
+    assert found["model_error_pct"] == pytest.approx(100 * abs(found["model_mv"] - found["searched_mv"])
+                                                     / found["searched_mv"], abs=1e-3)
+    assert found["model_error_pct"] < 0.5
     assert found["model_step_mv"] == pytest.approx(expected, rel=5e-3)
     assert any("not simulated again" in line for line in lines)
-    assert not any(re.match(r"model_mv|model_error_pct", line) for line in lines)
 
     # runs
-    assert len(regulator.decks) == 3
+    assert len(regulator.decks) == 2
     assert {re.search(r"(?m)^tran .*$", deck)[0].split()[4] for deck in regulator.decks} == {"1.000000e-09"}
     patterns = loads(corner.folder)
-    assert set(patterns) == {"small", "seed", "step"}
+    assert set(patterns) == {"seed", "step"}
     assert np.array_equal(patterns["seed"][0], patterns["step"][0])
     for times, values in patterns.values():
         assert times[0] == 0 and np.all(values[times <= droop.WAKE] == 0)
@@ -257,15 +268,15 @@ def test_bench_on_an_underdamped_rail(corner):
     """A ringing rail makes the searched pattern beat the step, which shows the sign of the excess."""
     model = rail_model(quality=1.0)
     regulator = Regulator(model)
-    found = figures(droop.bench(corner, regulator))
+    found = figures(run_bench(corner, regulator))
     assert found["step_mv"] == pytest.approx(1e3 * step_droop(model), rel=2e-3)
-    assert found["searched_mv"] == pytest.approx(found["model_seed_mv"], rel=2e-3)
+    assert found["searched_mv"] == pytest.approx(found["model_mv"], rel=2e-3)
     assert found["searched_mv"] > 1.1 * found["step_mv"]
     assert found["excess_over_step_mv"] == pytest.approx(found["searched_mv"] - found["step_mv"], abs=2e-4)
 
     # the step rises with the refined pattern's last rising edge
     patterns = loads(corner.folder)
-    assert set(patterns) == {"small", "seed", "refined", "step"}
+    assert set(patterns) == {"seed", "refined", "step"}
     assert np.array_equal(patterns["seed"][0], patterns["refined"][0])
     assert np.array_equal(patterns["seed"][0], patterns["step"][0])
     assert last_rise(*patterns["step"]) == last_rise(*patterns["refined"]) > droop.START + 1.5e-6
@@ -273,7 +284,7 @@ def test_bench_on_an_underdamped_rail(corner):
 
 def test_step_droop_scales_with_the_rail(corner):
     """Halving the capacitance of an overdamped rail roughly doubles its droop."""
-    small = figures(droop.bench(corner, Regulator(rail_model(capacitance=100e-12))))
+    small = figures(run_bench(corner, Regulator(rail_model(capacitance=100e-12))))
     expected = 1e3 * step_droop(rail_model(capacitance=100e-12))
     assert small["step_mv"] == pytest.approx(expected, rel=2e-3)
     assert 1.5 < expected / (1e3 * step_droop(rail_model())) < 2.5
@@ -282,22 +293,23 @@ def test_step_droop_scales_with_the_rail(corner):
 @pytest.mark.parametrize("regulator, reason", [
     (Regulator(rail_model(), level=0.3), "not alive"),
     (Regulator(rail_model(), bias=0.0), "not alive"),
-    (Regulator(rail_model(), log=(CASES / "droop_log_timestep.log").read_text()), "Timestep too small"),
-    (Regulator(Model(A=[[-1e8]], b=[1e8], c=[0.0])), "no seed model fits")])
+    (Regulator(rail_model(), log=(CASES / "droop_log_timestep.log").read_text()), "Timestep too small")])
 def test_bench_fails_on_a_bad_run(corner, regulator, reason):
     with pytest.raises(BenchError, match=reason):
-        droop.bench(corner, regulator)
+        run_bench(corner, regulator)
 
 
 def test_bench_fails_without_a_waveform(corner):
     with pytest.raises(FileNotFoundError):
-        droop.bench(corner, Regulator(rail_model(), waveform=False))
+        run_bench(corner, Regulator(rail_model(), waveform=False))
 
 
 # COMMAND
 
 def test_main_prints_figures_only_on_success(environment, monkeypatch, capsys):
-    monkeypatch.setattr(droop, "run_ngspice", Regulator(rail_model()))
+    regulator = Regulator(rail_model())
+    monkeypatch.setattr(droop, "run_ngspice", regulator)
+    monkeypatch.setattr(droop, "block_model", regulator.model_of)
     assert droop.main(environment) == 0
     output = capsys.readouterr()
     assert set(figures(output.out.strip().split("\n"))) >= {"searched_mv", "step_mv", "excess_over_step_mv"}
@@ -306,7 +318,9 @@ def test_main_prints_figures_only_on_success(environment, monkeypatch, capsys):
 
 @pytest.mark.parametrize("broken", ["SIGNOFF_NETLIST", "SIGNOFF_VDD"])
 def test_main_fails_without_figures(environment, monkeypatch, capsys, broken):
-    monkeypatch.setattr(droop, "run_ngspice", Regulator(rail_model()))
+    regulator = Regulator(rail_model())
+    monkeypatch.setattr(droop, "run_ngspice", regulator)
+    monkeypatch.setattr(droop, "block_model", regulator.model_of)
     del environment[broken]
     assert droop.main(environment) == 1
     output = capsys.readouterr()
@@ -314,7 +328,9 @@ def test_main_fails_without_figures(environment, monkeypatch, capsys, broken):
 
 
 def test_main_fails_on_a_dead_regulator(environment, monkeypatch, capsys):
-    monkeypatch.setattr(droop, "run_ngspice", Regulator(rail_model(), bias=0.0))
+    regulator = Regulator(rail_model(), bias=0.0)
+    monkeypatch.setattr(droop, "run_ngspice", regulator)
+    monkeypatch.setattr(droop, "block_model", regulator.model_of)
     assert droop.main(environment) == 1
     output = capsys.readouterr()
     assert output.out == "" and "not alive" in output.err
@@ -343,7 +359,8 @@ def test_earlier_refuses_a_shift_out_of_the_window_or_the_set():
 
 def test_shift_record_on_an_overdamped_rail(corner):
     """Held load and a window to T + 0.5 us: moving the step earlier leaves its droop unchanged."""
-    lines = droop.shift_record(corner, Regulator(rail_model()))
+    regulator = Regulator(rail_model())
+    lines = droop.shift_record(corner, regulator, regulator.model_of)
     found = figures(lines)
     assert set(found) == {"shift_0ns_mv", "shift_5ns_mv", "shift_10ns_mv", "shift_spread_mv"}
     assert found["shift_0ns_mv"] == pytest.approx(1e3 * step_droop(rail_model()), rel=2e-3)
