@@ -108,7 +108,7 @@ def gate_voltages(path) -> dict:
     if np.any(np.diff(gate) <= 0) or np.any(np.diff(current) >= 0):
         raise BenchError(f"{path}: the pass device's current does not fall as its gate rises")
     levels = (REST, REST + SWING / 2, REST + SWING)
-    if not current[-1] < levels[0] and current[0] > levels[-1]:
+    if not (current[-1] < levels[0] and current[0] > levels[-1]):
         raise BenchError(f"{path}: the sweep does not reach {levels[0] * 1e3:g} to {levels[-1] * 1e3:g} mA")
     return {level: float(np.interp(level, current[::-1], gate[::-1])) for level in levels}
 
@@ -169,7 +169,7 @@ def step_response(times, current, start: float, edge: float, step: float) -> Ste
         raise BenchError("the step response needs a rising time axis with a current at every sample")
     before = times < start
     after = times >= times[-1] - SETTLED
-    if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 2:
+    if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 2 or times[-1] - SETTLED <= start + edge:
         raise BenchError("the step response does not cover the rest before the step and the settled end")
     rest, settled = float(np.mean(current[before])), float(np.mean(current[after]))
     swing = settled - rest
