@@ -10,7 +10,7 @@ space := $(empty) $(empty)
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup gds layout-png signoff unit test sim records crossings clean
+.PHONY: all setup gds layout-png signoff unit test sim records crossings datasheet clean
 
 all: signoff
 
@@ -85,6 +85,13 @@ crossings: setup
 	      -j 8 $$at --out build/crossings/$$bench 2>&1 | grep -v "^Not a sign-off" | grep -v "^$$"; \
 	  done; \
 	} > doc/records/crossings.txt
+
+# DATASHEET
+# The plots read the last `signoff run signoff/kisal.toml` in build/signoff/kisal, which this
+# target does not repeat, and the noise runs made here.
+datasheet: setup gds
+	signoff sim signoff/kisal.toml noise --corner tt,slow,fast -j 3 --out build/datasheet/noise
+	$(PYTHON) -m kisal.datasheet
 
 clean:
 	rm -rf build

@@ -43,6 +43,8 @@ if alive
   meas ac psrr_db find rejection at=10k
   meas ac psrr_100k_db find rejection at=100k
   meas ac psrr_1meg_db find rejection at=1meg
+  set wr_vecnames
+  wrdata psrr.txt rejection
 else
   echo "regulator not alive: vout $&tran1.vstart V after start-up, $&vrest V at the operating point, bias $&bias_ua uA"
 end

@@ -1,0 +1,74 @@
+KISAL output noise
+.include ../circuit/kisal_ldo.sp
+.param vdd=1.8 iload=5m
+
+* KLU gives wrong .noise results in this ngspice, so the sparse solver is named here.
+.options sparse
+
+* SUPPLY AND REFERENCE
+vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
+rsupply supply vin 1
+vreference reference 0 dc 0.9 pwl(0 0 10u 0.9) ac 1
+rreference reference vref 1k
+
+* REGULATOR AND RAIL
+* The cells of kisal_ldo are placed here and connected as there, because signoff renames
+* a probe into the extracted core only below an instance in the deck itself.
+xcore vin 0 vref fb gate vout kisal_core
+xpass vin gate vout kisal_pass
+xdiv vout fb 0 kisal_divider
+xrail vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
+
+* LOAD
+iload vout 0 dc {iload} pwl(0 0 20u 0 20.1u {iload})
+
+* BIAS GUESSED AT ZERO CURRENT
+* The operating point of the noise runs starts from the zero-current state, so only a
+* start-up branch that acts statically leads it to the live solution.
+.nodeset v(xcore.nbias)=0 v(xcore.xbias.pbias)={vdd} v(xcore.xbias.sdeg)=0
+
+.control
+set num_threads=1
+tran 10n 30u
+meas tran vstart avg v(vout) from=28u to=30u
+let started = abs(vstart - 1.35) lt 0.0405
+op
+let vrest = v(vout)
+let bias_ua = v(xcore.xbias.sdeg) / 19.65e3 * 1e6
+let alive = tran1.started and abs(vrest - 1.35) lt 0.0405 and bias_ua gt 1 and bias_ua lt 10
+if alive
+  print vrest bias_ua
+
+  * DENSITY
+  * 20 points a decade from 10 Hz put 1 kHz and 100 kHz on points 40 and 80
+  noise v(vout) vreference dec 20 10 10meg
+  setplot noise1
+  let density = onoise_spectrum
+  let on_grid = abs(frequency[40] / 1k - 1) lt 1e-6 and abs(frequency[80] / 100k - 1) lt 1e-6
+  if on_grid
+    let density_1k_nv = density[40] * 1e9
+    let density_100k_nv = density[80] * 1e9
+    print density_1k_nv density_100k_nv
+  else
+    echo "noise grid misses 1 kHz or 100 kHz"
+  end
+  set wr_singlescale
+  set wr_vecnames
+  wrdata noise.txt density
+
+  * INTEGRATED TO 100 KHZ
+  * One summary point a decade lists every device's share, which shows whether the
+  * divider's res_high_po strips contribute thermal noise.
+  noise v(vout) vreference dec 20 10 100k 1
+  let integrated_uv = noise4.onoise_total * 1e6
+  let divider_squared = noise4.onoise_total_r.xdiv.xrtop.rbody^2 + noise4.onoise_total_r.xdiv.xrtop.rhead^2
+  let divider_squared = divider_squared + noise4.onoise_total_r.xdiv.xrbot1.rbody^2 + noise4.onoise_total_r.xdiv.xrbot1.rhead^2
+  let divider_squared = divider_squared + noise4.onoise_total_r.xdiv.xrbot2.rbody^2 + noise4.onoise_total_r.xdiv.xrbot2.rhead^2
+  let divider_uv = sqrt(divider_squared) * 1e6
+  let reference_uv = noise4.onoise_total_rreference * 1e6
+  print integrated_uv divider_uv reference_uv
+else
+  echo "regulator not alive: vout $&tran1.vstart V after start-up, $&vrest V at the operating point, bias $&bias_ua uA"
+end
+.endc
+.end

@@ -1,0 +1,430 @@
+import argparse
+import json
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+
+from kisal.loop import loop_gain, margins, read_probe
+from kisal.measure import read_wrdata
+from kisal.post import run
+from kisal.pwl import read_pwl
+
+# RUNS
+SIGNOFF = Path("build/signoff/kisal")
+NOISE = Path("build/datasheet/noise")
+PLOTS = Path("doc/plots")
+SIGNOFF_COMMAND = "signoff run signoff/kisal.toml"
+NOISE_COMMAND = "signoff sim signoff/kisal.toml noise --corner tt,slow,fast --out build/datasheet/noise"
+
+CORNERS = ("tt", "slow", "fast")
+LOOP_CORNERS = ("slow", "fast")
+LOOP_LOADS = {"50u": "50 uA", "5m": "5 mA"}
+LEVELS = {"v50u": 50e-6, "v500u": 500e-6, "v1m": 1e-3, "v2m": 2e-3, "v3m": 3e-3, "v4m": 4e-3, "v5m": 5e-3}  # A
+MISMATCH_CORNER = "slow"
+SAMPLES = 100
+NOMINAL = 1.35                  # V
+PSRR_AT = 10e3                  # Hz, the row's frequency
+LARGEST_PNG = 300e3             # bytes
+
+COLOURS = {"tt": "tab:green", "slow": "tab:blue", "fast": "tab:red"}
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+class SheetError(ValueError):
+    pass
+
+
+# READERS
+
+def existing(path) -> Path:
+    path = Path(path)
+    if not path.exists():
+        raise SheetError(f"{path} does not exist")
+    return path
+
+
+def read_figures(path, names) -> dict:
+    """Figures printed as `name = number` in an ngspice or post log, each exactly once."""
+    text = existing(path).read_text(errors="replace")
+    figures = {}
+    for name in names:
+        lines = [line for line in text.splitlines() if re.match(rf"\s*{re.escape(name)}\s*=", line)]
+        if not lines:
+            raise SheetError(f"{path} prints no {name}")
+        if len(lines) > 1:
+            raise SheetError(f"{path} prints {name} {len(lines)} times")
+        value = lines[0].split("=", 1)[1].split()
+        if not value or not NUMBER.fullmatch(value[0]):
+            raise SheetError(f"{path}: {name} is garbled: {lines[0].strip()!r}")
+        figures[name] = float(value[0])
+        if not math.isfinite(figures[name]):
+            raise SheetError(f"{path}: {name} is not finite")
+    return figures
+
+
+def view_of(folder) -> str:
+    """Which cells of the run were extracted, from the banner signoff puts in cells.spice."""
+    text = existing(Path(folder) / "cells.spice").read_text(errors="replace")
+    extracted = {}
+    for cell in ("kisal_core", "kisal_pass", "kisal_divider"):
+        banner = re.search(rf"(?m)^\* {cell}(, extracted by \w+)?\s*$", text)
+        if banner is None:
+            raise SheetError(f"{folder}/cells.spice holds no {cell}")
+        extracted[cell] = banner.group(1) is not None
+    if extracted == {"kisal_core": True, "kisal_pass": False, "kisal_divider": False}:
+        return "extracted core with schematic pass device and divider"
+    if not any(extracted.values()):
+        return "schematic core, pass device and divider"
+    return ", ".join(f"{cell} {'extracted' if done else 'schematic'}" for cell, done in extracted.items())
+
+
+def one_view(folders) -> str:
+    views = {view_of(folder) for folder in folders}
+    if len(views) != 1:
+        raise SheetError(f"the runs of one plot were made on different views: {sorted(views)}")
+    return views.pop()
+
+
+def verdict(root) -> str:
+    report = existing(Path(root) / "report.json")
+    try:
+        found = json.loads(report.read_text()).get("verdict")
+    except json.JSONDecodeError as error:
+        raise SheetError(f"{report} is no JSON: {error}") from None
+    if not found:
+        raise SheetError(f"{report} holds no verdict")
+    return f"SIGNOFF {found}"
+
+
+def regulation_levels(folder):
+    """Load currents (A) and the settled output (V) at each, from the regulation bench's run.log."""
+    figures = read_figures(Path(folder) / "run.log", [*LEVELS, "error_pct"])
+    return np.array(list(LEVELS.values())), np.array([figures[name] for name in LEVELS])
+
+
+def mismatch_samples(root, corner=MISMATCH_CORNER, samples=SAMPLES):
+    """error_pct and in_band of every sample folder CORNER_sample_N, N from 1 to samples."""
+    root = existing(root)
+    found = {path.name for path in root.glob(f"{corner}_sample_*")}
+    expected = {f"{corner}_sample_{number}" for number in range(1, samples + 1)}
+    if found != expected:
+        missing, extra = sorted(expected - found), sorted(found - expected)
+        raise SheetError(f"{root} does not hold exactly {samples} samples at {corner}: "
+                         f"missing {missing[:5]}{' ...' if len(missing) > 5 else ''}, extra {extra[:5]}")
+    errors, in_band = [], []
+    for number in range(1, samples + 1):
+        figures = read_figures(root / f"{corner}_sample_{number}" / "run.log", ["error_pct", "in_band"])
+        errors.append(figures["error_pct"])
+        in_band.append(figures["in_band"])
+    return np.array(errors), np.array(in_band)
+
+
+def curve(path, names, printed=None, at=None, scale=1.0, tolerance=None):
+    """A two-column wrdata curve, checked against the figure that the same run printed at one frequency."""
+    table = read_wrdata(existing(path), names=names)
+    frequency, values = table[:, 0], table[:, 1]
+    if len(frequency) < 3 or np.any(np.diff(frequency) <= 0):
+        raise SheetError(f"{path}: frequency does not rise")
+    if printed is not None:
+        if not frequency[0] <= at <= frequency[-1]:
+            raise SheetError(f"{path} does not reach {at:g} Hz")
+        value = np.interp(np.log10(at), np.log10(frequency), values) * scale
+        if abs(value - printed) > tolerance:
+            raise SheetError(f"{path} reads {value:.4g} at {at:g} Hz where its run printed {printed:.4g}")
+    return frequency, values
+
+
+@dataclass
+class Loop:
+    frequency: np.ndarray
+    gain: np.ndarray
+    ugf: float                  # Hz
+    margin: float               # degrees
+
+
+def loop_run(folder) -> Loop:
+    folder = existing(folder)
+    frequency, vectors = read_probe(existing(folder / "loop.txt"))
+    gain = loop_gain(*vectors)
+    ugf, margin, _, _ = margins(frequency, gain)
+    printed = read_figures(folder / "post.log", ["pm_deg"])["pm_deg"]
+    if abs(printed - margin) > 0.01:
+        raise SheetError(f"{folder}/loop.txt gives {margin:.3f} degrees of phase margin, its post.log {printed:.3f}")
+    return Loop(frequency, gain, ugf, margin)
+
+
+@dataclass
+class Droop:
+    pattern: str                # seed or refined
+    searched: tuple             # time from the pattern's start (s), vout (V)
+    step: tuple
+    searched_load: tuple        # time (s), current (A)
+    step_load: tuple
+    model: tuple                # None when left out
+    searched_mv: float
+    step_mv: float
+
+
+def droop_waveform(path, start):
+    path = existing(path)
+    header = path.read_text().split("\n", 1)[0].split()
+    if len(header) != 3 or [name.lower() for name in header[:2]] != ["time", "v(vout)"]:
+        raise SheetError(f"{path}: header {header} is not time, v(vout) and the bias node")
+    table = read_wrdata(path, names=header)
+    times = table[:, 0] - start
+    if times[0] > 0 or times[-1] <= 0:
+        raise SheetError(f"{path} does not cover the pattern's start at {start:.4g} s")
+    return times, table[:, 1]
+
+
+def droop_run(folder, with_model=True) -> Droop:
+    folder = existing(folder)
+    pattern = "refined" if (folder / "droop_refined.txt").exists() else "seed"
+    searched_times, searched_load = read_pwl(existing(folder / f"droop_{pattern}.pwl"))
+    step_times, step_load = read_pwl(existing(folder / "droop_step.pwl"))
+    start = searched_times[0]
+    if step_times[0] != start:
+        raise SheetError(f"{folder}: the searched pattern starts at {start:.6g} s, the step at {step_times[0]:.6g} s")
+
+    model = None
+    if with_model:
+        path = folder / "model_searched.txt"
+        if not path.exists():
+            raise SheetError(f"{path} does not exist, so the model's droop curve cannot be drawn. "
+                             "It comes from the droop command; only while it is not written yet, "
+                             "run with --without-model")
+        table = read_wrdata(path, names=("time", "vout"))
+        if len(table) < 2 or np.any(np.diff(table[:, 0]) <= 0):
+            raise SheetError(f"{path}: time does not rise")
+        model = (table[:, 0], table[:, 1])
+
+    figures = read_figures(folder / "command.log", ["searched_mv", "step_mv"])
+    return Droop(pattern, droop_waveform(folder / f"droop_{pattern}.txt", start),
+                 droop_waveform(folder / "droop_step.txt", start),
+                 (searched_times - start, searched_load), (step_times - start, step_load), model,
+                 figures["searched_mv"], figures["step_mv"])
+
+
+# DATA
+
+@dataclass
+class Sheet:
+    verdict: str
+    loops: dict
+    loop_view: str
+    psrr: dict
+    psrr_view: str
+    regulation: dict
+    regulation_view: str
+    noise: dict
+    noise_view: str
+    mismatch: tuple
+    mismatch_view: str
+    droops: dict
+    droop_view: str
+
+
+def gather(signoff=SIGNOFF, noise=NOISE, with_model=True) -> Sheet:
+    """Everything the plots need, read and checked before any plot is drawn."""
+    if not (Path(signoff) / "report.json").exists():
+        raise SheetError(f"{signoff} holds no sign-off run; run `{SIGNOFF_COMMAND}` first")
+    if not (Path(noise) / "spec" / "noise").is_dir():
+        raise SheetError(f"{noise} holds no noise runs; run `{NOISE_COMMAND}` first")
+    spec = existing(Path(signoff) / "spec")
+    noise_spec = Path(noise) / "spec" / "noise"
+
+    loop_folders = {(corner, load): spec / "loop" / f"{corner}_iload_{load}"
+                    for corner in LOOP_CORNERS for load in LOOP_LOADS}
+    loops = {key: loop_run(folder) for key, folder in loop_folders.items()}
+
+    psrr = {}
+    for corner in CORNERS:
+        folder = existing(spec / "psrr" / corner)
+        printed = read_figures(folder / "run.log", ["psrr_db"])["psrr_db"]
+        psrr[corner] = (*curve(folder / "psrr.txt", ("frequency", "rejection"), printed, PSRR_AT, tolerance=0.01),
+                        printed)
+
+    regulation = {corner: regulation_levels(existing(spec / "regulation" / corner)) for corner in CORNERS}
+
+    noise_runs = {}
+    for corner in CORNERS:
+        folder = existing(noise_spec / corner)
+        figures = read_figures(folder / "run.log", ["density_1k_nv", "density_100k_nv", "integrated_uv", "divider_uv"])
+        if not figures["divider_uv"] > 0:
+            raise SheetError(f"{folder}: the divider's poly resistors make no noise")
+        frequency, density = curve(folder / "noise.txt", ("frequency", "density"), figures["density_1k_nv"], 1e3,
+                                   scale=1e9, tolerance=1e-3 * figures["density_1k_nv"])
+        noise_runs[corner] = (frequency, density, figures)
+
+    mismatch = mismatch_samples(spec / "mismatch")
+    droops = {corner: droop_run(spec / "droop" / corner, with_model) for corner in CORNERS}
+
+    return Sheet(verdict(signoff), loops, one_view(loop_folders.values()),
+                 psrr, one_view(spec / "psrr" / corner for corner in CORNERS),
+                 regulation, one_view(spec / "regulation" / corner for corner in CORNERS),
+                 noise_runs, one_view(noise_spec / corner for corner in CORNERS),
+                 mismatch, one_view(spec / "mismatch" / f"{MISMATCH_CORNER}_sample_{n}" for n in range(1, SAMPLES + 1)),
+                 droops, one_view(spec / "droop" / corner for corner in CORNERS))
+
+
+# PLOTS
+
+STYLE = {"font.size": 9, "axes.grid": True, "grid.alpha": 0.3}
+
+
+def figure(width=7.0, height=4.5):
+    fig = Figure(figsize=(width, height))
+    FigureCanvasAgg(fig)
+    return fig
+
+
+def save(fig, path, caption):
+    fig.text(0.01, 0.01, caption, fontsize=7, ha="left", va="bottom", color="0.3")
+    fig.tight_layout(rect=(0, 0.36 / fig.get_figheight(), 1, 1))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=100, metadata={"Software": None})
+    size = path.stat().st_size
+    if size > LARGEST_PNG:
+        raise SheetError(f"{path} is {size / 1e3:.0f} kB, over {LARGEST_PNG / 1e3:.0f} kB")
+    return path
+
+
+def caption(view, command, files):
+    return f"View: {view}.\nRun: {command}\nFiles: {files}"
+
+
+def plot_loop(sheet, out, signoff):
+    fig = figure(7.0, 6.0)
+    magnitude, phase = fig.subplots(2, 1, sharex=True)
+    for (corner, load), loop in sheet.loops.items():
+        style = {"color": COLOURS[corner], "linestyle": "-" if load == "5m" else "--"}
+        label = f"{corner}, {LOOP_LOADS[load]}: UGF {loop.ugf / 1e6:.2f} MHz, PM {loop.margin:.1f} deg"
+        magnitude.semilogx(loop.frequency, 20 * np.log10(np.abs(loop.gain)), label=label, **style)
+        phase.semilogx(loop.frequency, np.degrees(np.unwrap(np.angle(loop.gain))), **style)
+    magnitude.axhline(0, color="0.4", linewidth=0.8)
+    magnitude.set_ylim(bottom=-60)
+    magnitude.set_ylabel("|T| (dB)")
+    magnitude.set_title("Loop gain at the pass gate (two-injection probe)")
+    magnitude.legend(fontsize=8)
+    phase.axhline(-180, color="0.4", linewidth=0.8)
+    phase.set_ylim(-270, 20)
+    phase.set_ylabel("phase of T (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    return save(fig, out / "loop_gain.png", caption(sheet.loop_view, f"{SIGNOFF_COMMAND} ({sheet.verdict})",
+                                                    f"{signoff}/spec/loop/CORNER_iload_LOAD/loop.txt"))
+
+
+def plot_psrr(sheet, out, signoff):
+    fig = figure()
+    axes = fig.subplots()
+    for corner, (frequency, rejection, at_row) in sheet.psrr.items():
+        axes.semilogx(frequency, rejection, color=COLOURS[corner], label=f"{corner}: {at_row:.1f} dB at 10 kHz")
+        axes.plot(PSRR_AT, at_row, "o", color=COLOURS[corner], markersize=4)
+    axes.axhline(40, color="0.4", linewidth=0.8, linestyle=":", label="row limit at 10 kHz, 40 dB")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("PSRR (dB)")
+    axes.set_title("Supply rejection at 5 mA")
+    axes.legend(fontsize=8)
+    return save(fig, out / "psrr.png", caption(sheet.psrr_view, f"{SIGNOFF_COMMAND} ({sheet.verdict})",
+                                               f"{signoff}/spec/psrr/CORNER/psrr.txt"))
+
+
+def plot_regulation(sheet, out, signoff):
+    fig = figure()
+    axes = fig.subplots()
+    for corner, (loads, levels) in sheet.regulation.items():
+        axes.semilogx(loads * 1e3, levels, "o-", color=COLOURS[corner], markersize=4, label=corner)
+    axes.set_xticks([0.05, 0.1, 0.2, 0.5, 1, 2, 5], ["0.05", "0.1", "0.2", "0.5", "1", "2", "5"])
+    axes.set_xticks([], minor=True)
+    axes.axhline(NOMINAL, color="0.4", linewidth=0.8, linestyle=":", label="1.35 V")
+    axes.set_xlabel("load current (mA)")
+    axes.set_ylabel("settled Vout (V)")
+    axes.set_title("Load regulation, 50 uA to 5 mA (band 1.35 V +-3%)")
+    axes.legend(fontsize=8)
+    return save(fig, out / "load_regulation.png", caption(sheet.regulation_view, f"{SIGNOFF_COMMAND} ({sheet.verdict})",
+                                                          f"{signoff}/spec/regulation/CORNER/run.log, v50u to v5m"))
+
+
+def plot_noise(sheet, out, noise):
+    fig = figure()
+    axes = fig.subplots()
+    for corner, (frequency, density, figures) in sheet.noise.items():
+        axes.loglog(frequency, density * 1e9, color=COLOURS[corner],
+                    label=f"{corner}: {figures['integrated_uv']:.1f} uV rms, 10 Hz to 100 kHz")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("output noise density (nV/sqrt(Hz))")
+    axes.set_title("Output noise at 5 mA, an estimate from ngspice .noise")
+    axes.legend(fontsize=8)
+    return save(fig, out / "noise.png", caption(sheet.noise_view, NOISE_COMMAND, f"{noise}/spec/noise/CORNER/noise.txt"))
+
+
+def plot_mismatch(sheet, out, signoff):
+    errors, in_band = sheet.mismatch
+    fig = figure()
+    axes = fig.subplots()
+    axes.hist(errors, bins=20, color=COLOURS[MISMATCH_CORNER], edgecolor="white")
+    axes.set_xlabel("output error, (Vout - 1.35 V) / 1.35 V (%)")
+    axes.set_ylabel("samples")
+    axes.set_title(f"Output error under mismatch at {MISMATCH_CORNER} and 5 mA, untrimmed\n"
+                   f"{len(errors)} samples: mean {np.mean(errors):.3f}%, sigma {np.std(errors, ddof=1):.3f}%, "
+                   f"{int(np.sum(in_band))} within 1.35 V +-3%")
+    return save(fig, out / "mismatch.png", caption(sheet.mismatch_view, f"{SIGNOFF_COMMAND} ({sheet.verdict})",
+                                                   f"{signoff}/spec/mismatch/{MISMATCH_CORNER}_sample_N/run.log, error_pct"))
+
+
+def plot_droop(sheet, out, signoff, with_model):
+    fig = figure(10.0, 5.5)
+    grid = fig.subplots(2, len(sheet.droops), sharex=True, sharey="row", height_ratios=(2, 1))
+    for column, (corner, run) in enumerate(sheet.droops.items()):
+        voltage, load = grid[0, column], grid[1, column]
+        voltage.plot(run.searched[0] * 1e6, run.searched[1], color=COLOURS[corner],
+                     label=f"transistors, searched ({run.pattern})")
+        voltage.plot(run.step[0] * 1e6, run.step[1], color="0.2", linestyle="--", linewidth=0.9,
+                     label="transistors, plain step")
+        if run.model is not None:
+            voltage.plot(run.model[0] * 1e6, run.model[1], color="tab:purple", linestyle=":", label="model, searched")
+        voltage.set_title(f"{corner}: searched {run.searched_mv:.1f} mV, step {run.step_mv:.1f} mV", fontsize=9)
+        for (times, current), style in ((run.searched_load, {"color": COLOURS[corner]}),
+                                        (run.step_load, {"color": "0.2", "linestyle": "--", "linewidth": 0.9})):
+            rest = [times[0] - 1e-6, times[0]]
+            load.plot(np.concatenate([rest, times]) * 1e6, np.concatenate([[current[0]] * 2, current]) * 1e3, **style)
+        load.set_xlabel("time from the pattern's start (us)")
+        voltage.set_xlim(-0.25, run.searched_load[0][-1] * 1e6)
+    grid[0, 0].set_ylabel("Vout (V)")
+    grid[1, 0].set_ylabel("load (mA)")
+    grid[0, 0].legend(fontsize=7, loc="lower left")
+    model = "model: model_searched.txt" if with_model else "model curve left out (--without-model)"
+    return save(fig, out / "droop.png", caption(sheet.droop_view, f"{SIGNOFF_COMMAND} ({sheet.verdict})",
+                                                f"{signoff}/spec/droop/CORNER, droop command's transistor runs; {model}"))
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python -m kisal.datasheet")
+    parser.add_argument("--signoff", type=Path, default=SIGNOFF)
+    parser.add_argument("--noise", type=Path, default=NOISE)
+    parser.add_argument("--out", type=Path, default=PLOTS)
+    parser.add_argument("--without-model", action="store_true",
+                        help="draw the droop plot without the model curve, while model_searched.txt is not written")
+    options = parser.parse_args(arguments)
+
+    with_model = not options.without_model
+    sheet = gather(options.signoff, options.noise, with_model)
+    with matplotlib.rc_context(STYLE):
+        written = [plot_loop(sheet, options.out, options.signoff),
+                   plot_psrr(sheet, options.out, options.signoff),
+                   plot_regulation(sheet, options.out, options.signoff),
+                   plot_noise(sheet, options.out, options.noise),
+                   plot_mismatch(sheet, options.out, options.signoff),
+                   plot_droop(sheet, options.out, options.signoff, with_model)]
+    for path in written:
+        print(f"{path} {path.stat().st_size / 1e3:.0f} kB")
+
+
+if __name__ == "__main__":
+    run(main)

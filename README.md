@@ -118,6 +118,7 @@ with the packages of `requirements.txt`):
 | `make layout-png` | the PNG of the drawn core under `doc/` |
 | `make records` | runs outside CI (droop pattern moved earlier, 100 ns and 1 ms supply ramps) into `doc/records/` |
 | `make crossings` | every block's shortest bench at each crossing, outside CI, into `doc/records/crossings.txt` |
+| `make datasheet` | the noise bench at tt, slow and fast, then the plots under `doc/plots/` from those runs and the last `signoff run signoff/kisal.toml` |
 
 The project needs ngspice, the sky130A PDK under `$PDK_ROOT`, KLayout's Python module in
 `$PYTHON_EXE` for the layout script, and the `signoff` command, which
@@ -135,4 +136,4 @@ list.
 | `layout/` | the klayout.db script that draws the core, and its renderer |
 | `signoff/` | the configurations (locked corners, crossings, drawn core), the locked limits and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | design review, failure notes and the records of runs outside CI |
+| `doc/` | design review, failure notes, the records of runs outside CI and the datasheet plots |
