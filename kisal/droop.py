@@ -151,6 +151,19 @@ def block_model(corner: Corner, simulate) -> Model:
     return build(measure(corner, simulate))
 
 
+def model_record(corner: Corner, simulate=None) -> list:
+    """Every block figure of the macromodel and its own droops, with no transistor run of the regulator."""
+    simulate = simulate or run_ngspice
+    admissible = Admissible()
+    figures = measure(corner, simulate)
+    model = build(figures)
+    result = worst_case(model, admissible, hold=HOLD)
+    step = aligned_step(admissible, result.refined)
+    lines = [f"{name} = {value:.6e}" for name, value in vars(figures).items()]
+    return lines + [f"model_mv = {max(result.seed_droop, result.refined_droop) * 1e3:.4f}",
+                    f"model_step_mv = {model_droop(model, step, admissible, HOLD) * 1e3:.4f}"]
+
+
 def model_search(corner: Corner, admissible: Admissible, simulate, model_of):
     model = model_of(corner, simulate)
     poles = ", ".join(f"{abs(pole) / (2 * math.pi) / 1e6:.3g}" for pole in sorted(model.poles(), key=abs))
@@ -254,11 +267,12 @@ def shift_record(corner: Corner, simulate=None, model_of=None) -> list:
 
 def main(environment=os.environ, arguments=()) -> int:
     arguments = list(arguments)
-    if arguments not in ([], ["--shifts"]):
-        print(f"error: unknown arguments {arguments}; the only option is --shifts", file=sys.stderr)
+    modes = {(): bench, ("--shifts",): shift_record, ("--model",): model_record}
+    if tuple(arguments) not in modes:
+        print(f"error: unknown arguments {arguments}; the options are --shifts and --model", file=sys.stderr)
         return 1
     try:
-        lines = (shift_record if arguments else bench)(corner_from(environment))
+        lines = modes[tuple(arguments)](corner_from(environment))
     except (BenchError, OSError, ValueError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -252,6 +252,12 @@ def test_bench_on_an_overdamped_rail(corner):
     assert found["model_step_mv"] == pytest.approx(expected, rel=5e-3)
     assert any("not simulated again" in line for line in lines)
 
+    # the model's curve on the transistor run's rest level, for the datasheet
+    curve = np.loadtxt(corner.folder / "model_searched.txt", skiprows=1)
+    assert (corner.folder / "model_searched.txt").read_text().startswith("time vout\n")
+    assert curve[0, 0] == 0 and curve[0, 1] == pytest.approx(1.35, abs=1e-9)
+    assert 1.35 - np.min(curve[:, 1]) == pytest.approx(found["model_mv"] * 1e-3, rel=1e-3)
+
     # runs
     assert len(regulator.decks) == 2
     assert {re.search(r"(?m)^tran .*$", deck)[0].split()[4] for deck in regulator.decks} == {"1.000000e-09"}
