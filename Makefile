@@ -10,7 +10,7 @@ space := $(empty) $(empty)
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup gds layout-png signoff unit test sim records crossings datasheet clean
+.PHONY: all setup gds layout-png signoff unit test sim records crossings datasheet modelcheck clean
 
 all: signoff
 

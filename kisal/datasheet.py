@@ -389,13 +389,19 @@ def plot_droop(sheet, out, signoff, with_model):
                      label="transistors, plain step")
         if run.model is not None:
             voltage.plot(run.model[0] * 1e6, run.model[1], color="tab:purple", linestyle=":", label="model, searched")
-        voltage.set_title(f"{corner}: searched {run.searched_mv:.1f} mV, step {run.step_mv:.1f} mV", fontsize=9)
+        title = f"{corner}: searched {run.searched_mv:.1f} mV, step {run.step_mv:.1f} mV"
+        if run.model is not None:
+            title += f", model {1e3 * (run.model[1][0] - np.min(run.model[1])):.1f} mV"
+        voltage.set_title(title, fontsize=9)
         for (times, current), style in ((run.searched_load, {"color": COLOURS[corner]}),
                                         (run.step_load, {"color": "0.2", "linestyle": "--", "linewidth": 0.9})):
             rest = [times[0] - 1e-6, times[0]]
             load.plot(np.concatenate([rest, times]) * 1e6, np.concatenate([[current[0]] * 2, current]) * 1e3, **style)
         load.set_xlabel("time from the pattern's start (us)")
-        voltage.set_xlim(-0.25, run.searched_load[0][-1] * 1e6)
+        # the droop lasts tens of ns, so the plot opens on the pattern's last rising edge
+        times, current = run.searched_load
+        edge = times[np.flatnonzero(np.diff(current) > 0)[-1]]
+        voltage.set_xlim((edge - 50e-9) * 1e6, (edge + 250e-9) * 1e6)
     grid[0, 0].set_ylabel("Vout (V)")
     grid[1, 0].set_ylabel("load (mA)")
     grid[0, 0].legend(fontsize=7, loc="lower left")
