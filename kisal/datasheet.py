@@ -389,9 +389,9 @@ def plot_droop(sheet, out, signoff, with_model):
                      label="transistors, plain step")
         if run.model is not None:
             voltage.plot(run.model[0] * 1e6, run.model[1], color="tab:purple", linestyle=":", label="model, searched")
-        title = f"{corner}: searched {run.searched_mv:.1f} mV, step {run.step_mv:.1f} mV"
+        title = f"{corner}\ntransistors: searched {run.searched_mv:.1f} mV, step {run.step_mv:.1f} mV"
         if run.model is not None:
-            title += f", model {1e3 * (run.model[1][0] - np.min(run.model[1])):.1f} mV"
+            title += f"\nmodel: searched {1e3 * (run.model[1][0] - np.min(run.model[1])):.1f} mV"
         voltage.set_title(title, fontsize=9)
         for (times, current), style in ((run.searched_load, {"color": COLOURS[corner]}),
                                         (run.step_load, {"color": "0.2", "linestyle": "--", "linewidth": 0.9})):
@@ -404,7 +404,7 @@ def plot_droop(sheet, out, signoff, with_model):
         voltage.set_xlim((edge - 50e-9) * 1e6, (edge + 250e-9) * 1e6)
     grid[0, 0].set_ylabel("Vout (V)")
     grid[1, 0].set_ylabel("load (mA)")
-    grid[0, 0].legend(fontsize=7, loc="lower left")
+    grid[0, 0].legend(fontsize=7, loc="lower right")
     model = "model: model_searched.txt" if with_model else "model curve left out (--without-model)"
     return save(fig, out / "droop.png", caption(sheet.droop_view, f"{SIGNOFF_COMMAND} ({sheet.verdict})",
                                                 f"{signoff}/spec/droop/CORNER, droop command's transistor runs; {model}"))
