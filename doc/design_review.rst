@@ -89,9 +89,13 @@ second table. Today's figures are in the README.
    * - R8
      - A bilinear model fitted with gm at the load current reads 11 to 20% low.
      - serious, third step
-     - Not built yet. The model will take N from the 2 to 4 mA chord of the pass gate voltage,
-       gm2 at 3 mA and gm1 from a 60 mV input step.
-     - Row ``model_agreement`` is pending until the model exists.
+     - Built from block runs, with N from the 2 to 4 mA chord of the pass gate voltage and the
+       amplifier from its response to a 60 mV step. The late half of the amplifier's current,
+       which passes the mirror, turned out to matter as much as the pass device (see the
+       findings of the model below).
+     - Row ``model_agreement``: 4.9, 4.1 and 4.8% at tt, slow and fast on the extracted core
+       (``signoff run signoff/kisal.toml``). The droop bench prints the model's plain-step
+       droop beside the transistors'.
    * - R9
      - The droop budget counted the gate-slew charge twice, at the wrong corner.
      - serious as a budget
@@ -157,7 +161,7 @@ Figures are from the extracted core with the schematic pass device and divider, 
        about 9.8 pF) with Rz at 6 um and the pass device at 1300/0.6. The attempts are in the
        failure notes.
      - Row ``phase_margin_crossings`` at nine crossings: 48.33 degrees at 50 uA
-       (ss_198_hot_low). Droop row at every corner: 102.5 mV at fast, and 107.0 mV at
+       (ss_198_hot_low). Droop row at every corner: 102.5 mV at fast, and 107.1 mV at
        fs_198_hot_low in the crossing record.
    * - R12
      - The pass device leaks past the light load at fs, 1.98 V, 85 C, so the gate sits 0.12 V
@@ -206,3 +210,40 @@ Figures are from the extracted core with the schematic pass device and divider, 
        light-load phase.
      - Row ``phase_margin_crossings`` at 5 mA: 48.46 degrees at ss_198_cold_high, 51.21 at
        ff_198_cold_low.
+
+Findings while building the model
+---------------------------------
+
+These came up while the macromodel was built and compared with the transistors. Figures are from
+``signoff sim signoff/kisal.toml droop --corner tt,slow,fast`` on the extracted core, and the
+attempts are in the failure notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - M1
+     - With the amplifier as a settled transconductance, the model reads 8 to 11% below the
+       transistors whether the pass device's gm is taken at 3 mA or at rest. Half of the
+       amplifier's current passes the mirror and arrives about 7 ns late, which is a third of
+       the droop's duration.
+     - serious for the agreement row
+     - The core's block run records the current into the held gate after the 60 mV step, and
+       the model carries the mirror's share and time constant as a state of its own.
+     - Row ``model_agreement`` at tt, slow and fast; ``make crossings`` at nine crossings
+       (1.5 to 5.7%); unit tests of the step-response reader on known mirrors.
+   * - M2
+     - A fault in a block that the model reads could leave the model's figures where they were,
+       if a figure were typed in or fitted to the whole circuit.
+     - serious for the claim
+     - ``make modelcheck`` builds the model at tt from block runs and compares every figure and
+       ``model_mv`` with ``doc/records/model_tt.txt``.
+     - Faults check: the pass device at half its width moves its gm, chord and capacitances by 23 to 51% and
+       ``model_mv`` by 7%, and the command prints "model moved". The same patch fails row
+       ``psrr_slow_hot`` (35.9 dB).
+

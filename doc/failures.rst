@@ -300,3 +300,45 @@ A regulation miss read as a dead regulator
 - Cause: the bench's alive check required Vout within the band at 50 uA as well as a live bias.
 - Fix: the regulation bench now checks only the bias current before it prints, as the mismatch
   bench does, so an output outside the band is printed and fails the row with its value.
+
+Macromodel below the transistors
+--------------------------------
+
+The row allows 15% and we aimed for 5%. Each attempt kept the block runs and the search, and
+changed one thing in how the model takes the block figures. The figures are the model's error
+against the transistors under the searched pattern, from
+``signoff sim signoff/kisal.toml droop --corner tt,slow,fast`` on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 52 18 24
+
+   * - #
+     - Model
+     - Error (tt, slow, fast)
+     - Verdict
+   * - 1
+     - Four node states (gate, out, the Rz-Cc node, fb). Pass gm at 3 mA with N from the 2 to
+       4 mA chord of the gate voltage. The amplifier as the settled current per volt of a 60 mV
+       step.
+     - 8.7, 8.1, 9.2% low
+     - dropped
+   * - 2
+     - As 1, with the pass gm at rest (2 mA) instead of 3 mA, and N still from the chord.
+     - 10.3, 8.7, 10.7% low
+     - dropped
+   * - 3
+     - As 2, with the amplifier's step response in time: about half of its current passes the
+       mirror with a time constant of 6.5 to 8.5 ns, carried as a fifth state.
+     - 4.9, 4.1, 4.8% low
+     - kept
+
+- Cause: a sweep of each block figure by 0.8 and 1.25 showed that the droop follows the pass
+  device's chord, its gate capacitance, the rail and the amplifier's gm, and hardly its gm at rest
+  (attempt 2 moved the error the wrong way). A transient of the core with its gate held then
+  showed that only 51% of the settled current arrives with the step, and the rest follows with a
+  time constant of 7 ns at tt. The droop lasts about 25 ns from the start of the edge, so a
+  settled gm overstated the amplifier's help by about a fifth.
+- Fix: attempt 3. The model is now below the transistors by 1.5 to 5.7% at the nine crossings too
+  (``make crossings``). The remaining 4 to 5% was not tracked down. One candidate, not checked,
+  is the pass device's gate charge over its large swing, which the model takes at rest.

@@ -45,7 +45,7 @@ passives, supply and temperature apart.
 | row | limit | tt | slow | fast | worst crossing | run |
 |---|---|---|---|---|---|---|
 | output error, 50 uA to 5 mA | at most 3% | 0.22% | 0.16% | 0.84% | 1.91% (fs_198_hot_low) | A, B |
-| droop under the searched pattern | at most 200 mV (stretch 150) | 90.9 mV | 76.6 mV | 102.5 mV | 107.0 mV (fs_198_hot_low) | A, D |
+| droop under the searched pattern | at most 200 mV (stretch 150) | 91.0 mV | 76.7 mV | 102.5 mV | 107.1 mV (fs_198_hot_low) | A, D |
 | searched droop less plain step droop | at least 0 mV | 0 | 0 | 0 | 0 at every crossing | A, D |
 | phase margin at 50 uA | at least 45 degrees | (51.6) | 57.2 | 55.0 | 48.3 (ss_198_hot_low) | A, B |
 | phase margin at 5 mA | at least 45 degrees | (53.5) | 58.4 | 54.0 | 48.5 (ss_198_cold_high) | A, B |
@@ -56,20 +56,26 @@ passives, supply and temperature apart.
 | start-up from a 10 us ramp, 50 uA and 5 mA | at most 30 us | 9.7 us | 9.7 us | 9.7 us | 9.7 us | A, D |
 | start-up from a forced-off bias (project row) | at most 30 us | | 1.6 us | 0.5 us | 1.4 us (ss_198_cold_high) | A, D |
 | amplifier gain into the pass gate, 5 mA (core alone) | at least 37.5 dB | 41.4 dB | 39.4 dB | 42.5 dB | 39.8 dB (ss_162_cold_low) | C, D |
-| model droop against transistors | within 15% | not built | not built | not built | | |
+| model droop against transistors (model) | within 15% | 4.9% | 4.1% | 4.8% | 5.7% (ss_198_cold_high) | A, D |
 
-- A: `signoff run signoff/kisal.toml` (SIGNOFF OPEN, only `model_agreement` open).
+- A: `signoff run signoff/kisal.toml` (SIGNOFF PASS).
 - B: `signoff run signoff/kisal_crossings.toml` (SIGNOFF PASS).
 - C: `signoff run signoff/kisal_core.toml` (SIGNOFF PASS, with DRC in KLayout and Magic and LVS).
 - D: `make crossings`, outside CI (`doc/records/crossings.txt`).
+
+The datasheet, with its plots, the macromodel's block figures at each corner and the worst load
+pattern at each corner, is `doc/datasheet.rst`.
 
 The phase margins at tt, in parentheses, are from `make sim BENCH=loop CORNER=tt AT=iload=50u`
 (and `5m`) and are not a row. The unity-gain frequency at 50 uA is 2.39 MHz at slow and 2.67 MHz
 at fast. At the crossings with low passives the divider draws more, so the quiescent current reads
 up to 139.7 uA there (fs_198_hot_low), where the specification sets no limit. The searched pattern
 is one slew-limited step at every corner and crossing, as expected for an overdamped loop at 2 to
-4 mA, so the excess over the aligned plain step is exactly zero. The linear seed model, fitted to
-each corner's small-step response, reads 3 to 6% above the transistors (`model_seed_mv` of the droop bench).
+4 mA, so the excess over the aligned plain step is exactly zero. The search runs on a bilinear
+macromodel whose parameters come from block runs of the core, the pass device and the divider at
+the same corner, inside the droop bench (`kisal/blocks.py`, `kisal/macromodel.py`). It reads 4 to
+5% below the transistors at tt, slow and fast. The regulator has no logic, so no logic bench,
+reset test or OpenROAD flow applies.
 
 ### Gain of the error amplifier
 
@@ -116,7 +122,8 @@ with the packages of `requirements.txt`):
 | `make sim BENCH=loop CORNER=slow AT=iload=50u` | one bench at one corner while designing |
 | `make gds` | the core's GDS from `layout/kisal_core.py` into `build/gds/` (made by `make` and `make test` too) |
 | `make layout-png` | the PNG of the drawn core under `doc/` |
-| `make records` | runs outside CI (droop pattern moved earlier, 100 ns and 1 ms supply ramps) into `doc/records/` |
+| `make records` | runs outside CI (droop pattern moved earlier, 100 ns and 1 ms supply ramps, the macromodel's record at tt) into `doc/records/` |
+| `make modelcheck` | the macromodel at tt from block runs against its record, failing with "model moved" past 5% (the second entry of the pass-width fault) |
 | `make crossings` | every block's shortest bench at each crossing, outside CI, into `doc/records/crossings.txt` |
 | `make datasheet` | the noise bench at tt, slow and fast, then the plots under `doc/plots/` from those runs and the last `signoff run signoff/kisal.toml` |
 
@@ -132,7 +139,7 @@ list.
 |---|---|
 | `circuit/` | one hand-written SPICE subcircuit for each block, and the core and top levels |
 | `benches/` | ngspice decks for each row |
-| `kisal/` | the worst-case search, the droop command bench and the measurements, in Python |
+| `kisal/` | the worst-case search, the macromodel and its block runs, the droop command bench, the measurements and the datasheet plots, in Python |
 | `layout/` | the klayout.db script that draws the core, and its renderer |
 | `signoff/` | the configurations (locked corners, crossings, drawn core), the locked limits and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
