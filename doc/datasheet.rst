@@ -245,7 +245,7 @@ linear seed (run A):
 .. image:: plots/droop.png
    :width: 100%
 
-Moving the refined pattern 0, 5 and 10 ns earlier changes the transistors' droop by 0.013 mV at
+Moving the refined pattern 0, 5 and 10 ns earlier changes the transistors' droop by 0.056 mV at
 most (``doc/records/droop_shift.txt``), so no later peak is cut off by the window's end.
 
 Macromodel

@@ -32,7 +32,7 @@ second table. Today's figures are in the README.
        T + 0.5 us. ``searched_mv`` is the worse of the seed and refined patterns on transistors.
      - Search test on an overdamped RLC case (excess exactly zero); droop bench at three
        corners (excess exactly zero at each). ``make records`` moves the refined pattern 0, 5
-       and 10 ns earlier on transistors, and the droop moves by 0.01 mV at most
+       and 10 ns earlier on transistors, and the droop moves by 0.06 mV at most
        (``doc/records/droop_shift.txt``).
    * - R2
      - Light-load output pole overstated, so the phase margin at fast with 50 uA had no room.
