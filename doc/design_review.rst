@@ -33,7 +33,7 @@ second table. Today's figures are in the README.
      - Search test on an overdamped RLC case (excess exactly zero); droop bench at three
        corners (excess exactly zero at each). ``make records`` moves the refined pattern 0, 5
        and 10 ns earlier on transistors, and the droop moves by 0.06 mV at most
-       (``doc/records/droop_shift.txt``).
+       (``doc/records/droop_shift.txt``, rerun on the current design).
    * - R2
      - Light-load output pole overstated, so the phase margin at fast with 50 uA had no room.
      - serious
