@@ -11,9 +11,9 @@ from .band import BAND, BIAS_RANGE, BIAS_RESISTOR, NOMINAL
 from .blocks import measure
 from .macromodel import build
 from .measure import droop, read_wrdata, worst
-from .model import Model, simulate as model_response
+from .model import Model
 from .pwl import needed_breakpoints, read_pwl, write_pwl
-from .search import model_droop, worst_case
+from .search import held_output, model_droop, worst_case
 from .spice import BenchError, Corner, check_log, corner_from, run_ngspice, write_deck
 
 # ALIVE CHECK
@@ -23,7 +23,7 @@ REST_RIPPLE = 1e-3              # V peak to peak over the rest window
 RAMP = 10e-6                    # s, vin and vref from 0 V
 WAKE = 12e-6                    # s, load leaves 0 A once vin is up
 WAKE_EDGE = 100e-9              # s
-START = 25e-6                   # s, small step or pattern t = 0
+START = 25e-6                   # s, pattern t = 0
 REST = 1e-6                     # s, rest window before START
 MAX_STEP = 1e-9                 # s, every run
 HOLD = 0.5e-6                   # s, load held after T
@@ -173,18 +173,16 @@ def model_search(corner: Corner, admissible: Admissible, simulate, model_of):
 
 def write_model_waveform(path, model: Model, admissible: Admissible, pattern, rest: float) -> Path:
     """The model's output under a pattern, from its start to T + hold, on the transistor run's rest level."""
-    extra = int(round(HOLD / admissible.dt))
-    held = np.concatenate([pattern, np.full(extra, pattern[-1])])
-    output = rest + model_response(model, held - admissible.rest, admissible.dt).output
-    times = np.arange(len(held)) * admissible.dt
+    output = rest + held_output(model, pattern, admissible, HOLD)
+    times = np.arange(len(output)) * admissible.dt
     rows = "\n".join(f"{time:.6e} {value:.9e}" for time, value in zip(times, output))
     path = Path(path)
     path.write_text("time vout\n" + rows + "\n")
     return path
 
 
-def transistor_droops(corner: Corner, admissible: Admissible, patterns: dict, simulate) -> dict:
-    """Droop of each pattern on transistors, every run on the same breakpoints."""
+def transistor_droops(corner: Corner, admissible: Admissible, patterns: dict, simulate) -> tuple:
+    """Droop and rest level of each pattern on transistors, every run on the same breakpoints."""
     breakpoints = np.unique(np.concatenate([needed_breakpoints(admissible, pattern) for pattern in patterns.values()]))
     stop = START + admissible.duration + HOLD + MARGIN
     droops, rests = {}, {}

@@ -62,13 +62,17 @@ def final_value(model: Model, pattern, admissible: Admissible) -> float:
     return float(simulate(model, pattern - admissible.rest, admissible.dt).output[-1])
 
 
-def model_droop(model: Model, pattern, admissible: Admissible, hold: float = 0.5e-6) -> float:
-    """Rest output less the lowest output up to T + hold, with the load held after T."""
+def held_output(model: Model, pattern, admissible: Admissible, hold: float = 0.5e-6) -> np.ndarray:
+    """Output deviation from the pattern's start up to T + hold, with the load held after T."""
     pattern = admissible.check(pattern)
     extra = int(round(hold / admissible.dt))
     held = np.concatenate([pattern, np.full(extra, pattern[-1])])
-    output = simulate(model, held - admissible.rest, admissible.dt).output
-    return float(-np.min(output))
+    return simulate(model, held - admissible.rest, admissible.dt).output
+
+
+def model_droop(model: Model, pattern, admissible: Admissible, hold: float = 0.5e-6) -> float:
+    """Rest output less the lowest output up to T + hold, with the load held after T."""
+    return float(-np.min(held_output(model, pattern, admissible, hold)))
 
 
 # LINEAR SEED
