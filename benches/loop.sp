@@ -11,10 +11,10 @@ rreference reference vref 1k
 * REGULATOR, OPENED AT THE PASS GATE
 * the probe sits between the core, which holds the amplifier and Cc, and the pass
 * device, so both the main loop and the local Miller loop pass through it
-xcore vin 0 vref fb drive vout kisal_core
+xcore vin 0 vref fb drive vout isense kisal_core
 vprobe gate drive dc 0 ac 0
 iprobe 0 drive dc 0 ac 0
-xpass vin gate vout kisal_pass
+xpass vin gate vout isense kisal_pass
 xdiv vout fb 0 kisal_divider
 xrail vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
 

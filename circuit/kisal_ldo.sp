@@ -3,7 +3,7 @@
 .include kisal_divider.sp
 
 .subckt kisal_ldo vin vss vref vout
-xcore vin vss vref fb gate vout kisal_core
-xpass vin gate vout kisal_pass
+xcore vin vss vref fb gate vout isense kisal_core
+xpass vin gate vout isense kisal_pass
 xdiv vout fb vss kisal_divider
 .ends kisal_ldo

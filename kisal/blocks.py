@@ -89,7 +89,8 @@ def pass_sweep_deck(corner: Corner) -> Path:
 vvin vin 0 {corner.vdd:.6g}
 vgate gate 0 {corner.vdd - 0.5:.6g}
 vout out 0 {NOMINAL}
-xpass vin gate out kisal_pass
+xpass vin gate out isense kisal_pass
+visense isense 0 0.5
 
 .control
 set num_threads=1
@@ -120,7 +121,8 @@ def pass_ac_deck(corner: Corner, gate: float) -> Path:
 vvin vin 0 {corner.vdd:.6g}
 vgate gate 0 dc {gate:.9g} ac 0
 vout out 0 dc {NOMINAL} ac 0
-xpass vin gate out kisal_pass
+xpass vin gate out isense kisal_pass
+visense isense 0 0.5
 
 .control
 set num_threads=1
@@ -210,7 +212,8 @@ vvref vref 0 {REFERENCE}
 vfb fb 0 dc {REFERENCE} ac 0 pwl(0 {REFERENCE} {STEP_AT:.6e} {REFERENCE} {STEP_AT + STEP_EDGE:.6e} {low:.6g})
 vgate gate 0 dc {gate:.9g} ac 0
 vout out 0 dc {NOMINAL} ac 0
-xcore vin 0 vref fb gate out kisal_core
+xcore vin 0 vref fb gate out isense kisal_core
+isense vin isense 0
 
 * BIAS GUESSED AT ZERO CURRENT
 * The operating point starts from the zero-current state, so only a start-up branch
