@@ -96,7 +96,7 @@ crossings: setup gds
 	    signoff sim signoff/kisal_crossings.toml $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) \
 	      -j 8 $$at --out build/crossings/$$bench 2>&1 | grep -v "^Not a sign-off" | grep -v "^$$"; \
 	  done; \
-	} > doc/records/crossings.txt
+	} > $(CROSSINGS_RECORD)
 
 # DATASHEET
 # The plots read the last `signoff run signoff/kisal.toml` in build/signoff/kisal, which this
