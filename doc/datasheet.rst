@@ -43,8 +43,14 @@ are from the macromodel. The runs, all on 2026-12-24, are:
      - ``signoff sim signoff/kisal.toml model --corner tt,slow,fast``
      - the macromodel's block figures
    * - F
-     - ``make datasheet`` (``.noise`` at three corners, and the plots from run A)
+     - ``make datasheet`` (``.noise``, load and supply steps at three corners, and the plots from run A)
      - ``doc/plots/``
+   * - G
+     - ``make step-records STEPS_TAG=_landed``, the step part of ``make records``, outside CI
+     - ``doc/records/load_steps_landed.txt``, ``doc/records/supply_steps_landed.txt``
+   * - H
+     - the step runs of ``make datasheet``, plotted by ``python -m kisal.datasheet --steps-only``
+     - ``doc/plots/load_step.png``, ``doc/plots/supply_step.png``
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high passives) and fast (ff, 1.98 V,
 85 C, low passives). The crossings are the nine corners of ``signoff/kisal_crossings.toml``,
@@ -355,6 +361,83 @@ Output noise density at 5 mA, an estimate from ``.noise`` (run F).
    :width: 80%
 
 Output error of the 100 fixed-seed mismatch samples at slow and 5 mA (run A).
+
+Load and supply steps
+---------------------
+
+We step the load across the whole range, from 50 uA to 5 mA and back, at the 0.2 mA/ns bound
+(24.75 ns edges), and the supply from 1.62 to 1.98 V and back in 1 us at 50 uA and at 5 mA. Each
+dip or lift is taken from the output's settled level before the edge. Each settling time runs
+from the start of the edge until the output stays within 1% of 1.35 V (13.5 mV) of the level it
+settles to after that edge. No row of the specification covers these steps.
+
+These are the figures of the design as it stands, before the load-adaptive bias, and they will
+be regenerated once that is built. They come from run G on the extracted core with the schematic
+pass device and divider, and the step runs of ``make datasheet`` give the same figures.
+
+.. list-table:: Load step (run G)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - dip, 50 uA to 5 mA (mV)
+     - 354.5
+     - 298.0
+     - 393.8
+   * - settling after it (us)
+     - 0.37
+     - 0.46
+     - 0.29
+   * - lift, 5 mA to 50 uA (mV)
+     - 250.8
+     - 206.8
+     - 279.9
+   * - settling after it (us)
+     - 0.82
+     - 0.83
+     - 0.65
+
+The rising load edge takes the output well below the band, down to 0.97 V at fast, and the
+falling edge up to 1.63 V. Both are back within 1% in under 0.9 us.
+
+.. list-table:: Supply step, at 50 uA and 5 mA (run G)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - lift, 1.62 V to 1.98 V (mV)
+     - 27.4, 26.5
+     - 33.3, 31.5
+     - 23.6, 23.5
+   * - settling after it (us)
+     - 1.10, 1.05
+     - 1.14, 1.09
+     - 1.08, 1.03
+   * - dip, 1.98 V to 1.62 V (mV)
+     - 28.0, 29.1
+     - 34.4, 34.9
+     - 23.6, 25.4
+   * - settling after it (us)
+     - 1.10, 1.08
+     - 1.15, 1.12
+     - 1.08, 1.06
+
+The supply edge lasts 1 us, so the settling times include it. The regulator starts from the
+corner's own supply, and vin moves to 1.62 V by 30 us, so that every corner sees the same step.
+
+.. image:: plots/load_step.png
+   :width: 100%
+
+Output and load current at each load edge, tt, slow and fast (run H).
+
+.. image:: plots/supply_step.png
+   :width: 100%
+
+Output at 50 uA and 5 mA and the supply at each supply edge, tt, slow and fast (run H).
 
 Layout
 ------

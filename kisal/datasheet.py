@@ -14,6 +14,7 @@ from kisal.loop import loop_gain, margins, read_probe
 from kisal.measure import read_wrdata
 from kisal.post import run
 from kisal.pwl import read_pwl
+from kisal.steps import BENCHES, edges
 
 # RUNS
 SIGNOFF = Path("build/signoff/kisal")
@@ -21,6 +22,10 @@ NOISE = Path("build/datasheet/noise")
 PLOTS = Path("doc/plots")
 SIGNOFF_COMMAND = "signoff run signoff/kisal.toml"
 NOISE_COMMAND = "signoff sim signoff/kisal.toml noise --corner tt,slow,fast --out build/datasheet/noise"
+STEPS = Path("build/datasheet")
+LOAD_STEP_COMMAND = "signoff sim signoff/kisal.toml loadstep --corner tt,slow,fast --out build/datasheet/loadstep"
+SUPPLY_STEP_COMMAND = ("signoff sim signoff/kisal.toml supplystep --corner tt,slow,fast --at iload=50u,5m "
+                       "--out build/datasheet/supplystep")
 
 CORNERS = ("tt", "slow", "fast")
 LOOP_CORNERS = ("slow", "fast")
@@ -31,6 +36,8 @@ SAMPLES = 100
 NOMINAL = 1.35                  # V
 PSRR_AT = 10e3                  # Hz, the row's frequency
 LARGEST_PNG = 300e3             # bytes
+STEP_LOADS = {"50u": "50 uA", "5m": "5 mA"}
+PEAK_TOLERANCE = 1e-4           # V, waveform file against the printed peak
 
 COLOURS = {"tt": "tab:green", "slow": "tab:blue", "fast": "tab:red"}
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
@@ -211,6 +218,35 @@ def droop_run(folder, with_model=True) -> Droop:
                  figures["searched_mv"], figures["step_mv"])
 
 
+@dataclass
+class Step:
+    times: np.ndarray           # s
+    vout: np.ndarray            # V
+    drive: np.ndarray           # load current (A) or supply (V)
+    edges: tuple                # start of the rising and the falling edge (s)
+    figures: dict
+
+
+def step_run(folder, bench) -> Step:
+    """A load or supply step's waveform and figures, its peaks checked against those its deck printed."""
+    folder = existing(folder)
+    name, vectors = BENCHES[bench]
+    table = read_wrdata(existing(folder / name), names=vectors)
+    times, vout, drive = table[:, 0], table[:, 1], table[:, 2]
+    rise, fall = edges(times, drive)
+    figures = read_figures(folder / "run.log", ["dip_mv", "lift_mv", "vlowest", "vhighest"])
+    figures.update(read_figures(folder / "post.log", ["rise_settle_us", "fall_settle_us"]))
+
+    # the load step dips on its rising edge, the supply step on its falling edge
+    during, after = (times >= rise) & (times <= fall), times >= fall
+    lowest, highest = (during, after) if bench == "load" else (after, during)
+    for printed, found in (("vlowest", np.min(vout[lowest])), ("vhighest", np.max(vout[highest]))):
+        if abs(found - figures[printed]) > PEAK_TOLERANCE:
+            raise SheetError(f"{folder}/{name} reaches {found:.5f} V where its run printed {printed} "
+                             f"{figures[printed]:.5f} V")
+    return Step(times, vout, drive, (rise, fall), figures)
+
+
 # DATA
 
 @dataclass
@@ -271,6 +307,30 @@ def gather(signoff=SIGNOFF, noise=NOISE, with_model=True) -> Sheet:
                  noise_runs, one_view(noise_spec / corner for corner in CORNERS),
                  mismatch, one_view(spec / "mismatch" / f"{MISMATCH_CORNER}_sample_{n}" for n in range(1, SAMPLES + 1)),
                  droops, one_view(spec / "droop" / corner for corner in CORNERS))
+
+
+@dataclass
+class Steps:
+    load: dict                  # corner to Step
+    load_view: str
+    supply: dict                # (corner, load) to Step
+    supply_view: str
+
+
+def gather_steps(root=STEPS) -> Steps:
+    """The load and supply step runs at tt, slow and fast, read and checked before any plot is drawn."""
+    load_spec = Path(root) / "loadstep" / "spec" / "loadstep"
+    supply_spec = Path(root) / "supplystep" / "spec" / "supplystep"
+    if not load_spec.is_dir():
+        raise SheetError(f"{root} holds no load step runs; run `{LOAD_STEP_COMMAND}` first")
+    if not supply_spec.is_dir():
+        raise SheetError(f"{root} holds no supply step runs; run `{SUPPLY_STEP_COMMAND}` first")
+    load_folders = {corner: load_spec / corner for corner in CORNERS}
+    supply_folders = {(corner, load): supply_spec / f"{corner}_iload_{load}" for corner in CORNERS for load in STEP_LOADS}
+    return Steps({corner: step_run(folder, "load") for corner, folder in load_folders.items()},
+                 one_view(load_folders.values()),
+                 {key: step_run(folder, "supply") for key, folder in supply_folders.items()},
+                 one_view(supply_folders.values()))
 
 
 # PLOTS
@@ -410,24 +470,90 @@ def plot_droop(sheet, out, signoff, with_model):
                                                 f"{signoff}/spec/droop/CORNER, droop command's transistor runs; {model}"))
 
 
+def step_axes(axes, step, column, window, values, scale=1.0, **style):
+    """One edge of a step, on a time axis from the start of that edge (us)."""
+    start = step.edges[column]
+    shown = (step.times >= start + window[0]) & (step.times <= start + window[1])
+    axes.plot((step.times[shown] - start) * 1e6, values[shown] * scale, **style)
+    axes.set_xlim(window[0] * 1e6, window[1] * 1e6)
+
+
+def spec_band(axes):
+    for edge in (0.97 * NOMINAL, 1.03 * NOMINAL):
+        axes.axhline(edge, color="0.4", linewidth=0.8, linestyle=":")
+
+
+def plot_load_step(steps, out, root):
+    window = (-0.2e-6, 2e-6)
+    fig = figure(10.0, 6.0)
+    grid = fig.subplots(2, 2, sharex="col", height_ratios=(2, 1))
+    for corner, step in steps.load.items():
+        for column, (peak, settle) in enumerate((("dip", "rise"), ("lift", "fall"))):
+            label = (f"{corner}: {peak} {step.figures[f'{peak}_mv']:.1f} mV, "
+                     f"settled in {step.figures[f'{settle}_settle_us']:.2f} us")
+            step_axes(grid[0, column], step, column, window, step.vout, color=COLOURS[corner], label=label)
+            step_axes(grid[1, column], step, column, window, step.drive, 1e3, color=COLOURS[corner])
+    for column, title in enumerate(("50 uA to 5 mA", "5 mA to 50 uA")):
+        spec_band(grid[0, column])
+        grid[0, column].set_title(f"Load step {title} in 24.75 ns")
+        grid[0, column].legend(fontsize=7, loc="lower right" if column == 0 else "upper right")
+        grid[1, column].set_xlabel("time from the start of the edge (us)")
+    grid[0, 0].set_ylabel("Vout (V)")
+    grid[1, 0].set_ylabel("load (mA)")
+    return save(fig, out / "load_step.png", caption(steps.load_view, LOAD_STEP_COMMAND,
+                                                    f"{root}/loadstep/spec/loadstep/CORNER/loadstep.txt"))
+
+
+def plot_supply_step(steps, out, root):
+    window = (-0.2e-6, 3e-6)
+    fig = figure(10.0, 7.5)
+    grid = fig.subplots(3, 2, sharex="col", height_ratios=(2, 2, 1))
+    for (corner, load), step in steps.supply.items():
+        row = list(STEP_LOADS).index(load)
+        for column, (peak, settle) in enumerate((("lift", "rise"), ("dip", "fall"))):
+            label = (f"{corner}: {peak} {step.figures[f'{peak}_mv']:.1f} mV, "
+                     f"settled in {step.figures[f'{settle}_settle_us']:.2f} us")
+            step_axes(grid[row, column], step, column, window, step.vout, color=COLOURS[corner], label=label)
+            if row == 0:
+                step_axes(grid[2, column], step, column, window, step.drive, color="0.2")
+    for column, title in enumerate(("1.62 V to 1.98 V", "1.98 V to 1.62 V")):
+        for row, load in enumerate(STEP_LOADS.values()):
+            grid[row, column].set_title(f"Supply step {title} in 1 us, {load}")
+            grid[row, column].legend(fontsize=7, loc="upper right" if column == 0 else "lower right")
+            grid[row, 0].set_ylabel("Vout (V)")
+        grid[2, column].set_xlabel("time from the start of the edge (us)")
+    grid[2, 0].set_ylabel("supply (V)")
+    return save(fig, out / "supply_step.png",
+                caption(steps.supply_view, SUPPLY_STEP_COMMAND,
+                        f"{root}/supplystep/spec/supplystep/CORNER_iload_LOAD/supplystep.txt"))
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m kisal.datasheet")
     parser.add_argument("--signoff", type=Path, default=SIGNOFF)
     parser.add_argument("--noise", type=Path, default=NOISE)
+    parser.add_argument("--steps", type=Path, default=STEPS)
     parser.add_argument("--out", type=Path, default=PLOTS)
     parser.add_argument("--without-model", action="store_true",
                         help="draw the droop plot without the model curve, while model_searched.txt is not written")
+    parser.add_argument("--steps-only", action="store_true",
+                        help="draw only the load and supply step plots, which need no sign-off run")
     options = parser.parse_args(arguments)
 
     with_model = not options.without_model
-    sheet = gather(options.signoff, options.noise, with_model)
+    sheet = None if options.steps_only else gather(options.signoff, options.noise, with_model)
+    steps = gather_steps(options.steps)
+    written = []
     with matplotlib.rc_context(STYLE):
-        written = [plot_loop(sheet, options.out, options.signoff),
-                   plot_psrr(sheet, options.out, options.signoff),
-                   plot_regulation(sheet, options.out, options.signoff),
-                   plot_noise(sheet, options.out, options.noise),
-                   plot_mismatch(sheet, options.out, options.signoff),
-                   plot_droop(sheet, options.out, options.signoff, with_model)]
+        if sheet is not None:
+            written += [plot_loop(sheet, options.out, options.signoff),
+                        plot_psrr(sheet, options.out, options.signoff),
+                        plot_regulation(sheet, options.out, options.signoff),
+                        plot_noise(sheet, options.out, options.noise),
+                        plot_mismatch(sheet, options.out, options.signoff),
+                        plot_droop(sheet, options.out, options.signoff, with_model)]
+        written += [plot_load_step(steps, options.out, options.steps),
+                    plot_supply_step(steps, options.out, options.steps)]
     for path in written:
         print(f"{path} {path.stat().st_size / 1e3:.0f} kB")
 

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from kisal import datasheet
-from kisal.datasheet import SheetError, curve, droop_run, mismatch_samples, read_figures, regulation_levels, view_of
+from kisal.datasheet import (SheetError, curve, droop_run, gather_steps, mismatch_samples, read_figures,
+                             regulation_levels, step_run, view_of)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -99,6 +100,92 @@ def test_droop_model_is_read_when_present(tmp_path):
     (tmp_path / "model_searched.txt").write_text("time vout\n0 1.35\n1e-6 1.35\n2e-6 1.27\n")
     run = droop_run(tmp_path)
     np.testing.assert_allclose(run.model[1], [1.35, 1.35, 1.27])
+
+
+# LOAD AND SUPPLY STEPS
+
+CELLS = "* The cells of bench loadstep\n* kisal_core, extracted by Magic\n* kisal_pass\n* kisal_divider\n"
+
+
+def write_step(folder, bench, lowest=None):
+    """A step run folder: 1.35 V, a 300 mV dip after the load's rising edge at 40 us or a 30 mV dip after the
+    supply's falling edge at 60 us, and the figures that its deck and post step print."""
+    folder.mkdir(parents=True)
+    times = np.linspace(30e-6, 80e-6, 5001)
+    vout = np.full_like(times, 1.35)
+    if bench == "load":
+        drive = np.interp(times, [40e-6, 40.02e-6, 60e-6, 60.02e-6], [50e-6, 5e-3, 5e-3, 50e-6])
+        vout[np.argmin(np.abs(times - 41e-6))] = 1.05
+        vout[np.argmin(np.abs(times - 61e-6))] = 1.60
+        header = "time v(vout) i(vsense) v(gate)"
+    else:
+        drive = np.interp(times, [40e-6, 41e-6, 60e-6, 61e-6], [1.62, 1.98, 1.98, 1.62])
+        vout[np.argmin(np.abs(times - 61e-6))] = 1.32
+        vout[np.argmin(np.abs(times - 41e-6))] = 1.38
+        header = "time v(vout) v(supply) v(gate)"
+    np.savetxt(folder / f"{bench}step.txt", np.column_stack([times, vout, drive, np.ones_like(times)]),
+               header=header, comments=" ")
+    lowest = min(vout) if lowest is None else lowest
+    (folder / "run.log").write_text(f"vlowest = {lowest:.6e}\nvhighest = {max(vout):.6e}\n"
+                                    f"dip_mv = {(1.35 - lowest) * 1e3:.6e}\nlift_mv = {(max(vout) - 1.35) * 1e3:.6e}\n")
+    (folder / "post.log").write_text("rise_settle_us = 1.2500\nfall_settle_us = 0.7500\n")
+    (folder / "cells.spice").write_text(CELLS)
+    return folder
+
+
+@pytest.mark.parametrize("bench, dip, lift", [("load", 300.0, 250.0), ("supply", 30.0, 30.0)])
+def test_step_from_its_waveform_and_figures(tmp_path, bench, dip, lift):
+    step = step_run(write_step(tmp_path / "tt", bench), bench)
+    assert step.edges == (pytest.approx(40e-6), pytest.approx(60e-6))
+    assert step.figures["dip_mv"] == pytest.approx(dip) and step.figures["lift_mv"] == pytest.approx(lift)
+    assert step.figures["rise_settle_us"] == 1.25 and step.figures["fall_settle_us"] == 0.75
+
+
+def test_step_waveform_that_disagrees_with_its_run_fails(tmp_path):
+    with pytest.raises(SheetError, match="printed vlowest"):
+        step_run(write_step(tmp_path / "tt", "load", lowest=1.25), "load")
+
+
+def test_step_without_its_settling_times_fails(tmp_path):
+    folder = write_step(tmp_path / "tt", "supply")
+    (folder / "post.log").unlink()
+    with pytest.raises(SheetError, match="post.log does not exist"):
+        step_run(folder, "supply")
+
+
+def test_step_with_a_garbled_waveform_fails(tmp_path):
+    folder = write_step(tmp_path / "tt", "load")
+    text = (folder / "loadstep.txt").read_text().splitlines()
+    text[100] = text[100].replace("e", "x", 1)
+    (folder / "loadstep.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(ValueError, match="line 101"):
+        step_run(folder, "load")
+
+
+def test_step_plots_from_every_corner(tmp_path):
+    for corner in ("tt", "slow", "fast"):
+        write_step(tmp_path / "loadstep" / "spec" / "loadstep" / corner, "load")
+        for load in ("50u", "5m"):
+            write_step(tmp_path / "supplystep" / "spec" / "supplystep" / f"{corner}_iload_{load}", "supply")
+    steps = gather_steps(tmp_path)
+    assert sorted(steps.supply) == sorted((corner, load) for corner in ("tt", "slow", "fast") for load in ("50u", "5m"))
+    assert steps.load_view == "extracted core with schematic pass device and divider"
+    datasheet.main(["--steps-only", "--steps", str(tmp_path), "--out", str(tmp_path / "plots")])
+    assert {path.name for path in (tmp_path / "plots").iterdir()} == {"load_step.png", "supply_step.png"}
+
+
+def test_missing_supply_corner_fails_before_any_plot(tmp_path):
+    for corner in ("tt", "slow", "fast"):
+        write_step(tmp_path / "loadstep" / "spec" / "loadstep" / corner, "load")
+        write_step(tmp_path / "supplystep" / "spec" / "supplystep" / f"{corner}_iload_50u", "supply")
+    with pytest.raises(SheetError, match="tt_iload_5m does not exist"):
+        datasheet.main(["--steps-only", "--steps", str(tmp_path), "--out", str(tmp_path / "plots")])
+    assert not (tmp_path / "plots").exists()
+
+
+def test_missing_step_runs_fail(tmp_path):
+    with pytest.raises(SheetError, match="holds no load step runs"):
+        gather_steps(tmp_path)
 
 
 # VIEW AND RUN FOLDERS

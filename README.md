@@ -105,7 +105,11 @@ slow and 85 C against the schematic.
 
 Outside CI, `make records` moves the searched pattern 0, 5 and 10 ns earlier on transistors and
 runs 100 ns and 1 ms supply ramps (`doc/records/`). Every ramp starts the regulator, but a 100 ns
-ramp at fast with 50 uA overshoots, which is listed as open.
+ramp at fast with 50 uA overshoots, which is listed as open. It also steps the load from 50 uA to
+5 mA and back at 0.2 mA/ns, and the supply from 1.62 to 1.98 V and back in 1 us. The design as it
+stands before the load-adaptive bias is recorded in `doc/records/load_steps_landed.txt` and
+`doc/records/supply_steps_landed.txt`, where the load step dips by 298 to 394 mV at tt, slow and
+fast and settles within 1% in under 0.5 us (its falling edge in under 0.9 us).
 
 What is not built yet, and every unmet row, is listed in `signoff/pending`. Design failures met
 on the way are in `doc/failures.rst`, and the review of the plan in `doc/design_review.rst`.
@@ -122,10 +126,11 @@ with the packages of `requirements.txt`):
 | `make sim BENCH=loop CORNER=slow AT=iload=50u` | one bench at one corner while designing |
 | `make gds` | the core's GDS from `layout/kisal_core.py` into `build/gds/` (made by `make` and `make test` too) |
 | `make layout-png` | the PNG of the drawn core under `doc/` |
-| `make records` | runs outside CI (droop pattern moved earlier, 100 ns and 1 ms supply ramps, the macromodel's record at tt) into `doc/records/` |
+| `make records` | runs outside CI (droop pattern moved earlier, 100 ns and 1 ms supply ramps, load and supply steps, the macromodel's record at tt) into `doc/records/` |
+| `make step-records STEPS_TAG=_landed` | the load and supply steps alone, into records named with the tag |
 | `make modelcheck` | the macromodel at tt from block runs against its record, failing with "model moved" past 5% (the second entry of the pass-width fault) |
 | `make crossings` | every block's shortest bench at each crossing, outside CI, into `doc/records/crossings.txt` |
-| `make datasheet` | the noise bench at tt, slow and fast, then the plots under `doc/plots/` from those runs and the last `signoff run signoff/kisal.toml` |
+| `make datasheet` | the noise, load step and supply step benches at tt, slow and fast, then the plots under `doc/plots/` from those runs and the last `signoff run signoff/kisal.toml` |
 
 The project needs ngspice, the sky130A PDK under `$PDK_ROOT`, KLayout's Python module in
 `$PYTHON_EXE` for the layout script, and the `signoff` command, which
