@@ -79,8 +79,8 @@ def test_droop_deck_places_the_leaf_cells_as_the_regulator(tmp_path):
 
 def test_swapped_inputs_are_found():
     assert differences(CASES / "deck_inputs_swapped.sp") == [
-        "xcore: ('kisal_core', ['vin', '0', 'fb', 'vref', 'gate', 'vout']) "
-        "where kisal_ldo has ('kisal_core', ['vin', '0', 'vref', 'fb', 'gate', 'vout'])"]
+        "xcore: ('kisal_core', ['vin', '0', 'fb', 'vref', 'gate', 'vout', 'isense']) "
+        "where kisal_ldo has ('kisal_core', ['vin', '0', 'vref', 'fb', 'gate', 'vout', 'isense'])"]
 
 
 @pytest.mark.parametrize("deck, old, new, name", [
