@@ -445,7 +445,7 @@ Layout
 .. image:: kisal_core_layout.png
    :width: 80%
 
-The drawn core, 117.8 x 101.4 um, from ``layout/kisal_core.py`` (run C). The pass device
+The drawn core, 153.6 x 103.0 um, from ``layout/kisal_core.py`` (run C). The pass device
 (pfet_01v8_lvt, 1300 um by 0.6 um in 100 fingers) and the divider (three res_high_po units
 1.41 by 22 um with a 70 x 70 um lead MIM) are not drawn yet and are simulated from their
 schematics.

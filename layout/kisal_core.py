@@ -8,16 +8,25 @@ XMREF = (10, 2, 1)
 XMK = (40, 2, 4)
 XMPD = (5, 2, 1)
 XMPR = (5, 2, 1)
+XMLP = (5, 2, 1)
+XMLU = (10, 2, 1)
+XMLL = (10, 2, 1)
 XMSP = (0.42, 20, 1)
 XMSS = (10, 2, 1)
 XMSU = (1, 1, 1)
 XMP = (40, 2, 4)
 XMN = (40, 2, 4)
-XMT = (80, 2, 8)
+XMPC = (80, 1, 8)
+XMNC = (80, 1, 8)
+XMDUMMY = (10, 2, 1)  # xmdo1, xmdo2, xmdd1, xmdd2
+XMT = (40, 2, 4)
+XMC = (30, 2, 3)
+XMD = (30, 2, 3)
+XMB = (120, 2, 12)
 XMLD = (40, 2, 4)
 XMLO = (40, 2, 4)
 XRS = (1.41, 84)  # w, l
-XRZ = (1.41, 6)
+XRZ = (1.41, 3)
 XCC = (67, 67)  # top plate on mid, bottom plate on out
 
 OUTPUT = "build/gds/kisal_core.gds"
@@ -100,12 +109,43 @@ def finger_width(size):
     return size[0] / size[2]
 
 
+def fingers(size, strips, gates):
+    """An island of one finger width and length, as (finger W, strip nets, gate nets, gate lengths)."""
+    return finger_width(size), strips, gates, [size[1]] * len(gates)
+
+
+def strap_x(island, strip):
+    x, w, strips, gates, lengths = island
+    return x + SD / 2 + sum(lengths[:strip]) + strip * SD
+
+
+def gate_x(island, finger):
+    x, w, strips, gates, lengths = island
+    return x + SD + sum(lengths[:finger]) + finger * SD + lengths[finger] / 2
+
+
+def island_width(lengths):
+    return sum(lengths) + (len(lengths) + 1) * SD
+
+
+def place(islands, x_centre, gap=1.0):
+    """Islands side by side, centred on x_centre."""
+    total = sum(island_width(lengths) for *_, lengths in islands) + gap * (len(islands) - 1)
+    x = round((x_centre - total / 2) * 200) / 200
+    placed = []
+    for w, strips, gates, lengths in islands:
+        placed.append((x, w, strips, gates, lengths))
+        x = round((x + island_width(lengths) + gap) * 200) / 200
+    return placed
+
+
 def row(y_base, islands, gate_buses, sd_buses, pmos, ring_x, ring_net):
     """One row of diffusion islands with their gate buses below and drain and source buses above.
 
-    An island is (x, finger W, L, strip nets, gate nets). Gates on the ring's net are tied to the
-    ring in li and have no bus. Returns the buses as {(net, y): [x of each via]}, the diffusion's
-    bottom and the row's top.
+    An island is (x, finger W, strip nets, gate nets, gate lengths). Gates on the ring's net have
+    no bus. They are tied in li to the island's end strip when that strip is on the ring's net,
+    and otherwise straight out to the ring. Returns the buses as {(net, y): [x of each via]}, the
+    diffusion's bottom and the row's top.
     """
     y0 = y_base + (1.5 + PITCH * (len(gate_buses) - 1) if gate_buses else 0.8)
     y1 = y0 + max(island[1] for island in islands)
@@ -113,13 +153,13 @@ def row(y_base, islands, gate_buses, sd_buses, pmos, ring_x, ring_net):
     sd_y = {net: y1 + 0.9 + PITCH * i for i, net in enumerate(sd_buses)}
     buses = {(net, y): [] for net, y in list(gate_y.items()) + list(sd_y.items())}
 
-    for x, w, l, strips, gates in islands:
-        x_end = x + len(gates) * (SD + l) + SD
-        rect("diff", x, y0, x_end, y0 + w)
+    for island in islands:
+        x, w, strips, gates, lengths = island
+        rect("diff", x, y0, x + island_width(lengths), y0 + w)
 
         # sources and drains
         for i, net in enumerate(strips):
-            xc = x + i * (SD + l) + SD / 2
+            xc = strap_x(island, i)
             box = cuts("licon", xc - 0.085, y0 + 0.06, xc + 0.085, y0 + w - 0.06, 0.17, 0.17)
             li = (box[0] - 0.04, box[1] - 0.08, box[2] + 0.04, box[3] + 0.08)
             rect("li", *li)
@@ -129,61 +169,41 @@ def row(y_base, islands, gate_buses, sd_buses, pmos, ring_x, ring_net):
             buses[(net, sd_y[net])].append(xc)
 
         # gates, contacted below the diffusion
-        for i, net in enumerate(gates):
-            xg = x + SD + i * (SD + l)
+        for i, (net, l) in enumerate(zip(gates, lengths)):
+            xc = gate_x(island, i)
+            xg = xc - l / 2
             rect("poly", xg, y0 - 0.7, xg + l, y0 + w + 0.15)
             box = cuts("licon", xg + 0.05, y0 - 0.55, xg + l - 0.05, y0 - 0.38, 0.17, 0.17)
             li = (box[0] - 0.08, y0 - 0.59, box[2] + 0.08, y0 - 0.34)
             rect("li", *li)
             if net == ring_net:
-                # dummy gate: li straight out to the nearer side of the ring
-                if xg - ring_x[0] < ring_x[1] - xg:
+                if i == 0 and strips[0] == net:
+                    xs = strap_x(island, 0)
+                    rect("li", xs - 0.125, li[1], li[2], li[3])
+                    rect("li", xs - 0.125, li[1], xs + 0.125, y0 + 0.3)
+                elif i == len(gates) - 1 and strips[-1] == net:
+                    xs = strap_x(island, len(strips) - 1)
+                    rect("li", li[0], li[1], xs + 0.125, li[3])
+                    rect("li", xs - 0.125, li[1], xs + 0.125, y0 + 0.3)
+                elif xg - ring_x[0] < ring_x[1] - xg:
                     rect("li", ring_x[0], li[1], li[2], li[3])
                 else:
                     rect("li", li[0], li[1], ring_x[1], li[3])
                 continue
             box = cuts("mcon", li[0], y0 - 0.55, li[2], y0 - 0.38, 0.17, 0.19)
             rect("met1", box[0] - 0.06, box[1] - 0.03, box[2] + 0.06, box[3] + 0.03)
-            xc = xg + l / 2
             rect("met1", xc - STRAP / 2, gate_y[net] - STRAP / 2, xc + STRAP / 2, box[3] + 0.03)
             via(xc, gate_y[net])
             buses[(net, gate_y[net])].append(xc)
 
     # implants and the gate contacts' npc, one box for the row
     x_first = islands[0][0]
-    last = islands[-1]
-    x_last = last[0] + len(last[4]) * (SD + last[2]) + SD
+    x_last = islands[-1][0] + island_width(islands[-1][4])
     rect("npc", x_first, y0 - 0.65, x_last, y0 - 0.28)
     rect("psdm" if pmos else "nsdm", x_first - 0.125, y0 - 0.125, x_last + 0.125, y1 + 0.125)
     if pmos:
         rect("lvtn", x_first - 0.25, y0 - 0.25, x_last + 0.25, y1 + 0.25)
     return buses, y0, y1 + 0.9 + PITCH * (len(sd_buses) - 1) + BUS / 2
-
-
-def strap_x(island, strip):
-    x, w, l, strips, gates = island
-    return x + strip * (SD + l) + SD / 2
-
-
-def gate_x(island, finger):
-    x, w, l, strips, gates = island
-    return x + SD + finger * (SD + l) + l / 2
-
-
-def island_width(gates, l):
-    return len(gates) * (SD + l) + SD
-
-
-def place(islands, x_centre, gap=1.0):
-    """Islands side by side, centred on x_centre."""
-    total = sum(island_width(gates, l) for _, l, _, gates in islands) + gap * (len(islands) - 1)
-    x = x_centre - total / 2
-    x = round(x * 200) / 200
-    placed = []
-    for w, l, strips, gates in islands:
-        placed.append((x, w, l, strips, gates))
-        x += island_width(gates, l) + gap
-    return placed
 
 
 def tap_bar(x1, y1, x2, y2, metal=True, along_x=True):
@@ -265,59 +285,89 @@ def mim(x, y):
 # FLOOR PLAN
 # Left to right: Rs with its dummies, the vss line, the device column in its tap rings, the metal3
 # trunks that join the rows, then Cc with Rz above it.
-X_RING = (10.0, 40.2)  # outer edges of every tap ring
+X_RING = (10.0, 71.0)  # outer edges of every tap ring
 X_CENTRE = sum(X_RING) / 2
 X_VSS = (8.4, 9.4)  # metal1 vss line beside the rings
-TRUNKS = ["vref", "fb", "tail", "diode", "gate", "nbias", "kick", "pbias"]
+TRUNKS = ["vref", "fb", "tail", "diode", "outx", "diodex", "sense", "nbias", "kick", "pbias", "nlimit", "lmid",
+          "gate"]  # gate last, because the bus from Rz crosses every trunk left of its own
 TRUNK_X = {net: X_RING[1] + 1.5 + i for i, net in enumerate(TRUNKS)}
 RING_INSIDE = (X_RING[0] + RING, X_RING[1] - RING)
 
-pair = finger_width(XMP), XMP[1]
-tail = finger_width(XMT), XMT[1]
-load = finger_width(XMLD), XMLD[1]
-
 buses = {}
 
-# NMOS: bias, tail, pair over pair, in one p-tap ring with a bar between rows
+# NMOS: bias, tail with the boost, pair over pair, in one p-tap ring with a bar between rows
 y_nmos = 0.0
 crossbars = []
 y_row = y_nmos + RING + 0.6
 
-# bias row: start-up sense, K, unit, K (unit and K in common centroid), injector
+# bias row: start-up sense, K, unit, K (unit and K in common centroid), injector, then the
+# limiter's replica stacked in one island
 k_half = ["nbias"] * (XMK[2] // 2)
+assert XMLL == XMLU
 islands = place([
-    (finger_width(XMSS), XMSS[1], ["kick", "vss"], ["nbias"]),
-    (finger_width(XMK), XMK[1], ["sdeg", "pbias", "sdeg"], k_half),
-    (finger_width(XMREF), XMREF[1], ["vss", "nbias"], ["nbias"]),
-    (finger_width(XMK), XMK[1], ["sdeg", "pbias", "sdeg"], k_half),
-    (finger_width(XMSU), XMSU[1], ["pbias", "vss"], ["kick"]),
+    fingers(XMSS, ["kick", "vss"], ["nbias"]),
+    fingers(XMK, ["sdeg", "pbias", "sdeg"], k_half),
+    fingers(XMREF, ["vss", "nbias"], ["nbias"]),
+    fingers(XMK, ["sdeg", "pbias", "sdeg"], k_half),
+    fingers(XMSU, ["pbias", "vss"], ["kick"]),
+    fingers(XMLU, ["nlimit", "lmid", "vss"], ["nlimit", "lmid"]),
 ], X_CENTRE)
-found, y_bias, y_top = row(y_row, islands, ["nbias", "kick"], ["sdeg", "pbias", "vss", "nbias", "kick"],
-                           False, RING_INSIDE, "vss")
+found, y_bias, y_top = row(y_row, islands, ["nbias", "kick", "nlimit", "lmid"],
+                           ["sdeg", "pbias", "vss", "nbias", "kick", "nlimit", "lmid"], False, RING_INSIDE, "vss")
 buses.update(found)
 bias_islands = islands
 
-# tail: eight fingers, a dummy at each end
+# tail and boost row: a dummy, then T T B B D D B B B B B B B B B B T T D C C C
+# The lone diode finger shares its drain with the limiter, because an odd count of drain-sharing
+# fingers leaves one drain strip over. The diode pair is placed so that the three diode fingers
+# and the twelve boost fingers have their centroids within 0.2 of a finger pitch.
+mirror = ["B", "B", "D", "D"] + ["B"] * 10
+order = ["T", "T"] + mirror + ["T", "T", "D"]
+drains = {"T": "tail", "B": "tail", "D": "sense"}
+gate_nets = {"T": "nbias", "B": "sense", "D": "sense"}
+for device, size in {"T": XMT, "B": XMB, "D": XMD}.items():
+    assert order.count(device) == size[2], device
+for size in (XMT, XMD, XMC):
+    assert finger_width(size) == finger_width(XMB) and size[1] == XMB[1]
+strips, gates = ["vss", "vss"], ["vss"]
+for i, device in enumerate(order):
+    gates.append(gate_nets[device])
+    strips.append(drains[device] if i % 2 == 0 else "vss")
+strips += ["isense", "sense", "isense"]
+gates += ["nlimit"] * XMC[2]
 crossbars.append(y_top + 0.5)
 y_row = y_top + 0.5 + RING + 0.6
-strips = ["vss", "vss"] + ["tail", "vss"] * (XMT[2] // 2) + ["vss"]
-gates = ["vss"] + ["nbias"] * XMT[2] + ["vss"]
-islands = place([(tail[0], tail[1], strips, gates)], X_CENTRE)
-found, y_tail, y_top = row(y_row, islands, ["nbias"], ["vss", "tail"], False, RING_INSIDE, "vss")
+islands = place([fingers(XMB, strips, gates)], X_CENTRE)
+found, y_tail, y_top = row(y_row, islands, ["nbias", "sense", "nlimit"], ["vss", "tail", "sense", "isense"],
+                           False, RING_INSIDE, "vss")
 buses.update(found)
 tail_islands = islands
 
 # pair: ABBA over BAAB (A = xmp on vref, B = xmn on fb), a dummy finger at each end
-pair_rows = [
-    (["gate", "gate", "tail", "diode", "tail", "gate", "gate"], ["vss", "vref", "fb", "fb", "vref", "vss"]),
-    (["diode", "diode", "tail", "gate", "tail", "diode", "diode"], ["vss", "fb", "vref", "vref", "fb", "vss"]),
-]
+# Each row holds four cascode fingers of each side, and the upper row is the lower one with the
+# sides swapped, so every device and its partner share a centroid in x and in y.
+lower = [("gate", "dummy"), ("gate", "PC"), ("outx", "PC"), ("gate", "PC"), ("outx", "P"), ("tail", "N"),
+         ("diodex", "NC"), ("diode", "NC"), ("diodex", "NC"), ("diode", "NC"), ("diodex", "N"), ("tail", "P"),
+         ("outx", "PC"), ("gate", "dummy")]
+swap = {"gate": "diode", "diode": "gate", "outx": "diodex", "diodex": "outx", "tail": "tail",
+        "P": "N", "N": "P", "PC": "NC", "NC": "PC", "dummy": "dummy"}
+upper = [(swap[net], swap[device]) for net, device in lower]
+pair_devices = {"P": ("vref", XMP), "PC": ("vref", XMPC), "N": ("fb", XMN), "NC": ("fb", XMNC),
+                "dummy": ("vss", XMDUMMY)}
+for device, (_, size) in pair_devices.items():
+    assert finger_width(size) == finger_width(XMP)
+    if device != "dummy":
+        assert [name for _, name in lower + upper].count(device) == size[2], device
 pair_islands = []
-for strips, gates in pair_rows:
+for sequence in (lower, upper):
+    strips = [net for net, _ in sequence] + [sequence[0][0]]
+    gates = [pair_devices[device][0] for _, device in sequence]
+    lengths = [pair_devices[device][1][1] for _, device in sequence]
     crossbars.append(y_top + 0.5)
     y_row = y_top + 0.5 + RING + 0.6
-    islands = place([(pair[0], pair[1], strips, gates)], X_CENTRE)
-    found, y_pair, y_top = row(y_row, islands, ["vref", "fb"], ["tail", "gate", "diode"], False, RING_INSIDE, "vss")
+    islands = place([(finger_width(XMP), strips, gates, lengths)], X_CENTRE)
+    found, y_pair, y_top = row(y_row, islands, ["vref", "fb"], ["tail", "gate", "diode", "outx", "diodex"],
+                               False, RING_INSIDE, "vss")
     buses.update(found)
     pair_islands.append((islands, y_pair))
 
@@ -325,35 +375,25 @@ y_nmos_top = y_top + 0.5 + RING
 tap_ring(X_RING[0], y_nmos, X_RING[1], y_nmos_top, "psdm", crossbars)
 rect("met1", X_VSS[0], y_nmos, X_RING[0], y_nmos_top)
 
-# PMOS: the mirror in its own n-well, then the bias mirror and the start-up pull-up in another
-pmos_rows = [
-    (
-        [(load[0], load[1],
-          ["vin", "vin", "diode", "vin", "gate", "vin", "gate", "vin", "diode", "vin", "vin"],
-          ["vin"] + ["diode"] * (XMLD[2] + XMLO[2]) + ["vin"])],
-        ["diode"], ["vin", "diode", "gate"],
-    ),
-    (
-        [(finger_width(XMPD), XMPD[1], ["pbias", "vin", "nbias"], ["pbias", "pbias"]),
-         (finger_width(XMSP), XMSP[1], ["vin", "kick"], ["vss"])],
-        ["pbias", "vss"], ["pbias", "vin", "nbias", "kick"],
-    ),
-]
-wells = []
+# PMOS: one n-well and row, the mirror interdigitated with a dummy at each end, then the limiter's
+# copy, the bias diode and its copy, and the start-up pull-up
 y_well = y_nmos_top + 1.0
-for island_list, gate_buses, sd_buses in pmos_rows:
-    y_ring = y_well + 0.25
-    islands = place(island_list, X_CENTRE)
-    found, _, y_top = row(y_ring + RING + 0.6, islands, gate_buses, sd_buses, True, RING_INSIDE, "vin")
-    buses.update(found)
-    y_ring_top = y_top + 0.5 + RING
-    tap_ring(X_RING[0], y_ring, X_RING[1], y_ring_top, "nsdm")
-    rect("nwell", X_RING[0] - 0.25, y_well, X_RING[1] + 0.25, y_ring_top + 0.25)
-    wells.append((y_ring, y_ring_top))
-    y_well = y_ring_top + 0.25 + 1.5
-
-# the two n-tap rings are joined in metal1 on the left
-rect("met1", X_RING[0], wells[0][1] - RING, X_RING[0] + RING, wells[1][0] + RING)
+y_ring = y_well + 0.25
+assert XMPD == XMLP and XMLO == XMLD
+islands = place([
+    fingers(XMLD, ["vin", "vin", "diode", "vin", "gate", "vin", "gate", "vin", "diode", "vin", "vin"],
+            ["vin"] + ["diode"] * (XMLD[2] + XMLO[2]) + ["vin"]),
+    fingers(XMLP, ["nlimit", "vin", "pbias"], ["pbias", "pbias"]),
+    fingers(XMPR, ["vin", "nbias"], ["pbias"]),
+    fingers(XMSP, ["vin", "kick"], ["vss"]),
+], X_CENTRE)
+found, _, y_top = row(y_ring + RING + 0.6, islands, ["diode", "pbias", "vss"],
+                      ["vin", "diode", "gate", "pbias", "nbias", "kick", "nlimit"], True, RING_INSIDE, "vin")
+buses.update(found)
+y_ring_top = y_top + 0.5 + RING
+tap_ring(X_RING[0], y_ring, X_RING[1], y_ring_top, "nsdm")
+rect("nwell", X_RING[0] - 0.25, y_well, X_RING[1] + 0.25, y_ring_top + 0.25)
+well = (y_ring, y_ring_top)
 
 # RS AND ITS DUMMIES
 # The bottom head of Rs (sdeg) sits level with the bias row's sdeg bus, whose bus runs left into it.
@@ -373,7 +413,7 @@ via(x_left, y_head - 0.45)
 via(X_VSS[0] + 0.5, y_head - 0.45)
 rect("met2", x_left - 0.2, y_head - 0.65, X_VSS[0] + 0.7, y_head - 0.25)
 rect("met1", left_top[0], left_top[1], X_VSS[0] + 0.2, left_top[3])
-rect("met1", X_VSS[0], y_nmos_top, X_VSS[1], max(left_top[3], wells[1][1]))
+rect("met1", X_VSS[0], y_nmos_top, X_VSS[1], max(left_top[3], well[1]))
 
 # MIM AND RZ
 x_mim = TRUNK_X[TRUNKS[-1]] + TRUNK / 2 + 1.6
@@ -430,18 +470,21 @@ for net, (low, high) in trunk_span.items():
 # LABELS
 # ports, and the inner nets that the benches probe, by their flat names
 label("vss", (X_VSS[0] + X_VSS[1]) / 2, y_nmos_top + 2.0)
-label("vin", X_RING[0] + RING / 2, wells[0][0] + 5.0)
+label("vin", X_RING[0] + RING / 2, well[0] + 5.0)
 label("out", *out_pad)
 (first_pair, y_pair), _ = pair_islands
+pair_gates = first_pair[0][3]
 label("gate", strap_x(first_pair[0], 0), y_pair + 5.0)
-label("vref", gate_x(first_pair[0], 1), y_pair - 0.9)
-label("fb", gate_x(first_pair[0], 2), y_pair - 0.9)
-label("xota_tail", strap_x(tail_islands[0], 2), y_tail + 5.0)
-sense, k_first, reference = bias_islands[:3]
+label("vref", gate_x(first_pair[0], pair_gates.index("vref")), y_pair - 0.9)
+label("fb", gate_x(first_pair[0], pair_gates.index("fb")), y_pair - 0.9)
+tail_strips = tail_islands[0][2]
+label("isense", strap_x(tail_islands[0], tail_strips.index("isense")), y_tail + 5.0)
+label("xota_tail", strap_x(tail_islands[0], tail_strips.index("tail")), y_tail + 5.0)
+start_sense, k_first, reference = bias_islands[:3]
 label("nbias", strap_x(reference, 1), y_bias + 5.0)
 label("xbias_sdeg", strap_x(k_first, 0), y_bias + 5.0)
 label("xbias_pbias", strap_x(k_first, 1), y_bias + 5.0)
-label("xbias_kick", strap_x(sense, 0), y_bias + 5.0)
+label("xbias_kick", strap_x(start_sense, 0), y_bias + 5.0)
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)

@@ -95,13 +95,28 @@ crossing.
 
 ![drawn core](doc/kisal_core_layout.png)
 
-The core is drawn by `layout/kisal_core.py` (117.8 by 101.4 um, 11,943 um2) and rendered by
-`layout/render.py`. Rs is one straight 84 um strip with a dummy on each side, the pair is in common
-centroid in two rows with end dummies, the bias unit and K are in common centroid beside the
-start-up sense device, and the mirror is interdigitated in its own n-well. Cc is one 67 x 67 um
-MIM whose bottom plate is on `out`. Magic's extraction adds 380 fF of metal capacitance between
-the plates of Cc in parallel with the device, about 4% of Cc, which costs about 0.25 dB of PSRR at
-slow and 85 C against the schematic.
+The core is drawn by `layout/kisal_core.py` (153.6 by 103.0 um, 15,817 um2) and rendered by
+`layout/render.py`. Rs is one straight 84 um strip with a dummy on each side. The NMOS devices
+share one p-tap ring with a tap bar between rows, and from the bottom they are placed as follows:
+
+- The bias row holds the start-up sense device, the bias unit and K in common centroid, the
+  start-up injector, and the limiter's replica (xmlu over xmll) in one island.
+- The tail row holds an end dummy, then the tail (T), the boost mirror's output (B) and diode (D)
+  and the limiter (C) in the order T T B B D D B B B B B B B B B B T T D C C C. The lone diode
+  finger shares its drain with the limiter, and the centroids of the diode and boost fingers lie
+  about 0.4 um apart.
+- The two pair rows hold the pair in common centroid (ABBA over BAAB) with end dummies. The
+  self-cascode fingers sit beside the pair fingers of their own side, four of each side in each
+  row, and the upper row is the lower one with the sides swapped, so every device shares its
+  centroid with its partner.
+
+The PMOS devices share one n-well: the mirror interdigitated with end dummies, then the limiter's
+copy xmlp beside the bias diode, the bias copy and the start-up pull-up. The tail row and the PMOS
+row set the width of the device column at 61 um, and the pair and bias rows fill about half of it.
+
+Cc is one 67 x 67 um MIM whose bottom plate is on `out`, with Rz (3 um long) above it. Magic's
+extraction adds 380 fF of metal capacitance between the plates of Cc in parallel with the device,
+about 4% of Cc, which costs about 0.25 dB of PSRR at slow and 85 C against the schematic.
 
 Outside CI, `make records` moves the searched pattern 0, 5 and 10 ns earlier on transistors and
 runs 100 ns and 1 ms supply ramps (`doc/records/`). Every ramp starts the regulator, but a 100 ns
