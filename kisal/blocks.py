@@ -12,6 +12,7 @@ from .spice import BenchError, Corner, check_log, write_deck
 
 REFERENCE = 0.9                 # V
 REST = 2e-3                     # A, the load at rest
+HIGH = REST + SWING             # A, the top of the swing
 STEP = 60e-3                    # V, the pair's input during a droop
 STEP_AT = 50e-9                 # s, the step's start in the core run
 STEP_EDGE = 1e-9                # s
@@ -80,7 +81,7 @@ class Pass:
 
     @property
     def chord(self) -> float:
-        return SWING / (self.gate[REST] - self.gate[REST + SWING])
+        return SWING / (self.gate[REST] - self.gate[HIGH])
 
 
 def pass_sweep_deck(corner: Corner) -> Path:
@@ -108,7 +109,7 @@ def gate_voltages(path) -> dict:
     gate, current = table[:, 0], table[:, 1]
     if np.any(np.diff(gate) <= 0) or np.any(np.diff(current) >= 0):
         raise BenchError(f"{path}: the pass device's current does not fall as its gate rises")
-    levels = (REST, REST + SWING / 2, REST + SWING)
+    levels = (REST, REST + SWING / 2, HIGH)
     if not (current[-1] < levels[0] and current[0] > levels[-1]):
         raise BenchError(f"{path}: the sweep does not reach {levels[0] * 1e3:g} to {levels[-1] * 1e3:g} mA")
     return {level: float(np.interp(level, current[::-1], gate[::-1])) for level in levels}
@@ -200,12 +201,13 @@ class Core:
     gate_capacitance: float
     out_capacitance: float
     fb_capacitance: float
+    sense: float                # A into isense at the load point
 
 
-def core_deck(corner: Corner, gate: float) -> Path:
+def core_deck(corner: Corner, gate: float, name: str) -> Path:
     ports = ("gate", "out", "fb")
     low = REFERENCE - STEP
-    return write_deck(corner, "block_core", f"""
+    return write_deck(corner, f"block_core_{name}", f"""
 * CORE WITH ITS GATE AND OUTPUT HELD
 vvin vin 0 {corner.vdd:.6g}
 vvref vref 0 {REFERENCE}
@@ -213,7 +215,15 @@ vfb fb 0 dc {REFERENCE} ac 0 pwl(0 {REFERENCE} {STEP_AT:.6e} {REFERENCE} {STEP_A
 vgate gate 0 dc {gate:.9g} ac 0
 vout out 0 dc {NOMINAL} ac 0
 xcore vin 0 vref fb gate out isense kisal_core
-isense vin isense 0
+
+* SENSE CURRENT OF THE LOAD POINT
+* The pass cell's own sense device feeds isense from a copy of the held gate voltage that
+* carries no signal. A current source is not used, because where the limiter clamps (slow,
+* 4 mA) it drives isense far above vin instead of letting the sense device fall out of saturation.
+vsensegate sensegate 0 {gate:.9g}
+vpassout passout 0 {NOMINAL}
+xpass vin sensegate passout sensedrain kisal_pass
+vsense sensedrain isense 0
 
 * BIAS GUESSED AT ZERO CURRENT
 * The operating point starts from the zero-current state, so only a start-up branch
@@ -226,19 +236,26 @@ set wr_singlescale
 set wr_vecnames
 op
 let bias = v({corner.bias_node}) / {BIAS_RESISTOR:g}
-print bias
+let sense = i(vsense)
+let load = i(vpassout)
+print bias sense load
 {admittances(ports, ports)}
 tran 0.1n {STEP_AT + SETTLE:.6e} 0 0.1n
-wrdata block_core_step.txt i(vgate)
+wrdata block_core_{name}_step.txt i(vgate)
 .endc
 """)
 
 
-def core_figures(text: str, step_file) -> Core:
+def core_figures(text: str, step_file, load: float) -> Core:
     ports = ("gate", "out", "fb")
-    values = printed(text, ["bias"] + names_of(ports, ports))
+    values = printed(text, ["bias", "sense", "load"] + names_of(ports, ports))
     if not BIAS_RANGE[0] < values["bias"] < BIAS_RANGE[1]:
         raise BenchError(f"the core's bias is not alive: {values['bias'] * 1e6:.3g} uA")
+    if abs(values["load"] - load) > 1e-6:
+        raise BenchError(f"the sense device's pass cell carries {values['load'] * 1e3:.4f} mA, "
+                         f"not the load point's {load * 1e3:g} mA")
+    if not values["sense"] > 0:
+        raise BenchError(f"the sense device gives {values['sense'] * 1e6:.3g} uA into isense")
 
     # Rz and Cc in series from out to the held gate
     branch = 1 / admittance(values, "gate", "out")
@@ -252,7 +269,16 @@ def core_figures(text: str, step_file) -> Core:
                 miller_capacitance=-1 / (OMEGA * branch.imag),
                 gate_capacitance=(-admittance(values, "gate", "gate").imag - series.imag) / OMEGA,
                 out_capacitance=(-admittance(values, "out", "out").imag - series.imag) / OMEGA,
-                fb_capacitance=-admittance(values, "fb", "fb").imag / OMEGA)
+                fb_capacitance=-admittance(values, "fb", "fb").imag / OMEGA,
+                sense=values["sense"])
+
+
+def boosted(rest: Core, high: Core) -> Core:
+    """The core at the top of the swing, checked to carry more sense current than at rest."""
+    if not high.sense > rest.sense:
+        raise BenchError(f"the sense current falls from {rest.sense * 1e6:.3g} uA at rest to "
+                         f"{high.sense * 1e6:.3g} uA at {HIGH * 1e3:g} mA")
+    return high
 
 
 # DIVIDER AND RAIL
@@ -322,7 +348,11 @@ def measure(corner: Corner, simulate) -> Figures:
     gate = gate_voltages(sweep.with_suffix(".txt"))
     device = pass_figures(run(corner, pass_ac_deck(corner, gate[REST]), simulate), gate)
 
-    core = core_figures(run(corner, core_deck(corner, gate[REST]), simulate), corner.folder / "block_core_step.txt")
+    cores = {}
+    for name, load in (("rest", REST), ("high", HIGH)):
+        text = run(corner, core_deck(corner, gate[load], name), simulate)
+        cores[name] = core_figures(text, corner.folder / f"block_core_{name}_step.txt", load)
+    core, high = cores["rest"], boosted(cores["rest"], cores["high"])
     divider = divider_figures(run(corner, divider_deck(corner), simulate))
 
     return Figures(
@@ -330,6 +360,10 @@ def measure(corner: Corner, simulate) -> Figures:
         mirror_share=core.step.mirror_share,
         mirror_time_constant=core.step.mirror_time_constant,
         amplifier_conductance=core.conductance,
+        amplifier_gm_high=high.step.gm,
+        mirror_share_high=high.step.mirror_share,
+        mirror_time_constant_high=high.step.mirror_time_constant,
+        amplifier_conductance_high=high.conductance,
         nulling_resistance=core.nulling_resistance,
         miller_capacitance=core.miller_capacitance,
         core_gate_capacitance=core.gate_capacitance,

@@ -23,6 +23,12 @@ class Figures:
     core_out_capacitance: float  # out to ground, Cc branch aside
     core_fb_capacitance: float   # the pair's input at fb
 
+    # error amplifier at the top of the swing (kisal_core with the sense current of 4 mA)
+    amplifier_gm_high: float
+    mirror_share_high: float
+    mirror_time_constant_high: float
+    amplifier_conductance_high: float
+
     # pass device at the corner's headroom (kisal_pass)
     pass_gm: float               # at rest
     pass_chord: float            # 2 mA over the gate's move from 2 to 4 mA
@@ -46,12 +52,16 @@ class Figures:
                 raise ValueError(f"block figure {item.name} is not a finite number: {value!r}")
             if value < 0:
                 raise ValueError(f"block figure {item.name} is negative: {value:.4g}")
-        if not self.mirror_share <= 1:
-            raise ValueError(f"block figure mirror_share is above 1: {self.mirror_share:.4g}")
-        for name in ("amplifier_gm", "nulling_resistance", "miller_capacitance", "pass_gm", "pass_chord",
-                     "top_conductance", "bottom_conductance", "rail_capacitance"):
+        for name in ("mirror_share", "mirror_share_high"):
+            if not getattr(self, name) <= 1:
+                raise ValueError(f"block figure {name} is above 1: {getattr(self, name):.4g}")
+        for name in ("amplifier_gm", "amplifier_gm_high", "nulling_resistance", "miller_capacitance", "pass_gm",
+                     "pass_chord", "top_conductance", "bottom_conductance", "rail_capacitance"):
             if not getattr(self, name) > 0:
                 raise ValueError(f"block figure {name} must be positive")
+        if (self.mirror_time_constant > 0) != (self.mirror_time_constant_high > 0):
+            raise ValueError("block figures mirror_time_constant and mirror_time_constant_high "
+                             "must both be zero or both positive")
 
     @property
     def feedback_ratio(self) -> float:
@@ -62,6 +72,43 @@ class Figures:
         """d gm / d load, so that gm is pass_gm at rest and a settled 2 to 4 mA swing needs the chord."""
         return (self.pass_chord - self.pass_gm) / SWING
 
+    # The boost raises the amplifier's tail with the load. Each of its conductances runs
+    # linearly from its value at rest to its value at the top of the swing.
+
+    @property
+    def prompt_gm(self) -> float:
+        """The part of the amplifier's gm that arrives with the pair's input."""
+        return (1 - self.mirror_share) * self.amplifier_gm
+
+    @property
+    def late_gm(self) -> float:
+        """The part that passes the mirror."""
+        return self.mirror_share * self.amplifier_gm
+
+    @property
+    def prompt_gm_slope(self) -> float:
+        return ((1 - self.mirror_share_high) * self.amplifier_gm_high - self.prompt_gm) / SWING
+
+    @property
+    def late_gm_slope(self) -> float:
+        return (self.mirror_share_high * self.amplifier_gm_high - self.late_gm) / SWING
+
+    @property
+    def amplifier_conductance_slope(self) -> float:
+        return (self.amplifier_conductance_high - self.amplifier_conductance) / SWING
+
+    @property
+    def mirror_capacitance(self) -> float:
+        """The mirror state's capacitance, its time constant at rest times the amplifier's gm."""
+        return self.mirror_time_constant * self.amplifier_gm
+
+    @property
+    def mirror_rate_slope(self) -> float:
+        """d(mirror conductance) / d load, so that its rate 1/tau runs from rest to the top of the swing."""
+        if self.mirror_time_constant == 0:
+            return 0.0
+        return self.mirror_capacitance * (1 / self.mirror_time_constant_high - 1 / self.mirror_time_constant) / SWING
+
 
 def nodal(figures: Figures):
     """Capacitance C, conductance G, bilinear coupling M and load vector d of
@@ -69,6 +116,7 @@ def nodal(figures: Figures):
 
     The mirror state is the pair's input as the mirror passes it on, one time constant late.
     It is scaled so that its capacitance is the time constant times the amplifier's gm.
+    A conductance g + g' w that grows with the load enters G as g and M as -g'.
     """
     f = figures
     order = len(STATES)
@@ -100,11 +148,12 @@ def nodal(figures: Figures):
               + f.divider_out_capacitance)
     capacitor(out, fb, f.lead_capacitance)
     capacitor(fb, None, f.core_fb_capacitance + f.divider_fb_capacitance)
-    capacitor(mirror, None, f.mirror_time_constant * f.amplifier_gm)
+    capacitor(mirror, None, f.mirror_capacitance)
 
     # RESISTORS AND OUTPUT CONDUCTANCES
     conductor(gate, mid, 1 / f.nulling_resistance)
     conductor(gate, None, f.amplifier_conductance)
+    M[gate, gate] -= f.amplifier_conductance_slope
     conductor(out, None, f.pass_conductance)
     conductor(out, fb, f.top_conductance)
     conductor(fb, None, f.bottom_conductance)
@@ -112,12 +161,18 @@ def nodal(figures: Figures):
     # TRANSCONDUCTANCES
     # a rising fb drives current into the gate, partly through the mirror, and a rising gate
     # takes current from out
-    G[gate, fb] -= (1 - f.mirror_share) * f.amplifier_gm
-    G[gate, mirror] -= f.mirror_share * f.amplifier_gm
+    G[gate, fb] -= f.prompt_gm
+    G[gate, mirror] -= f.late_gm
     G[mirror, mirror] += f.amplifier_gm
     G[mirror, fb] -= f.amplifier_gm
     G[out, gate] += f.pass_gm
-    M[out, gate] = -f.pass_gm_slope
+
+    # BOOST AND PASS DEVICE WITH THE LOAD
+    M[gate, fb] += f.prompt_gm_slope
+    M[gate, mirror] += f.late_gm_slope
+    M[mirror, mirror] -= f.mirror_rate_slope
+    M[mirror, fb] += f.mirror_rate_slope
+    M[out, gate] -= f.pass_gm_slope
 
     # LOAD
     d[out] = -1.0
@@ -128,17 +183,19 @@ def build(figures: Figures) -> Model:
     """dx/dt = A x + N x w + b w, v = c x, with x the node voltages of STATES and v the output.
 
     A node with no capacitance at all (fb without a lead capacitor) is solved from its
-    neighbours and leaves the state.
+    neighbours and leaves the state. Its own row must not depend on the load, so that it
+    stays a fixed combination of the kept nodes.
     """
     C, G, M, d = nodal(figures)
     kept = np.flatnonzero(np.diag(C) > 0)
     solved = np.flatnonzero(np.diag(C) == 0)
     if len(solved):
-        if np.any(M[solved]) or np.any(M[:, solved]) or np.any(d[solved]):
+        if np.any(M[solved]) or np.any(d[solved]):
             raise ValueError("a node without capacitance carries the load or the bilinear term")
-        G = G[np.ix_(kept, kept)] - G[np.ix_(kept, solved)] @ np.linalg.solve(
-            G[np.ix_(solved, solved)], G[np.ix_(solved, kept)])
-        C, M, d = C[np.ix_(kept, kept)], M[np.ix_(kept, kept)], d[kept]
+        following = np.linalg.solve(G[np.ix_(solved, solved)], G[np.ix_(solved, kept)])
+        G = G[np.ix_(kept, kept)] - G[np.ix_(kept, solved)] @ following
+        M = M[np.ix_(kept, kept)] - M[np.ix_(kept, solved)] @ following
+        C, d = C[np.ix_(kept, kept)], d[kept]
     if not np.all(np.linalg.eigvalsh(C) > 0):
         raise ValueError("the capacitance matrix is not positive definite")
     inverse = np.linalg.inv(C)

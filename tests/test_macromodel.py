@@ -2,15 +2,21 @@ import numpy as np
 import pytest
 
 from kisal.admissible import Admissible, plain_step
-from kisal.macromodel import STATES, SWING, Figures, build, dc_gain
+from kisal.macromodel import STATES, SWING, Figures, build, dc_gain, nodal
 from kisal.model import simulate
 from kisal.search import model_droop
 
 from test_search import case, regulator_model
 
 
+BOOSTED = ("amplifier_gm", "mirror_share", "mirror_time_constant", "amplifier_conductance")
+
+
 def figures(**changes):
-    """A two-stage regulator with round block figures, Rz small and every side capacitance zero."""
+    """A two-stage regulator with round block figures, Rz small and every side capacitance zero.
+
+    The amplifier's figures at the top of the swing equal those at rest unless given.
+    """
     values = dict(
         amplifier_gm=200e-6, mirror_share=0.0, mirror_time_constant=0.0, amplifier_conductance=2e-6,
         nulling_resistance=1.0, miller_capacitance=10e-12, core_gate_capacitance=0.0,
@@ -20,7 +26,14 @@ def figures(**changes):
         top_conductance=200e-6, bottom_conductance=100e-6, lead_capacitance=0.0,
         divider_fb_capacitance=0.0, divider_out_capacitance=0.0, rail_capacitance=200e-12)
     values.update(changes)
+    for name in BOOSTED:
+        values.setdefault(f"{name}_high", values[name])
     return Figures(**values)
+
+
+def at_the_top(f):
+    """The same blocks with the amplifier's figures at the top of the swing taken as its rest."""
+    return figures(**{**vars(f), **{name: getattr(f, f"{name}_high") for name in BOOSTED}})
 
 
 def slowest(model, count):
@@ -105,6 +118,44 @@ def test_mirror_delays_half_the_amplifier_current():
         model_droop(build(figures()), step, admissible), rel=1e-9)
 
 
+# BOOST
+
+def test_boost_term_of_known_slope_and_sign():
+    f = figures(amplifier_gm=200e-6, amplifier_gm_high=300e-6, amplifier_conductance_high=3e-6,
+                lead_capacitance=10e-12)
+    _, G, M, _ = nodal(f)
+    gate, fb = STATES.index("gate"), STATES.index("fb")
+    assert M[gate, fb] == pytest.approx(100e-6 / SWING, rel=1e-12)        # gm rises with the load
+    assert M[gate, gate] == pytest.approx(-1e-6 / SWING, rel=1e-12)       # and so does go
+    assert -(G[gate, fb] - M[gate, fb] * SWING) == pytest.approx(300e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("sides", [dict(lead_capacitance=10e-12, divider_fb_capacitance=20e-15), {}])
+def test_boosted_model_at_the_top_of_the_swing_is_the_model_of_the_top(sides):
+    # A + w N at w = SWING must be the linear model built from the figures at the top, and
+    # so must the model with fb and the mirror solved (no side capacitance at fb).
+    late = dict(mirror_share=0.5, mirror_time_constant=7e-9) if sides else {}
+    f = figures(amplifier_gm=200e-6, amplifier_gm_high=300e-6, amplifier_conductance=2e-6,
+                amplifier_conductance_high=3e-6, mirror_share_high=0.6 if sides else 0.0,
+                mirror_time_constant_high=5e-9 if sides else 0.0, **late, **sides)
+    boosted, top, rest = build(f), build(at_the_top(f)), build(figures(**{**vars(f), **{
+        f"{name}_high": getattr(f, name) for name in BOOSTED}}))
+    assert boosted.bilinear and not top.bilinear and not rest.bilinear
+    assert np.allclose(boosted.A + SWING * boosted.N, top.A, rtol=1e-9, atol=0)
+    assert np.allclose(boosted.A, rest.A, rtol=1e-12, atol=0)
+
+
+def test_boost_in_either_direction_moves_the_droop_its_own_way():
+    admissible = Admissible()
+    step = plain_step(admissible, 1900)
+    flat = model_droop(build(figures(amplifier_gm=100e-6)), step, admissible)
+    rising = model_droop(build(figures(amplifier_gm=100e-6, amplifier_gm_high=400e-6)), step, admissible)
+    falling = model_droop(build(figures(amplifier_gm=400e-6, amplifier_gm_high=100e-6)), step, admissible)
+    top = model_droop(build(figures(amplifier_gm=400e-6)), step, admissible)
+    assert flat > rising > top
+    assert falling > top and falling < flat
+
+
 def test_lead_capacitor_keeps_fb_as_a_state():
     model = build(figures(lead_capacitance=10e-12, divider_fb_capacitance=20e-15))
     assert model.order == 4
@@ -114,7 +165,22 @@ def test_lead_capacitor_keeps_fb_as_a_state():
 
 @pytest.mark.parametrize("name, value", [
     ("rail_capacitance", -1e-12), ("pass_gm", float("nan")), ("amplifier_gm", 0.0),
-    ("mirror_share", 1.5), ("nulling_resistance", float("inf")), ("top_conductance", 1)])
+    ("mirror_share", 1.5), ("nulling_resistance", float("inf")), ("top_conductance", 1),
+    ("amplifier_gm_high", 0.0), ("mirror_share_high", 1.5), ("amplifier_conductance_high", -1e-6),
+    ("mirror_time_constant_high", float("nan"))])
 def test_bad_figure_fails(name, value):
     with pytest.raises(ValueError, match=name):
         figures(**{name: value})
+
+
+@pytest.mark.parametrize("rest, high", [(7e-9, 0.0), (0.0, 5e-9)])
+def test_mirror_time_constant_at_one_end_only_fails(rest, high):
+    with pytest.raises(ValueError, match="both be zero or both positive"):
+        figures(mirror_share=0.5, mirror_time_constant=rest, mirror_time_constant_high=high)
+
+
+def test_figures_without_the_top_of_the_swing_fail():
+    values = vars(figures())
+    del values["amplifier_gm_high"]
+    with pytest.raises(TypeError, match="amplifier_gm_high"):
+        Figures(**values)
