@@ -262,13 +262,17 @@ and the mirror's share of the amplifier's current. Nodal analysis gives
 C dx/dt = -G x + M x w + d w, with w the load above its 2 mA rest, so that
 dx/dt = A x + N x w + b w with A = -C⁻¹G, N = C⁻¹M and b = C⁻¹d (``kisal/macromodel.py``). The
 pass device's transconductance grows with the load, from its value at rest to the 2 to 4 mA
-chord of its gate voltage, which is the bilinear term. Every entry comes from a block run at the
-corner inside the droop bench (``kisal/blocks.py``), and none is fitted to the whole regulator:
+chord of its gate voltage, which is one bilinear term. The boost raises the amplifier's tail
+with the load, so its prompt and late gm, its mirror's rate and its output conductance run
+linearly from their values at 2 mA to those at 4 mA, which is the other. Every entry comes from
+a block run at the corner inside the droop bench (``kisal/blocks.py``), and none is fitted to the
+whole regulator:
 
-- ``kisal_core`` with its gate and output held: Rz, Cc and the side capacitances from a 1 MHz
-  admittance matrix, and the current into the gate after a 60 mV step of the pair's input,
-  which gives the amplifier's settled gm and the share and time constant of the part that
-  passes the mirror.
+- ``kisal_core`` with its gate and output held, once at the 2 mA gate voltage and once at the
+  4 mA one, with isense fed by the pass cell's sense device at the same gate voltage: Rz, Cc and
+  the side capacitances from a 1 MHz admittance matrix, and the current into the gate after a
+  60 mV step of the pair's input, which gives the amplifier's settled gm and the share and time
+  constant of the part that passes the mirror.
 - ``kisal_pass`` at the corner's supply with its drain at 1.35 V: the gate voltage at 2, 3 and
   4 mA from a DC sweep, and gm, gds and the gate and drain capacitances at rest.
 - ``kisal_divider`` with both ends held, and the rail MIM: the divider's conductances, the lead

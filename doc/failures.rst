@@ -307,7 +307,8 @@ Macromodel below the transistors
 The row allows 15% and we aimed for 5%. Each attempt kept the block runs and the search, and
 changed one thing in how the model takes the block figures. The figures are the model's error
 against the transistors under the searched pattern, from
-``signoff sim signoff/kisal.toml droop --corner tt,slow,fast`` on the extracted core.
+``signoff sim signoff/kisal.toml droop --corner tt,slow,fast``, on the extracted core for
+attempts 1 to 3.
 
 .. list-table::
    :header-rows: 1
@@ -332,6 +333,21 @@ against the transistors under the searched pattern, from
        mirror with a time constant of 6.5 to 8.5 ns, carried as a fifth state.
      - 4.9, 4.1, 4.8% low
      - kept
+   * - 4
+     - The circuit with the load-adaptive boost, model as 3, with no current into the core's
+       isense, so the boost is left out.
+     - 5.7, 7.7, 4.5% high
+     - dropped
+   * - 5
+     - As 3, with the core run at the sense current of 2 mA and again at that of 4 mA. The
+       amplifier's prompt and late gm, its mirror's rate and its output conductance each run
+       linearly in the load between the two runs, a bilinear term like the pass device's.
+     - 8.1, 7.0, 7.6% low
+     - kept, misses the aim
+   * - 6
+     - As 5 with the core at the sense current of 2 mA only, so that no term follows the load.
+     - 3.9, 3.4, 3.8% low
+     - dropped, leaves the boost's growth out
 
 - Cause: a sweep of each block figure by 0.8 and 1.25 showed that the droop follows the pass
   device's chord, its gate capacitance, the rail and the amplifier's gm, and hardly its gm at rest
@@ -342,3 +358,27 @@ against the transistors under the searched pattern, from
 - Fix: attempt 3. The model is now below the transistors by 1.5 to 5.7% at the nine crossings too
   (``make crossings``). The remaining 4 to 5% was not tracked down. One candidate, not checked,
   is the pass device's gate charge over its large swing, which the model takes at rest.
+
+Attempts 4 to 6 are on the circuit with the load-adaptive boost and were run with
+``--schematic``, because the drawn core does not hold the boost yet. In 5 and 6 the core's
+isense is fed by the pass cell's own sense device, its gate held at the pass sweep's gate voltage
+for the load point. A current source in its place drives isense far above vin at slow and 4 mA,
+where the limiter clamps (5.41 uA from the sense device there, against 3.52 uA at 2 mA).
+
+- Seen: attempt 5 reads 7 to 8% low at every corner, while attempt 6, without the term, reads
+  3.4 to 3.9% low. At tt the term alone moves the model from 85.0 to 81.3 mV.
+- Cause: the transistors' boost arrives well after the load. We ran copies of the droop bench's
+  step deck at tt on the schematic, outside the project, with the boost left out (97.6 mV), with
+  the core's isense fed by a second sense device held at the 2 mA gate voltage (89.1 mV), and as
+  drawn (88.5 mV). The boost's growth during the droop is worth 0.6 mV there. The sense current
+  has made 23% of its rise at the end of the 10 ns load edge, 55% at 15 ns and 81% at 20 ns, and
+  the droop bottoms out at 24 ns. The tail then follows the sense current with a lag of its own
+  at the three-unit diode. In a core run at tt with the sense device's gate moved from its 2 mA
+  to its 4 mA voltage in 10 ns, the gm had made 35% of its rise after 15 ns and 72% after 25 ns.
+  A term in the load takes the whole boost from the end of the edge, so it helps the model by
+  about six times what it does for the transistors.
+- Fix: none within the bilinear form. A boost that follows the pass current is a product of two
+  states, which the model and the search's costate do not hold. We also moved the lag onto a
+  copy of fb delayed by 17 ns (read from the core run above), on the model alone at tt with the
+  block figures of attempt 5. It gave 83.5 mV, still 5.6% low, and was not carried further.
+  Attempt 5 stays in the model, inside the row's 15%.

@@ -73,9 +73,14 @@ up to 139.7 uA there (fs_198_hot_low), where the specification sets no limit. Th
 is one slew-limited step at every corner and crossing, as expected for an overdamped loop at 2 to
 4 mA, so the excess over the aligned plain step is exactly zero. The search runs on a bilinear
 macromodel whose parameters come from block runs of the core, the pass device and the divider at
-the same corner, inside the droop bench (`kisal/blocks.py`, `kisal/macromodel.py`). It reads 4 to
-5% below the transistors at tt, slow and fast. The regulator has no logic, so no logic bench,
-reset test or OpenROAD flow applies.
+the same corner, inside the droop bench (`kisal/blocks.py`, `kisal/macromodel.py`). Its bilinear
+terms are the pass device's gm and the amplifier's boost, whose gm and output conductance run
+with the load between core runs at the sense currents of 2 and 4 mA. Before the boost it read 4 to
+5% below the transistors at tt, slow and fast (run A). With the boost's term it reads 8.1, 7.0
+and 7.6% below them on the schematic (`signoff sim signoff/kisal.toml droop --schematic --corner
+tt,slow,fast`), because the transistors' boost lags the load (Design failures, Macromodel below
+the transistors). The regulator has no logic, so no logic bench, reset test or OpenROAD flow
+applies.
 
 ### Gain of the error amplifier
 
