@@ -247,3 +247,69 @@ attempts are in the failure notes.
        ``model_mv`` by 7%, and the command prints "model moved". The same patch fails row
        ``psrr_slow_hot`` (35.9 dB).
 
+
+Findings of the review beyond the specification
+-----------------------------------------------
+
+A second reviewer read the specification, the plan's later sections and the landed circuit by
+hand, and a grid of 40 crossings (every process at each supply, temperature and passive extreme)
+was run on the landed design beside it. Figures are from the extracted core with the schematic
+pass device and divider, from ``signoff run signoff/kisal_crossings.toml`` over those 40 corners
+and the two at 1.8 V, and from ``make crossings`` (``doc/records/crossings_landed.txt`` before the
+change, ``doc/records/crossings.txt`` after it). R20 to R22 belong to the enable and the on-chip
+reference, which are not built yet, so their tests do not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R18
+     - PSRR at 10 kHz and 5 mA is 39.55 dB at fs_162_hot_high (limit 40 dB), a crossing outside
+       the nine. Fast PMOS is worse there than slow because the pass device's gm/gds at 270 mV
+       of headroom falls to 2.4.
+     - serious, measured
+     - The crossing configuration holds the loop (both loads), psrr and regulation benches at
+       all 40 corners, with stretch rows for 42 dB, 48 degrees and 1.5%. PSRR is lifted by the
+       boost of R19.
+     - Row ``psrr_crossings`` at the 42 corners: 42.37 dB at fs_162_hot_high after the change.
+   * - R19
+     - A larger tail alone buys little PSRR there and costs the 5 mA phase margin, which was
+       48.2 degrees at sf_198_cold_high.
+     - serious
+     - A self-cascode on the pair for DC gain, and a tail that grows with the load from a sense
+       device of 1/1000 beside the pass device, limited to three bias units of sense current,
+       over a base tail lowered to 11 uA. Rz at 3 um keeps the 5 mA margin with the boost. The
+       self-cascode gives only 0.2 dB at 10 kHz, because PSRR there is set by the gate's
+       tracking of vin against Cc, and the boost gives the rest (Design failures, PSRR short at
+       a crossing outside the nine).
+     - Rows ``psrr_crossings`` and ``phase_margin_crossings`` (worst 54.1 degrees at 50 uA,
+       55.9 at 5 mA); row ``amplifier_gain`` of the core (51.2, 43.8 and 52.5 dB at tt, slow
+       and fast).
+   * - R20
+     - With an enable pulled low, the lvt pass device's leakage holds the rail above 0.1 V at
+       fast and 85 C, because the divider alone cannot discharge it.
+     - serious
+     - A discharge device on the output while the enable is low. Not built yet, because the
+       regulator has no enable yet.
+     - None yet. The enable and its rows are on the pending list.
+   * - R21
+     - An on-chip reference with a high-impedance trim tap is pulled by fb through the pair's
+       Cgs near the 50 uA crossing, and its supply ripple reaches the rail times 1.5.
+     - serious
+     - Buffer the tap or hold it with at least 10 pF, and hold the rail's PSRR in the on-chip
+       mode. Not built yet.
+     - None yet. The reference is on the pending list.
+   * - R22
+     - The on-chip mode's error and current budgets do not close as first planned at
+       fs_198_hot_low with 50 uA.
+     - serious
+     - Trim at the regulator's output, and lower the light-load error at that corner. The
+       second part is done here: the output error there is 1.20% (was 1.91%) and the
+       quiescent current at tt is 106.8 uA (was 113.6 uA). The trim is not built yet.
+     - Row ``regulation_crossings`` at fs_198_hot_low; row ``quiescent`` at tt. The on-chip
+       mode's rows are on the pending list.

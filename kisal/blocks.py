@@ -107,7 +107,9 @@ def gate_voltages(path) -> dict:
     """Gate voltage at 2, 3 and 4 mA from the sweep, where the drain current rises as the gate falls."""
     table = read_wrdata(path, names=("v-sweep", "i(vout)"))
     gate, current = table[:, 0], table[:, 1]
-    if np.any(np.diff(gate) <= 0) or np.any(np.diff(current) >= 0):
+    # Equal neighbours are allowed, because the current sits flat at a fraction of a pA near
+    # vin when slow and cold.
+    if np.any(np.diff(gate) <= 0) or np.any(np.diff(current) > 0):
         raise BenchError(f"{path}: the pass device's current does not fall as its gate rises")
     levels = (REST, REST + SWING / 2, HIGH)
     if not (current[-1] < levels[0] and current[0] > levels[-1]):

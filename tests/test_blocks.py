@@ -65,6 +65,14 @@ def test_gate_voltages_of_a_square_law_device(tmp_path):
     assert pass_.chord == pytest.approx(2e-3 / (math.sqrt(4e-3 / 0.25) - math.sqrt(2e-3 / 0.25)), rel=1e-4)
 
 
+def test_gate_sweep_flat_at_its_floor_near_vin_is_read(tmp_path):
+    table = np.loadtxt(square_law(tmp_path / "sweep.txt"), skiprows=1)
+    gate, current = table[:, 0], table[:, 1]
+    current = np.where(gate > 1.7, 3.9e-13, current)
+    found = blocks.gate_voltages(write_table(tmp_path / "floor.txt", "v-sweep i(vout)", [gate, current]))
+    assert found[2e-3] == pytest.approx(1.6 - math.sqrt(2e-3 / 0.25), abs=2e-6)
+
+
 def test_gate_sweep_that_misses_4_ma_or_runs_backwards_fails(tmp_path):
     gate = np.arange(1.5, 1.8, 1e-3)
     with pytest.raises(BenchError, match="does not reach"):

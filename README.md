@@ -7,16 +7,17 @@ guaranteed worst-case droop. A search finds the worst admissible load pattern (2
 0.2 mA/ns, over 2 us), and the transistor circuit is then held to it at every corner.
 
 ```
- vin ─┬─────────────┬──────────────────────────┬──────────────
-      │             │                          │ source
- ┌────┴─────┐  ┌────┴────────┐   gate    ┌─────┴─────┐
- │ bias     │  │ error amp   ├─────┬─────┤ pass      │  pfet_01v8_lvt 1300/0.6
- │ beta     ├──┤ NMOS pair,  │     │     └─────┬─────┘
- │ mult.    │nb│ PMOS mirror │   ┌─┴──┐        │ drain
- │ +startup │  └──┬───────┬──┘   │ Rz │        ├──────── vout ── 200 pF MIM (bench)
- └────┬─────┘  vref       fb     │ Cc │        │
-      │   (0.9 V, 1 kohm)  │     └─┬──┘   ┌────┴─────┐
-      │                    │       └──────┤ divider  │  res_high_po, 1:2, lead MIM on top leg
+ vin ─┬─────────────┬──────────────────────────┬─────────────────┐
+      │             │                          │ source          │
+ ┌────┴─────┐  ┌────┴────────┐   gate    ┌─────┴─────┐     ┌─────┴─────┐
+ │ bias     │  │ error amp   ├─────┬─────┤ pass      ├ ─ ─ ┤ sense     │ 1/1000
+ │ beta     ├──┤ NMOS pair,  │     │     └─────┬─────┘     └─────┬─────┘
+ │ mult.    │nb│ self-casc., │◄────┼───────────┼─────────────────┘ isense
+ │ +startup ├──┤ PMOS mirror,│   ┌─┴──┐        │ drain
+ │ +limit   │  │ tail+boost  │   │ Rz │        ├──────── vout ── 200 pF MIM (bench)
+ └────┬─────┘  └──┬───────┬──┘   │ Cc │        │
+      │         vref      fb     └─┬──┘   ┌────┴─────┐
+      │   (0.9 V, 1 kohm)  │       └──────┤ divider  │  res_high_po, 1:2, lead MIM on top leg
       │                    └──────────────┤ fb tap   │
  vss ─┴───────────────────────────────────┴──────────┴──────────
 ```
@@ -25,6 +26,15 @@ The error amplifier, the Miller capacitor with its nulling resistor and the bias
 (`kisal_core`), which is drawn. The pass device (`kisal_pass`) and the divider (`kisal_divider`)
 stay schematic. A 9.8 pF MIM across the divider's top leg adds phase near the light-load
 unity-gain frequency, outside the local Miller loop of the pass device.
+
+The amplifier's tail follows the load. A sense device of 1/1000 of the pass device's width shares
+its gate and source, and its drain current (`isense`, inside `kisal_ldo`) passes a limiter into a
+diode whose mirror adds four times that current to a base tail of 11 uA. At 50 uA the light-load
+loop sees the base tail alone, which keeps its phase margin and the quiescent current low, and at
+5 mA the tail is 30 to 42 uA over the crossings, which raises the loop gain at 10 kHz where PSRR is shortest. The
+limiter passes at most three bias units of sense current (about 7 uA at -40 C and 10 uA at
+85 C), so a gate driven hard at start-up, in dropout or near triode at slow and 1.62 V cannot run
+the tail away. The pair carries self-cascoded upper halves on its own gates for DC gain.
 
 | port | direction | function |
 |---|---|---|
