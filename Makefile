@@ -10,7 +10,7 @@ space := $(empty) $(empty)
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup gds layout-png signoff unit test sim records step-records crossings datasheet modelcheck clean
+.PHONY: all setup gds layout-png signoff unit test sim records step-records crossings datasheet landed-steps modelcheck clean
 
 all: signoff
 
@@ -134,7 +134,21 @@ datasheet: setup gds
 	signoff sim signoff/kisal.toml noise --corner tt,slow,fast -j 3 --out build/datasheet/noise
 	signoff sim signoff/kisal.toml loadstep --corner tt,slow,fast -j 3 --out build/datasheet/loadstep
 	signoff sim signoff/kisal.toml supplystep --corner tt,slow,fast --at iload=50u,5m -j 3 --out build/datasheet/supplystep
-	$(PYTHON) -m kisal.datasheet
+	$(PYTHON) -m kisal.datasheet $(if $(wildcard build/datasheet/landed/loadstep),--before build/datasheet/landed)
+
+# THE DESIGN BEFORE THE LOAD-ADAPTIVE BIAS
+# Step runs of the circuit as it stood before the boost, drawn dashed by make datasheet. LANDED is
+# the last commit of that circuit that has the step benches.
+LANDED ?= d72266e
+landed-steps: setup
+	rm -rf build/landed && git worktree prune && git worktree add --detach build/landed $(LANDED)
+	mkdir -p build/landed/build && ln -s $(CURDIR)/build/venv build/landed/build/venv
+	$(MAKE) -C build/landed gds
+	cd build/landed && signoff sim signoff/kisal.toml loadstep --corner tt,slow,fast -j 3 \
+	  --out $(CURDIR)/build/datasheet/landed/loadstep
+	cd build/landed && signoff sim signoff/kisal.toml supplystep --corner tt,slow,fast --at iload=50u,5m -j 3 \
+	  --out $(CURDIR)/build/datasheet/landed/supplystep
+	git worktree remove --force build/landed
 
 clean:
 	rm -rf build

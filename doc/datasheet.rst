@@ -6,7 +6,8 @@ from a 1.62 to 1.98 V input, at loads from 50 uA to 5 mA and from -40 to 85 C, a
 capacitor on the rail beyond a 200 pF MIM. A two-stage loop regulates it: an NMOS-pair error
 amplifier with a PMOS mirror drives a PMOS pass device, Miller compensated from the output to
 the pass gate through a nulling resistor, with a lead capacitor across the top leg of the
-feedback divider. A beta-multiplier with a static start-up branch biases the amplifier.
+feedback divider. A beta-multiplier with a static start-up branch biases the amplifier, and the
+amplifier's tail grows with the load through a sense device beside the pass device.
 
 Its worst-case droop is searched, not assumed. A search on a bilinear macromodel, whose
 parameters come from block simulations at each corner, finds the worst load pattern between
@@ -46,15 +47,16 @@ are from the macromodel. The runs, all on 2026-12-24, are:
      - ``make datasheet`` (``.noise``, load and supply steps at three corners, and the plots from run A)
      - ``doc/plots/``
    * - G
-     - ``make step-records STEPS_TAG=_landed``, the step part of ``make records``, outside CI
-     - ``doc/records/load_steps_landed.txt``, ``doc/records/supply_steps_landed.txt``
+     - ``make records``, outside CI
+     - ``doc/records/load_steps.txt``, ``doc/records/supply_steps.txt``
    * - H
-     - the step runs of ``make datasheet``, plotted by ``python -m kisal.datasheet --steps-only``
-     - ``doc/plots/load_step.png``, ``doc/plots/supply_step.png``
+     - ``make step-records STEPS_TAG=_landed`` on the design before the load-adaptive bias, and
+       ``make landed-steps`` for its curves in the step plots
+     - ``doc/records/load_steps_landed.txt``, ``doc/records/supply_steps_landed.txt``
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high passives) and fast (ff, 1.98 V,
-85 C, low passives). The crossings are the nine corners of ``signoff/kisal_crossings.toml``,
-which set transistors, passives, supply and temperature apart.
+85 C, low passives). The crossings are the 42 corners of ``signoff/kisal_crossings.toml``: every
+process (tt, ss, ff, sf, fs) at each supply, temperature and passive extreme, and two at 1.8 V.
 
 Ports
 -----
@@ -114,63 +116,71 @@ Characteristics
      - Run
    * - output error, 50 uA to 5 mA
      - at most 3%
-     - 0.22%
-     - 0.16%
-     - 0.84%
-     - 1.91% (fs_198_hot_low)
+     - 0.13%
+     - 0.08%
+     - 0.49%
+     - 1.20% (fs_198_hot_low)
      - extracted
      - A, B
    * - droop under the searched pattern
      - at most 200 mV, stretch 150 mV
-     - 91.0 mV
-     - 76.7 mV
-     - 102.5 mV
-     - 107.1 mV (fs_198_hot_low)
+     - 89.3 mV
+     - 72.1 mV
+     - 104.6 mV
+     - 109.8 mV (fs_198_hot_low)
      - extracted
      - A, D
    * - searched droop less plain-step droop
      - at least 0 mV
      - 0
      - 0
-     - 0
-     - 0
+     - 0.0007 mV
+     - -0.005 to 0.005 mV
      - extracted
      - A, D
    * - phase margin at 50 uA
      - at least 45 deg
-     - (51.6)
-     - 57.2
-     - 55.0
-     - 48.3 (ss_198_hot_low)
+     - (56.6)
+     - 61.5
+     - 56.7
+     - 54.1 (tt_198_hot_low)
      - extracted
      - A, B
    * - phase margin at 5 mA
      - at least 45 deg
-     - (53.5)
-     - 58.4
-     - 54.0
-     - 48.5 (ss_198_cold_high)
+     - (61.2)
+     - 65.9
+     - 62.5
+     - 55.9 (ff_198_cold_high)
      - extracted
      - A, B
    * - PSRR at 10 kHz, 5 mA
      - at least 40 dB
-     - 46.9 dB
-     - 43.2 dB
-     - 49.3 dB
-     - 40.7 dB (ss_162_hot_high)
+     - 49.5 dB
+     - 46.3 dB
+     - 50.4 dB
+     - 42.4 dB (fs_162_hot_high)
      - extracted
      - A, B
+   * - PSRR, slow taken to 85 C
+     - at least 40 dB
+     -
+     - 44.4 dB
+     -
+     -
+     - extracted
+     - A
    * - mismatch yield, 100 fixed seeds
      - at least 0.97
      -
      - 1.00 (5 mA)
      -
-     - 1.00 (fs_198_hot_low, 50 uA)
+     - 1.00 (fs_198_hot_low, 50 uA; sf_162_cold_high, 5 mA)
      - extracted
      - A, B
    * - quiescent current, no load
-     - at most 120 uA at tt
-     - 113.6 uA
+     - at most 120 uA at tt, aim 110 uA
+     - 106.8 uA
      -
      -
      - no limit there
@@ -187,42 +197,47 @@ Characteristics
    * - start-up from a forced-off bias
      - at most 30 us
      -
-     - 1.6 us
-     - 0.5 us
-     - 1.4 us (ss_198_cold_high)
+     - 2.6 us
+     - 0.7 us
+     - 2.7 us (sf_162_cold_high)
      - extracted
      - A, D
    * - amplifier gain into the pass gate, 5 mA
      - at least 37.5 dB
-     - 41.4 dB
-     - 39.4 dB
-     - 42.5 dB
-     - 39.8 dB (ss_162_cold_low)
+     - 51.2 dB
+     - 43.8 dB
+     - 52.5 dB
+     - 43.0 dB (sf_162_cold_high)
      - extracted
      - C, D
    * - model droop against transistors
      - within 15%
-     - 4.9%
-     - 4.1%
-     - 4.8%
-     - 5.7% (ss_198_cold_high)
+     - 7.9%
+     - 6.8%
+     - 7.4%
+     - 9.3% (sf_198_cold_high)
      - model
      - A, D
 
-The phase margins at tt, in parentheses, are not a row of the specification. The quiescent
-current is held at tt only, and reads up to 139.7 uA at the crossings with low passives, where the
-divider draws more. The output noise from 10 Hz to 100 kHz at 5 mA is 23.8 uV rms at tt,
-22.6 at slow and 24.8 at fast (run F), an estimate from ngspice ``.noise``, dominated by the
+The phase margins at tt, in parentheses, are not a row of the specification (``make sim
+BENCH=loop CORNER=tt AT=iload=50u`` and ``5m``). The quiescent current is held at tt only, and
+reads up to 128.8 uA at the crossings with low passives, where the divider draws more. The
+crossing configuration also prints the aims as stretch rows: PSRR at least 42 dB, phase margin
+at least 48 degrees at both loads and output error at most 1.5% at every crossing, all met
+(run B). The droop aim, no more than the 107.1 mV of the design before the load-adaptive bias,
+is met at tt, slow and fast and missed at fs_198_hot_low by 2.7 mV (Design failures, Droop at
+fs_198_hot_low above its aim). The output noise from 10 Hz to 100 kHz at 5 mA is 16.6 uV rms at tt,
+15.7 at slow and 17.6 at fast (run F), an estimate from ngspice ``.noise``, dominated by the
 flicker noise of the input pair.
 
 Worst load pattern
 ------------------
 
-At every corner the search returns one slew-limited step from 2 to 4 mA, which rises 1977 ns
-(tt, fast) or 1978 ns (slow) into the 2 us window, so that the lowest output falls at the end of
-the window. At 2 to 4 mA the loop is overdamped, so one edge is the worst the model finds. The
-refinement on the bilinear model changes the transistors' droop by less than 0.05 mV against the
-linear seed (run A):
+At every corner the search returns one slew-limited step from 2 to 4 mA, which rises 1976 ns
+(tt), 1978 ns (slow) or 1975 ns (fast) into the 2 us window, so that the lowest output falls at
+the end of the window. At 2 to 4 mA the loop is overdamped, so one edge is the worst the model
+finds. The refinement on the bilinear model changes the transistors' droop by less than 0.02 mV
+against the linear seed (run A):
 
 .. list-table::
    :header-rows: 1
@@ -233,25 +248,25 @@ linear seed (run A):
      - Plain step
      - Model, refined pattern
    * - tt
-     - 90.92 mV
-     - 90.97 mV
-     - 90.97 mV
-     - 86.55 mV
+     - 89.30 mV
+     - 89.31 mV
+     - 89.31 mV
+     - 82.23 mV
    * - slow
-     - 76.63 mV
-     - 76.67 mV
-     - 76.67 mV
-     - 73.52 mV
+     - 72.04 mV
+     - 72.05 mV
+     - 72.05 mV
+     - 67.17 mV
    * - fast
-     - 102.47 mV
-     - 102.50 mV
-     - 102.50 mV
-     - 97.62 mV
+     - 104.60 mV
+     - 104.60 mV
+     - 104.60 mV
+     - 96.88 mV
 
 .. image:: plots/droop.png
    :width: 100%
 
-Moving the refined pattern 0, 5 and 10 ns earlier changes the transistors' droop by 0.056 mV at
+Moving the refined pattern 0, 5 and 10 ns earlier changes the transistors' droop by 0.02 mV at
 most (``doc/records/droop_shift.txt``), so no later peak is cut off by the window's end.
 
 Macromodel
@@ -285,22 +300,22 @@ whole regulator:
      - tt
      - slow
      - fast
-   * - amplifier gm, 60 mV step (uS)
-     - 200.4
-     - 161.3
-     - 239.8
-   * - mirror share, time constant (ns)
-     - 0.54, 7.2
-     - 0.49, 8.5
-     - 0.57, 6.5
-   * - amplifier output conductance (uS)
-     - 2.04
-     - 1.90
-     - 2.94
+   * - amplifier gm, 60 mV step, at 2 and 4 mA (uS)
+     - 195.9, 252.6
+     - 196.1, 247.7
+     - 201.8, 251.6
+   * - mirror share, time constant at 2 mA (ns)
+     - 0.65, 7.4
+     - 0.61, 7.5
+     - 0.68, 7.1
+   * - amplifier output conductance at 2 and 4 mA (uS)
+     - 1.39, 1.72
+     - 1.44, 1.78
+     - 2.03, 2.07
    * - Rz (kohm), Cc (pF)
-     - 1.66, 9.40
-     - 1.83, 10.46
-     - 1.47, 8.38
+     - 0.97, 9.40
+     - 1.07, 10.47
+     - 0.86, 8.38
    * - pass gm at rest, 2 to 4 mA chord (mS)
      - 18.96, 24.01
      - 22.93, 28.59
@@ -310,9 +325,9 @@ whole regulator:
      - 1.56
      - 0.62
    * - pass gate capacitance with the wire, core's gate side (pF)
-     - 3.27, 0.14
-     - 3.06, 0.15
-     - 3.41, 0.13
+     - 3.27, 0.19
+     - 3.06, 0.20
+     - 3.42, 0.17
    * - divider top, bottom conductance (uS)
      - 187.1, 93.6
      - 170.4, 85.2
@@ -326,13 +341,16 @@ whole regulator:
      - 223.0
      - 177.8
    * - model droop, searched pattern (mV)
-     - 86.5
-     - 73.5
-     - 97.6
+     - 82.2
+     - 67.2
+     - 96.9
 
-The model reads 4 to 5% below the transistors at tt, slow and fast, and 1.5 to 5.7% below them
-at the nine crossings (run D). The attempts that led to this
-form, and the figure that was wrong before it, are in ``doc/failures.rst``.
+The model reads 6.8 to 7.9% below the transistors at tt, slow and fast (run A), and 3.0 to 9.3%
+below them at the 42 crossings (run D), within the 15% of the row but short of the 5% that we aim
+for. The boost's term gives the model the amplifier's extra gm as soon as the load edge ends,
+while on transistors the sense current and the tail's diode follow it with a lag of 10 to 20 ns,
+about the droop's own duration. The attempts that led to this form are in the design failure
+notes.
 
 Loop and supply rejection
 -------------------------
@@ -375,11 +393,10 @@ dip or lift is taken from the output's settled level before the edge. Each settl
 from the start of the edge until the output stays within 1% of 1.35 V (13.5 mV) of the level it
 settles to after that edge. No row of the specification covers these steps.
 
-These are the figures of the design as it stands, before the load-adaptive bias, and they will
-be regenerated once that is built. They come from run G on the extracted core with the schematic
-pass device and divider, and the step runs of ``make datasheet`` give the same figures.
+Each cell gives the figure after the load-adaptive bias, from run G, and before it, from run H,
+both on the extracted core with the schematic pass device and divider.
 
-.. list-table:: Load step (run G)
+.. list-table:: Load step, after and before (runs G and H)
    :header-rows: 1
 
    * - Figure
@@ -387,61 +404,77 @@ pass device and divider, and the step runs of ``make datasheet`` give the same f
      - slow
      - fast
    * - dip, 50 uA to 5 mA (mV)
-     - 354.5
-     - 298.0
-     - 393.8
+     - 374.3, 354.5
+     - 305.9, 298.0
+     - 426.8, 393.8
    * - settling after it (us)
-     - 0.37
-     - 0.46
-     - 0.29
+     - 0.30, 0.37
+     - 0.34, 0.46
+     - 0.28, 0.29
    * - lift, 5 mA to 50 uA (mV)
-     - 250.8
-     - 206.8
-     - 279.9
+     - 241.2, 250.8
+     - 194.9, 206.8
+     - 281.5, 279.9
    * - settling after it (us)
-     - 0.82
-     - 0.83
-     - 0.65
+     - 0.89, 0.82
+     - 0.87, 0.83
+     - 0.78, 0.65
 
-The rising load edge takes the output well below the band, down to 0.97 V at fast, and the
-falling edge up to 1.63 V. Both are back within 1% in under 0.9 us.
+The rising load edge takes the output well below the band, down to 0.93 V at fast, and the
+falling edge up to 1.63 V. Both are back within 1% in under 0.9 us. The dip is 8 to 33 mV deeper
+than before, because the base tail that slews the gate from light load is half what it was, and
+the boost follows the load only after the edge. It settles faster, once the boost has come up.
 
-.. list-table:: Supply step, at 50 uA and 5 mA (run G)
+.. list-table:: Supply step at 50 uA and 5 mA, after and before (runs G and H)
    :header-rows: 1
 
    * - Figure
      - tt
      - slow
      - fast
-   * - lift, 1.62 V to 1.98 V (mV)
-     - 27.4, 26.5
-     - 33.3, 31.5
-     - 23.6, 23.5
-   * - settling after it (us)
-     - 1.10, 1.05
-     - 1.14, 1.09
-     - 1.08, 1.03
-   * - dip, 1.98 V to 1.62 V (mV)
-     - 28.0, 29.1
-     - 34.4, 34.9
-     - 23.6, 25.4
-   * - settling after it (us)
-     - 1.10, 1.08
-     - 1.15, 1.12
-     - 1.08, 1.06
+   * - lift, 1.62 V to 1.98 V (mV), 50 uA
+     - 45.5, 27.4
+     - 53.4, 33.3
+     - 39.2, 23.6
+   * - lift, 1.62 V to 1.98 V (mV), 5 mA
+     - 19.7, 26.5
+     - 21.6, 31.5
+     - 20.2, 23.5
+   * - settling after it (us), 50 uA and 5 mA
+     - 1.20, 1.02
+     - 1.25, 1.03
+     - 1.16, 1.02
+   * - dip, 1.98 V to 1.62 V (mV), 50 uA
+     - 49.1, 28.0
+     - 60.1, 34.4
+     - 40.8, 23.6
+   * - dip, 1.98 V to 1.62 V (mV), 5 mA
+     - 21.3, 29.1
+     - 23.9, 34.9
+     - 21.6, 25.4
+   * - settling after it (us), 50 uA and 5 mA
+     - 1.20, 1.03
+     - 1.25, 1.05
+     - 1.15, 1.04
 
-The supply edge lasts 1 us, so the settling times include it. The regulator starts from the
-corner's own supply, and vin moves to 1.62 V by 30 us, so that every corner sees the same step.
+The supply edge lasts 1 us, so the settling times include it, and the settling times in this
+table are after the change. At 5 mA the boost lowers the lift and dip by a quarter to a third.
+At 50 uA they grow by about 70%, because the light-load loop now runs on the 11 uA base tail
+alone. Every step stays within the ±3% band (40.5 mV) at 5 mA and leaves it by up to 20 mV at
+50 uA and slow. The regulator starts from the corner's own supply, and vin
+moves to 1.62 V by 30 us, so that every corner sees the same step.
 
 .. image:: plots/load_step.png
    :width: 100%
 
-Output and load current at each load edge, tt, slow and fast (run H).
+Output and load current at each load edge, tt, slow and fast, after the change (run F, solid)
+and before it (run H, dashed).
 
 .. image:: plots/supply_step.png
    :width: 100%
 
-Output at 50 uA and 5 mA and the supply at each supply edge, tt, slow and fast (run H).
+Output at 50 uA and 5 mA and the supply at each supply edge, tt, slow and fast, after the change
+(run F, solid) and before it (run H, dashed).
 
 Layout
 ------
@@ -449,7 +482,7 @@ Layout
 .. image:: kisal_core_layout.png
    :width: 80%
 
-The drawn core, 153.6 x 103.0 um, from ``layout/kisal_core.py`` (run C). The pass device
+The drawn core, 153.6 x 103.0 um (15,817 um2), from ``layout/kisal_core.py`` (run C). The pass device
 (pfet_01v8_lvt, 1300 um by 0.6 um in 100 fingers) and the divider (three res_high_po units
 1.41 by 22 um with a 70 x 70 um lead MIM) are not drawn yet and are simulated from their
 schematics.

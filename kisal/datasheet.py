@@ -483,7 +483,16 @@ def spec_band(axes):
         axes.axhline(edge, color="0.4", linewidth=0.8, linestyle=":")
 
 
-def plot_load_step(steps, out, root):
+def before_curves(axes, before, key, column, window, peak, corner):
+    """The same edge of the design before the load-adaptive bias, dashed."""
+    if before is None:
+        return
+    step = before[key]
+    step_axes(axes, step, column, window, step.vout, color=COLOURS[corner], linestyle="--", linewidth=0.9,
+              label=f"{corner} before: {peak} {step.figures[f'{peak}_mv']:.1f} mV")
+
+
+def plot_load_step(steps, out, root, before=None):
     window = (-0.2e-6, 2e-6)
     fig = figure(10.0, 6.0)
     grid = fig.subplots(2, 2, sharex="col", height_ratios=(2, 1))
@@ -492,6 +501,7 @@ def plot_load_step(steps, out, root):
             label = (f"{corner}: {peak} {step.figures[f'{peak}_mv']:.1f} mV, "
                      f"settled in {step.figures[f'{settle}_settle_us']:.2f} us")
             step_axes(grid[0, column], step, column, window, step.vout, color=COLOURS[corner], label=label)
+            before_curves(grid[0, column], before and before.load, corner, column, window, peak, corner)
             step_axes(grid[1, column], step, column, window, step.drive, 1e3, color=COLOURS[corner])
     for column, title in enumerate(("50 uA to 5 mA", "5 mA to 50 uA")):
         spec_band(grid[0, column])
@@ -504,7 +514,7 @@ def plot_load_step(steps, out, root):
                                                     f"{root}/loadstep/spec/loadstep/CORNER/loadstep.txt"))
 
 
-def plot_supply_step(steps, out, root):
+def plot_supply_step(steps, out, root, before=None):
     window = (-0.2e-6, 3e-6)
     fig = figure(10.0, 7.5)
     grid = fig.subplots(3, 2, sharex="col", height_ratios=(2, 2, 1))
@@ -514,6 +524,7 @@ def plot_supply_step(steps, out, root):
             label = (f"{corner}: {peak} {step.figures[f'{peak}_mv']:.1f} mV, "
                      f"settled in {step.figures[f'{settle}_settle_us']:.2f} us")
             step_axes(grid[row, column], step, column, window, step.vout, color=COLOURS[corner], label=label)
+            before_curves(grid[row, column], before and before.supply, (corner, load), column, window, peak, corner)
             if row == 0:
                 step_axes(grid[2, column], step, column, window, step.drive, color="0.2")
     for column, title in enumerate(("1.62 V to 1.98 V", "1.98 V to 1.62 V")):
@@ -533,6 +544,8 @@ def main(arguments=None):
     parser.add_argument("--signoff", type=Path, default=SIGNOFF)
     parser.add_argument("--noise", type=Path, default=NOISE)
     parser.add_argument("--steps", type=Path, default=STEPS)
+    parser.add_argument("--before", type=Path,
+                        help="step runs of the design before the load-adaptive bias, drawn dashed")
     parser.add_argument("--out", type=Path, default=PLOTS)
     parser.add_argument("--without-model", action="store_true",
                         help="draw the droop plot without the model curve, while model_searched.txt is not written")
@@ -543,6 +556,7 @@ def main(arguments=None):
     with_model = not options.without_model
     sheet = None if options.steps_only else gather(options.signoff, options.noise, with_model)
     steps = gather_steps(options.steps)
+    before = None if options.before is None else gather_steps(options.before)
     written = []
     with matplotlib.rc_context(STYLE):
         if sheet is not None:
@@ -552,8 +566,8 @@ def main(arguments=None):
                         plot_noise(sheet, options.out, options.noise),
                         plot_mismatch(sheet, options.out, options.signoff),
                         plot_droop(sheet, options.out, options.signoff, with_model)]
-        written += [plot_load_step(steps, options.out, options.steps),
-                    plot_supply_step(steps, options.out, options.steps)]
+        written += [plot_load_step(steps, options.out, options.steps, before),
+                    plot_supply_step(steps, options.out, options.steps, before)]
     for path in written:
         print(f"{path} {path.stat().st_size / 1e3:.0f} kB")
 

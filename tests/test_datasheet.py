@@ -204,3 +204,17 @@ def test_missing_signoff_run_fails_before_any_plot(tmp_path):
         datasheet.main(["--signoff", str(tmp_path / "signoff"), "--noise", str(tmp_path / "noise"),
                         "--out", str(tmp_path / "plots")])
     assert not (tmp_path / "plots").exists()
+
+
+def test_step_plots_with_the_design_before_and_without_its_runs(tmp_path):
+    for root in ("after", "before"):
+        for corner in ("tt", "slow", "fast"):
+            write_step(tmp_path / root / "loadstep" / "spec" / "loadstep" / corner, "load")
+            for load in ("50u", "5m"):
+                write_step(tmp_path / root / "supplystep" / "spec" / "supplystep" / f"{corner}_iload_{load}", "supply")
+    datasheet.main(["--steps-only", "--steps", str(tmp_path / "after"), "--before", str(tmp_path / "before"),
+                    "--out", str(tmp_path / "plots")])
+    assert {path.name for path in (tmp_path / "plots").iterdir()} == {"load_step.png", "supply_step.png"}
+    with pytest.raises(SheetError, match="no load step runs"):
+        datasheet.main(["--steps-only", "--steps", str(tmp_path / "after"), "--before", str(tmp_path / "none"),
+                        "--out", str(tmp_path / "plots")])

@@ -49,24 +49,24 @@ The core (bias, error amplifier, Cc and Rz) is drawn and extracted, and the pass
 divider stay schematic. Every figure below is from that view, the extracted core with the schematic
 pass device and divider, and from the runs of 2026-12-24 named under the table. The corners are tt
 (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high passives) and fast (ff, 1.98 V, 85 C, low passives).
-The crossings are the nine corners of `signoff/kisal_crossings.toml`, which set transistors,
-passives, supply and temperature apart.
+The crossings are the 42 corners of `signoff/kisal_crossings.toml`, every process (tt, ss, ff,
+sf, fs) at each supply, temperature and passive extreme, and two at 1.8 V.
 
 | row | limit | tt | slow | fast | worst crossing | run |
 |---|---|---|---|---|---|---|
-| output error, 50 uA to 5 mA | at most 3% | 0.22% | 0.16% | 0.84% | 1.91% (fs_198_hot_low) | A, B |
-| droop under the searched pattern | at most 200 mV (stretch 150) | 91.0 mV | 76.7 mV | 102.5 mV | 107.1 mV (fs_198_hot_low) | A, D |
-| searched droop less plain step droop | at least 0 mV | 0 | 0 | 0 | 0 at every crossing | A, D |
-| phase margin at 50 uA | at least 45 degrees | (51.6) | 57.2 | 55.0 | 48.3 (ss_198_hot_low) | A, B |
-| phase margin at 5 mA | at least 45 degrees | (53.5) | 58.4 | 54.0 | 48.5 (ss_198_cold_high) | A, B |
-| PSRR at 10 kHz, 5 mA | at least 40 dB | 46.9 dB | 43.2 dB | 49.3 dB | 40.7 dB (ss_162_hot_high) | A, B |
-| PSRR, slow taken to 85 C (project row) | at least 40 dB | | 40.7 dB | | | A |
-| mismatch yield, 100 samples | at least 0.97 | | 1.00 (5 mA) | | 1.00 (fs_198_hot_low, 50 uA) | A, B |
-| quiescent current, no load | at most 120 uA, at tt | 113.6 uA | | | (not a row there) | A |
+| output error, 50 uA to 5 mA | at most 3% (aim 1.5% at the crossings) | 0.13% | 0.08% | 0.49% | 1.20% (fs_198_hot_low) | A, B |
+| droop under the searched pattern | at most 200 mV (stretch 150, aim 107.1) | 89.3 mV | 72.1 mV | 104.6 mV | 109.8 mV (fs_198_hot_low) | A, D |
+| searched droop less plain step droop | at least 0 mV | 0 | 0 | 0.0007 mV | -0.005 to 0.005 mV | A, D |
+| phase margin at 50 uA | at least 45 degrees (aim 48) | (56.6) | 61.5 | 56.7 | 54.1 (tt_198_hot_low) | A, B |
+| phase margin at 5 mA | at least 45 degrees (aim 48) | (61.2) | 65.9 | 62.5 | 55.9 (ff_198_cold_high) | A, B |
+| PSRR at 10 kHz, 5 mA | at least 40 dB (aim 42) | 49.5 dB | 46.3 dB | 50.4 dB | 42.4 dB (fs_162_hot_high) | A, B |
+| PSRR, slow taken to 85 C (project row) | at least 40 dB | | 44.4 dB | | | A |
+| mismatch yield, 100 samples | at least 0.97 | | 1.00 (5 mA) | | 1.00 (fs_198_hot_low, 50 uA, and sf_162_cold_high, 5 mA) | A, B |
+| quiescent current, no load | at most 120 uA at tt (aim 110) | 106.8 uA | | | (not a row there) | A |
 | start-up from a 10 us ramp, 50 uA and 5 mA | at most 30 us | 9.7 us | 9.7 us | 9.7 us | 9.7 us | A, D |
-| start-up from a forced-off bias (project row) | at most 30 us | | 1.6 us | 0.5 us | 1.4 us (ss_198_cold_high) | A, D |
-| amplifier gain into the pass gate, 5 mA (core alone) | at least 37.5 dB | 41.4 dB | 39.4 dB | 42.5 dB | 39.8 dB (ss_162_cold_low) | C, D |
-| model droop against transistors (model) | within 15% | 4.9% | 4.1% | 4.8% | 5.7% (ss_198_cold_high) | A, D |
+| start-up from a forced-off bias (project row) | at most 30 us | | 2.6 us | 0.7 us | 2.7 us (sf_162_cold_high) | A, D |
+| amplifier gain into the pass gate, 5 mA (core alone) | at least 37.5 dB | 51.2 dB | 43.8 dB | 52.5 dB | 43.0 dB (sf_162_cold_high) | C, D |
+| model droop against transistors (model) | within 15% (aim 5%) | 7.9% | 6.8% | 7.4% | 9.3% (sf_198_cold_high) | A, D |
 
 - A: `signoff run signoff/kisal.toml` (SIGNOFF PASS).
 - B: `signoff run signoff/kisal_crossings.toml` (SIGNOFF PASS).
@@ -77,20 +77,23 @@ The datasheet, with its plots, the macromodel's block figures at each corner and
 pattern at each corner, is `doc/datasheet.rst`.
 
 The phase margins at tt, in parentheses, are from `make sim BENCH=loop CORNER=tt AT=iload=50u`
-(and `5m`) and are not a row. The unity-gain frequency at 50 uA is 2.39 MHz at slow and 2.67 MHz
+(and `5m`) and are not a row. The unity-gain frequency at 50 uA is 1.90 MHz at slow and 2.09 MHz
 at fast. At the crossings with low passives the divider draws more, so the quiescent current reads
-up to 139.7 uA there (fs_198_hot_low), where the specification sets no limit. The searched pattern
-is one slew-limited step at every corner and crossing, as expected for an overdamped loop at 2 to
-4 mA, so the excess over the aligned plain step is exactly zero. The search runs on a bilinear
-macromodel whose parameters come from block runs of the core, the pass device and the divider at
-the same corner, inside the droop bench (`kisal/blocks.py`, `kisal/macromodel.py`). Its bilinear
-terms are the pass device's gm and the amplifier's boost, whose gm and output conductance run
-with the load between core runs at the sense currents of 2 and 4 mA. Before the boost it read 4 to
-5% below the transistors at tt, slow and fast (run A). With the boost's term it reads 8.1, 7.0
-and 7.6% below them on the schematic (`signoff sim signoff/kisal.toml droop --schematic --corner
-tt,slow,fast`), because the transistors' boost lags the load (Design failures, Macromodel below
-the transistors). The regulator has no logic, so no logic bench, reset test or OpenROAD flow
-applies.
+up to 128.8 uA there (fs_198_hot_low), where the specification sets no limit. The aims in
+parentheses are project stretch rows, which gate nothing. Every aim is met except the droop's,
+which is met at tt, slow and fast and missed at fs_198_hot_low by 2.7 mV against the 107.1 mV of
+the design before the load-adaptive bias (`doc/failures.rst`, with its attempts).
+
+The searched pattern is one slew-limited step at every corner and crossing, as expected for an
+overdamped loop at 2 to 4 mA, so the excess over the aligned plain step is zero within the
+simulator's noise of a few uV. The search runs on a bilinear macromodel whose parameters come
+from block runs of the core, the pass device and the divider at the same corner, inside the droop
+bench (`kisal/blocks.py`, `kisal/macromodel.py`). Its bilinear terms are the pass device's gm and
+the amplifier's boost, whose gm and output conductance run with the load between core runs at the
+sense currents of 2 and 4 mA. It reads 6.8 to 7.9% below the transistors at tt, slow and fast
+(run A), short of our 5% aim, because the transistors' boost lags the load by about the droop's
+own duration (`doc/failures.rst`, Macromodel below the transistors). The regulator has no logic,
+so no logic bench, reset test or OpenROAD flow applies.
 
 ### Gain of the error amplifier
 
@@ -101,10 +104,11 @@ and we hold 8 mV of it for load regulation and 2 mV for line, systematic offset 
 the swing up to 0.40 V, A1 must be at least 0.40/(β × 8 mV) = 75, or 37.5 dB. The row holds it at
 5 mA, where the pair's Vds is smallest. At light load with fast PMOS and 85 C the gate sits within
 0.15 to 0.20 V of vin, the mirror leaves saturation and the gain falls below this figure, so the
-finite-gain term exceeds its 8 mV share there (the output error at 50 uA is 11 mV at fast and
-26 mV at fs_198_hot_low). The
-reserve of the budget takes it, and the regulation rows hold the whole error at every corner and
-crossing.
+finite-gain term exceeds its 8 mV share there (the output error at 50 uA is 6.6 mV at fast and
+16.1 mV at fs_198_hot_low). The reserve of the budget takes it, and the regulation rows hold the
+whole error at every corner and crossing. The self-cascoded pair raised the gain from 41.4, 39.4
+and 42.5 dB to 51.2, 43.8 and 52.5 dB at tt, slow and fast, so the 37.5 dB that the budget asks
+for is kept as the limit.
 
 ### Layout of the core
 
