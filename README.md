@@ -71,7 +71,8 @@ sf, fs) at each supply, temperature and passive extreme, and two at 1.8 V.
 - A: `signoff run signoff/kisal.toml` (SIGNOFF PASS).
 - B: `signoff run signoff/kisal_crossings.toml` (SIGNOFF PASS).
 - C: `signoff run signoff/kisal_core.toml` (SIGNOFF PASS, with DRC in KLayout and Magic and LVS).
-- D: `make crossings`, outside CI (`doc/records/crossings.txt`).
+- D: `make crossings`, outside CI (`doc/records/crossings.txt`, and `doc/records/crossings_landed.txt`
+  for the design before the load-adaptive bias).
 
 The datasheet, with its plots, the macromodel's block figures at each corner and the worst load
 pattern at each corner, is `doc/datasheet.rst`.
@@ -140,10 +141,11 @@ about 4% of Cc, which costs about 0.25 dB of PSRR at slow and 85 C against the s
 Outside CI, `make records` moves the searched pattern 0, 5 and 10 ns earlier on transistors and
 runs 100 ns and 1 ms supply ramps (`doc/records/`). Every ramp starts the regulator, but a 100 ns
 ramp at fast with 50 uA overshoots, which is listed as open. It also steps the load from 50 uA to
-5 mA and back at 0.2 mA/ns, and the supply from 1.62 to 1.98 V and back in 1 us. The design as it
-stands before the load-adaptive bias is recorded in `doc/records/load_steps_landed.txt` and
-`doc/records/supply_steps_landed.txt`, where the load step dips by 298 to 394 mV at tt, slow and
-fast and settles within 1% in under 0.5 us (its falling edge in under 0.9 us).
+5 mA and back at 0.2 mA/ns, and the supply from 1.62 to 1.98 V and back in 1 us. The load step
+dips by 306 to 427 mV at tt, slow and fast and settles within 1% in under 0.35 us (its falling
+edge in under 0.9 us). The design before the load-adaptive bias is recorded beside it in
+`doc/records/load_steps_landed.txt` and `doc/records/supply_steps_landed.txt`, where the dip was
+298 to 394 mV. The datasheet gives both, and why the light-load steps grew.
 
 What is not built yet, and every unmet row, is listed in `signoff/pending`. Design failures met
 on the way are in `doc/failures.rst`, and the review of the plan in `doc/design_review.rst`.
@@ -165,6 +167,7 @@ with the packages of `requirements.txt`):
 | `make modelcheck` | the macromodel at tt from block runs against its record, failing with "model moved" past 5% (the second entry of the pass-width fault) |
 | `make crossings` | every block's shortest bench at each crossing, outside CI, into `doc/records/crossings.txt` |
 | `make datasheet` | the noise, load step and supply step benches at tt, slow and fast, then the plots under `doc/plots/` from those runs and the last `signoff run signoff/kisal.toml` |
+| `make landed-steps` | the load and supply steps of the design before the load-adaptive bias, from a worktree of that commit, which `make datasheet` then draws dashed |
 
 The project needs ngspice, the sky130A PDK under `$PDK_ROOT`, KLayout's Python module in
 `$PYTHON_EXE` for the layout script, and the `signoff` command, which
