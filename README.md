@@ -30,11 +30,13 @@ unity-gain frequency, outside the local Miller loop of the pass device.
 The amplifier's tail follows the load. A sense device of 1/1000 of the pass device's width shares
 its gate and source, and its drain current (`isense`, inside `kisal_ldo`) passes a limiter into a
 diode whose mirror adds four times that current to a base tail of 11 uA. At 50 uA the light-load
-loop sees the base tail alone, which keeps its phase margin and the quiescent current low, and at
-5 mA the tail is 30 to 42 uA over the crossings, which raises the loop gain at 10 kHz where PSRR is shortest. The
-limiter passes at most three bias units of sense current (about 7 uA at -40 C and 10 uA at
+loop sees the base tail alone, which keeps its phase margin and the quiescent current low. At
+5 mA the tail is 30 uA at sf_198_cold_high and 41 uA at fs_162_hot_high (operating points on the
+schematic), which raises the loop gain at 10 kHz where PSRR is shortest. The limiter passes at most three bias units of sense current (about 7 uA at -40 C and 10 uA at
 85 C), so a gate driven hard at start-up, in dropout or near triode at slow and 1.62 V cannot run
-the tail away. The pair carries self-cascoded upper halves on its own gates for DC gain.
+the tail away. While the gate sits at vin the sense current is zero, so the regulator starts on
+the base tail alone, which the start-up rows hold at tt, slow and fast and `make crossings` at the
+42 crossings. The pair carries self-cascoded upper halves on its own gates for DC gain.
 
 | port | direction | function |
 |---|---|---|
