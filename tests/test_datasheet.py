@@ -162,11 +162,16 @@ def test_step_with_a_garbled_waveform_fails(tmp_path):
         step_run(folder, "load")
 
 
-def test_step_plots_from_every_corner(tmp_path):
+def write_step_runs(root):
+    """Load step runs at tt, slow and fast, and supply step runs there at both loads."""
     for corner in ("tt", "slow", "fast"):
-        write_step(tmp_path / "loadstep" / "spec" / "loadstep" / corner, "load")
+        write_step(root / "loadstep" / "spec" / "loadstep" / corner, "load")
         for load in ("50u", "5m"):
-            write_step(tmp_path / "supplystep" / "spec" / "supplystep" / f"{corner}_iload_{load}", "supply")
+            write_step(root / "supplystep" / "spec" / "supplystep" / f"{corner}_iload_{load}", "supply")
+
+
+def test_step_plots_from_every_corner(tmp_path):
+    write_step_runs(tmp_path)
     steps = gather_steps(tmp_path)
     assert sorted(steps.supply) == sorted((corner, load) for corner in ("tt", "slow", "fast") for load in ("50u", "5m"))
     assert steps.load_view == "extracted core with schematic pass device and divider"
@@ -208,10 +213,7 @@ def test_missing_signoff_run_fails_before_any_plot(tmp_path):
 
 def test_step_plots_with_the_design_before_and_without_its_runs(tmp_path):
     for root in ("after", "before"):
-        for corner in ("tt", "slow", "fast"):
-            write_step(tmp_path / root / "loadstep" / "spec" / "loadstep" / corner, "load")
-            for load in ("50u", "5m"):
-                write_step(tmp_path / root / "supplystep" / "spec" / "supplystep" / f"{corner}_iload_{load}", "supply")
+        write_step_runs(tmp_path / root)
     datasheet.main(["--steps-only", "--steps", str(tmp_path / "after"), "--before", str(tmp_path / "before"),
                     "--out", str(tmp_path / "plots")])
     assert {path.name for path in (tmp_path / "plots").iterdir()} == {"load_step.png", "supply_step.png"}
