@@ -11,7 +11,7 @@ rreference reference vref 1k
 * REGULATOR AND RAIL
 * The loop stays closed, so the pass device and divider set the amplifier's operating
 * point and load its output exactly as in the regulator.
-xcore vin 0 vref fb gate vout isense kisal_core
+xcore vin 0 vref fb gate vout isense vin kisal_core
 xpass vin gate vout isense kisal_pass
 xdiv vout fb 0 kisal_divider
 xrail vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316

@@ -11,7 +11,7 @@ rreference reference vref 1k
 * REGULATOR, OPENED AT THE PASS GATE
 * the probe sits between the core, which holds the amplifier and Cc, and the pass
 * device, so both the main loop and the local Miller loop pass through it
-xcore vin 0 vref fb drive vout isense kisal_core
+xcore vin 0 vref fb drive vout isense vin kisal_core
 vprobe gate drive dc 0 ac 0
 iprobe 0 drive dc 0 ac 0
 xpass vin gate vout isense kisal_pass

@@ -11,7 +11,7 @@ rreference reference vref 1k
 * REGULATOR AND RAIL
 * The cells of kisal_ldo are placed here and connected as there, because signoff renames
 * a probe into the extracted core only below an instance in the deck itself.
-xcore vin 0 vref fb gate vout isense kisal_core
+xcore vin 0 vref fb gate vout isense vin kisal_core
 xpass vin gate vout isense kisal_pass
 xdiv vout fb 0 kisal_divider
 xrail vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316

@@ -216,7 +216,7 @@ vvref vref 0 {REFERENCE}
 vfb fb 0 dc {REFERENCE} ac 0 pwl(0 {REFERENCE} {STEP_AT:.6e} {REFERENCE} {STEP_AT + STEP_EDGE:.6e} {low:.6g})
 vgate gate 0 dc {gate:.9g} ac 0
 vout out 0 dc {NOMINAL} ac 0
-xcore vin 0 vref fb gate out isense kisal_core
+xcore vin 0 vref fb gate out isense vin kisal_core
 
 * SENSE CURRENT OF THE LOAD POINT
 * The pass cell's own sense device feeds isense from a copy of the held gate voltage that

@@ -222,7 +222,7 @@ def test_core_deck_feeds_isense_from_the_sense_device_at_the_held_gate(environme
     assert "vsensegate sensegate 0 1.104332" in text
     assert "xpass vin sensegate passout sensedrain kisal_pass" in text
     assert "vsense sensedrain isense 0" in text
-    assert "xcore vin 0 vref fb gate out isense kisal_core" in text
+    assert "xcore vin 0 vref fb gate out isense vin kisal_core" in text
     assert not any(line.split()[1:3] == ["vin", "isense"] for line in text.splitlines() if line.startswith("i"))
     assert "wrdata block_core_high_step.txt i(vgate)" in text
     assert (corner.folder / "block_core_high.sp").exists()

@@ -11,7 +11,7 @@ CASES = Path(__file__).parent / "cases"
 REGULATOR = ROOT / "circuit" / "kisal_ldo.sp"
 DECKS = sorted((ROOT / "benches").glob("*.sp"))
 CELLS = ("kisal_core", "kisal_pass", "kisal_divider", "kisal_ldo")
-TOP_NETS = {"vss": "0"}         # kisal_ldo's ports as a deck names them
+TOP_NETS = {"vss": "0", "en": "vin"}    # kisal_ldo's ports as a deck names them, en tied high
 
 
 # LEAF-CELL CONNECTIONS
@@ -39,12 +39,21 @@ def placements(statements, find) -> dict:
             for card in statements if card[0].startswith("x") and subcircuit_of(card) in CELLS}
 
 
+def drives_enable(statements) -> bool:
+    """Whether a voltage source of the deck's own drives en."""
+    return any(card[0].startswith("v") and "en" in nodes(card) for card in statements)
+
+
 def differences(deck: Path) -> list:
-    """Where the deck's top level places the leaf cells otherwise than kisal_ldo does."""
+    """Where the deck's top level places the leaf cells otherwise than kisal_ldo does.
+
+    en is expected on vin unless a source of the deck drives it.
+    """
     statements = read_netlist(deck, title=True).top
     find = joined(statements)
     regulator = read_netlist(REGULATOR).subcircuits["kisal_ldo"]
-    expected = placements(regulator.cards, lambda net: find(TOP_NETS.get(net, net)))
+    top_nets = dict(TOP_NETS, en="en") if drives_enable(statements) else TOP_NETS
+    expected = placements(regulator.cards, lambda net: find(top_nets.get(net, net)))
     found = placements(statements, find)
     return [f"{name}: {found.get(name)} where kisal_ldo has {expected.get(name)}"
             for name in sorted(set(expected) | set(found)) if found.get(name) != expected.get(name)]
@@ -54,7 +63,7 @@ def test_regulator_holds_only_the_leaf_cells():
     regulator = read_netlist(REGULATOR).subcircuits["kisal_ldo"]
     assert {card[0]: subcircuit_of(card) for card in regulator.cards} == {
         "xcore": "kisal_core", "xpass": "kisal_pass", "xdiv": "kisal_divider"}
-    assert regulator.ports == ["vin", "vss", "vref", "vout"]
+    assert regulator.ports == ["vin", "vss", "vref", "vout", "en"]
 
 
 @pytest.mark.parametrize("deck", DECKS, ids=lambda path: path.stem)
@@ -79,8 +88,8 @@ def test_droop_deck_places_the_leaf_cells_as_the_regulator(tmp_path):
 
 def test_swapped_inputs_are_found():
     assert differences(CASES / "deck_inputs_swapped.sp") == [
-        "xcore: ('kisal_core', ['vin', '0', 'fb', 'vref', 'gate', 'vout', 'isense']) "
-        "where kisal_ldo has ('kisal_core', ['vin', '0', 'vref', 'fb', 'gate', 'vout', 'isense'])"]
+        "xcore: ('kisal_core', ['vin', '0', 'fb', 'vref', 'gate', 'vout', 'isense', 'vin']) "
+        "where kisal_ldo has ('kisal_core', ['vin', '0', 'vref', 'fb', 'gate', 'vout', 'isense', 'vin'])"]
 
 
 @pytest.mark.parametrize("deck, old, new, name", [
@@ -88,7 +97,10 @@ def test_swapped_inputs_are_found():
     ("loop", "vprobe gate drive dc 0 ac 0", "vprobe gate drive pwl(0 0 1u 0)", "xcore"),
     ("regulation", "xdiv vout fb 0 kisal_divider", "xdiv vout fb vin kisal_divider", "xdiv"),
     ("regulation", "xdiv vout fb 0 kisal_divider\n", "", "xdiv"),
-    ("psrr", "xrail", "xdut vin 0 vref vout kisal_ldo\nxrail", "xdut")])
+    ("psrr", "xrail", "xdut vin 0 vref vout vin kisal_ldo\nxrail", "xdut"),
+    ("regulation", "isense vin kisal_core", "isense 0 kisal_core", "xcore"),
+    ("regulation", "isense vin kisal_core", "isense en kisal_core", "xcore"),
+    ("enable", "venable en 0 pwl", "venable enable 0 pwl", "xcore")])
 def test_wrong_connection_is_found(tmp_path, deck, old, new, name):
     text = (ROOT / "benches" / f"{deck}.sp").read_text()
     assert old in text

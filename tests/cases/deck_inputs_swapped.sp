@@ -9,7 +9,7 @@ vreference reference 0 pwl(0 0 10u 0.9)
 rreference reference vref 1k
 
 * REGULATOR AND RAIL
-xcore vin 0 fb vref gate vout isense kisal_core
+xcore vin 0 fb vref gate vout isense vin kisal_core
 xpass vin gate vout isense kisal_pass
 xdiv vout fb 0 kisal_divider
 xrail vout 0 sky130_fd_pr__cap_mim_m3_1 w=316 l=316
