@@ -7,6 +7,7 @@ from kisal.measure import read_wrdata, settle_time, waveform
 from kisal.post import run
 
 OFF = 0.1       # V, the rail counts as discharged below this
+COLUMNS = ["time", "v(vout)", "v(en)", "v(vin)", "v(gate)", "i(vsupply)"]
 
 
 def edge(times, enable, rising: bool) -> float:
@@ -44,7 +45,7 @@ def discharge_time(times, vout, start: float, end: float) -> float:
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    table = read_wrdata(os.path.join(folder, "enable.txt"), names=["time", "v(vout)", "v(en)"])
+    table = read_wrdata(os.path.join(folder, "enable.txt"), names=COLUMNS)
     times, vout, enable = table[:, 0], table[:, 1], table[:, 2]
     on, off = edge(times, enable, True), edge(times, enable, False)
     if not on < off:

@@ -22,10 +22,11 @@ def figures(done):
             (line.split("=") for line in done.stdout.splitlines() if "=" in line and not line.startswith("note"))}
 
 
-def write(folder, vout, en, header="time v(vout) v(en)"):
+def write(folder, vout, en, header="time v(vout) v(en) v(vin) v(gate) i(vsupply)"):
     with open(folder / "enable.txt", "w") as file:
         file.write(header + "\n")
-        np.savetxt(file, np.column_stack([TIMES, vout, en]))
+        supply = np.full_like(TIMES, 1.8)
+        np.savetxt(file, np.column_stack([TIMES, vout, en, supply, supply, -100e-6 * (en > 0.9)]))
 
 
 def pulse(rise=20e-6, fall=60e-6):
@@ -103,7 +104,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_wrong_columns_fail(tmp_path):
-    write(tmp_path, rail(), pulse(), header="time v(en) v(vout)")
+    write(tmp_path, rail(), pulse(), header="time v(en) v(vout) v(vin) v(gate) i(vsupply)")
     done = run(tmp_path)
     assert done.returncode != 0 and "header" in done.stderr
 
