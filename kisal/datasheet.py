@@ -10,6 +10,7 @@ import numpy as np
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
+from kisal import enable
 from kisal.loop import loop_gain, margins, read_probe
 from kisal.measure import read_wrdata
 from kisal.post import run
@@ -26,6 +27,7 @@ STEPS = Path("build/datasheet")
 LOAD_STEP_COMMAND = "signoff sim signoff/kisal.toml loadstep --corner tt,slow,fast --out build/datasheet/loadstep"
 SUPPLY_STEP_COMMAND = ("signoff sim signoff/kisal.toml supplystep --corner tt,slow,fast --at iload=50u,5m "
                        "--out build/datasheet/supplystep")
+ENABLE_COMMAND = "signoff sim signoff/kisal.toml enable --corner tt,slow,fast --at iload=50u --out build/datasheet/enable"
 
 CORNERS = ("tt", "slow", "fast")
 LOOP_CORNERS = ("slow", "fast")
@@ -247,6 +249,32 @@ def step_run(folder, bench) -> Step:
     return Step(times, vout, drive, (rise, fall), figures)
 
 
+@dataclass
+class Enable:
+    times: np.ndarray           # s
+    vout: np.ndarray            # V
+    en: np.ndarray              # V
+    vin: np.ndarray             # V
+    gate: np.ndarray            # V
+    supply_current: np.ndarray  # A into the regulator
+    edges: tuple                # en rising and falling (s)
+    figures: dict
+
+
+def enable_run(folder) -> Enable:
+    """The enable bench's waveforms and figures, its peak checked against the one its post step printed."""
+    folder = existing(folder)
+    table = read_wrdata(existing(folder / "enable.txt"), names=enable.COLUMNS)
+    times, vout, en, vin, gate, current = table.T
+    figures = read_figures(folder / "post.log", ["peak_v", "settle_us", "discharge_us"])
+    figures.update(read_figures(folder / "run.log", ["shutdown_ua"]))
+    rise, fall = enable.edge(times, en, True), enable.edge(times, en, False)
+    found = np.max(vout[(times >= rise) & (times <= fall)])
+    if abs(found - figures["peak_v"]) > PEAK_TOLERANCE:
+        raise SheetError(f"{folder}/enable.txt peaks at {found:.5f} V where its run printed {figures['peak_v']:.5f} V")
+    return Enable(times, vout, en, vin, gate, -current, (rise, fall), figures)
+
+
 # DATA
 
 @dataclass
@@ -331,6 +359,15 @@ def gather_steps(root=STEPS) -> Steps:
                  one_view(load_folders.values()),
                  {key: step_run(folder, "supply") for key, folder in supply_folders.items()},
                  one_view(supply_folders.values()))
+
+
+def gather_enable(root=STEPS):
+    """The enable runs at tt, slow and fast with 50 uA, read and checked before any plot is drawn."""
+    spec = Path(root) / "enable" / "spec" / "enable"
+    if not spec.is_dir():
+        raise SheetError(f"{root} holds no enable runs; run `{ENABLE_COMMAND}` first")
+    folders = {corner: spec / f"{corner}_iload_50u" for corner in CORNERS}
+    return {corner: enable_run(folder) for corner, folder in folders.items()}, one_view(folders.values())
 
 
 # PLOTS
@@ -539,6 +576,39 @@ def plot_supply_step(steps, out, root, before=None):
                         f"{root}/supplystep/spec/supplystep/CORNER_iload_LOAD/supplystep.txt"))
 
 
+def plot_enable(runs, view, out, root):
+    windows = {"whole run": None, "en rising": (-1e-6, 5e-6), "en falling": (-0.5e-6, 3e-6)}
+    fig = figure(11.0, 8.5)
+    grid = fig.subplots(4, 3, sharex="col", height_ratios=(1, 1, 1.5, 1))
+    for corner, run_ in runs.items():
+        colour = COLOURS[corner]
+        for column, (title, window) in enumerate(windows.items()):
+            start = 0.0 if window is None else run_.edges[column - 1]
+            shown = slice(None) if window is None else (run_.times >= start + window[0]) & (run_.times <= start + window[1])
+            times = (run_.times[shown] - start) * 1e6
+            grid[0, column].plot(times, run_.vin[shown], color=colour)
+            grid[0, column].plot(times, run_.en[shown], color=colour, linestyle="--")
+            grid[1, column].plot(times, run_.gate[shown], color=colour)
+            label = {"whole run": f"{corner}: peak {run_.figures['peak_v']:.4f} V",
+                     "en rising": f"{corner}: settled in {run_.figures['settle_us']:.2f} us",
+                     "en falling": f"{corner}: under 0.1 V in {run_.figures['discharge_us']:.2f} us"}[title]
+            grid[2, column].plot(times, run_.vout[shown], color=colour, label=label)
+            grid[3, column].plot(times, run_.supply_current[shown] * 1e6, color=colour,
+                                 label=f"{corner}: {run_.figures['shutdown_ua'] * 1e3:.1f} nA with en low"
+                                 if column == 2 else None)
+            if window is not None:
+                grid[3, column].set_xlim(window[0] * 1e6, window[1] * 1e6)
+    for column, title in enumerate(windows):
+        grid[0, column].set_title(f"Enable at 50 uA, {title}")
+        grid[2, column].legend(fontsize=7, loc="lower right" if column < 2 else "upper right")
+        spec_band(grid[2, column])
+        grid[3, column].set_xlabel("time (us)" if column == 0 else f"time from {title} (us)")
+    grid[3, 2].legend(fontsize=7, loc="upper right")
+    for row, name in enumerate(("vin, en dashed (V)", "pass gate (V)", "Vout (V)", "supply current (uA)")):
+        grid[row, 0].set_ylabel(name)
+    return save(fig, out / "enable.png", caption(view, ENABLE_COMMAND, f"{root}/enable/spec/enable/CORNER_iload_50u/enable.txt"))
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m kisal.datasheet")
     parser.add_argument("--signoff", type=Path, default=SIGNOFF)
@@ -556,6 +626,7 @@ def main(arguments=None):
     with_model = not options.without_model
     sheet = None if options.steps_only else gather(options.signoff, options.noise, with_model)
     steps = gather_steps(options.steps)
+    enables, enable_view = (None, None) if options.steps_only else gather_enable(options.steps)
     before = None if options.before is None else gather_steps(options.before)
     written = []
     with matplotlib.rc_context(STYLE):
@@ -568,6 +639,8 @@ def main(arguments=None):
                         plot_droop(sheet, options.out, options.signoff, with_model)]
         written += [plot_load_step(steps, options.out, options.steps, before),
                     plot_supply_step(steps, options.out, options.steps, before)]
+        if enables is not None:
+            written.append(plot_enable(enables, enable_view, options.out, options.steps))
     for path in written:
         print(f"{path} {path.stat().st_size / 1e3:.0f} kB")
 

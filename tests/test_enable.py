@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kisal import enable
+from kisal import datasheet, enable
 
 ROOT = Path(__file__).parent.parent
 TIMES = np.linspace(0, 100e-6, 20001)
@@ -114,3 +114,45 @@ def test_garbled_line_fails(tmp_path):
     with open(tmp_path / "enable.txt", "a") as file:
         file.write("9.9e-05 1.35 garbled\n")
     assert run(tmp_path).returncode != 0
+
+
+# DATASHEET READER
+
+def write_run(folder, peak=None, cells="* kisal_core, extracted by Magic\n* kisal_pass\n* kisal_divider\n"):
+    folder.mkdir(parents=True)
+    write(folder, rail(overshoot=0.02), pulse())
+    found = figures(run(folder))
+    peak = found["peak_v"] if peak is None else peak
+    (folder / "post.log").write_text(f"peak_v = {peak:.4f}\nsettle_us = {found['settle_us']:.4f}\n"
+                                     f"discharge_us = {found['discharge_us']:.4f}\n")
+    (folder / "run.log").write_text("shutdown_ua = 3.1e-02\n")
+    (folder / "cells.spice").write_text(cells)
+    return folder
+
+
+def test_datasheet_reads_an_enable_run(tmp_path):
+    found = datasheet.enable_run(write_run(tmp_path / "tt"))
+    assert found.edges == (pytest.approx(20.005e-6, abs=1e-9), pytest.approx(60.005e-6, abs=1e-9))
+    assert found.figures["shutdown_ua"] == pytest.approx(0.031)
+    assert np.max(found.supply_current) == pytest.approx(100e-6)
+
+
+def test_datasheet_enable_peak_that_disagrees_with_its_run_fails(tmp_path):
+    with pytest.raises(datasheet.SheetError, match="printed"):
+        datasheet.enable_run(write_run(tmp_path / "tt", peak=1.30))
+
+
+def test_datasheet_enable_needs_every_corner(tmp_path):
+    spec = tmp_path / "enable" / "spec" / "enable"
+    for corner in ("tt", "slow"):
+        write_run(spec / f"{corner}_iload_50u")
+    with pytest.raises(datasheet.SheetError, match="fast_iload_50u does not exist"):
+        datasheet.gather_enable(tmp_path)
+    write_run(spec / "fast_iload_50u")
+    runs, view = datasheet.gather_enable(tmp_path)
+    assert set(runs) == {"tt", "slow", "fast"}
+
+
+def test_datasheet_without_enable_runs_fails(tmp_path):
+    with pytest.raises(datasheet.SheetError, match="no enable runs"):
+        datasheet.gather_enable(tmp_path)
