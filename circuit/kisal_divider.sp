@@ -12,7 +12,4 @@ xcff fb out sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * DUMMIES
 xrdum1 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=22
 xrdum2 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=22
-
-* WIRE ESTIMATE
-cw1 fb vss 10f
 .ends kisal_divider

@@ -86,6 +86,8 @@ def view_of(folder) -> str:
         extracted[cell] = banner.group(1) is not None
     if extracted == {"kisal_core": True, "kisal_pass": False, "kisal_divider": False}:
         return "extracted core with schematic pass device and divider"
+    if extracted == {"kisal_core": True, "kisal_pass": False, "kisal_divider": True}:
+        return "extracted core and divider with schematic pass device"
     if not any(extracted.values()):
         return "schematic core, pass device and divider"
     return ", ".join(f"{cell} {'extracted' if done else 'schematic'}" for cell, done in extracted.items())

@@ -3,8 +3,9 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-SOURCE = "build/gds/kisal_core.gds"
-TARGET = "doc/kisal_core_layout.png"
+# python render.py [SOURCE [TARGET]]; the core's by default
+SOURCE = sys.argv[1] if len(sys.argv) > 1 else "build/gds/kisal_core.gds"
+TARGET = sys.argv[2] if len(sys.argv) > 2 else "doc/kisal_core_layout.png"
 WIDTH = 1200
 
 # LAYERS, drawn bottom up
@@ -27,7 +28,7 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.set_config("default-text-size", "2")
-view.load_layout(sys.argv[1] if len(sys.argv) > 1 else SOURCE, False)
+view.load_layout(SOURCE, False)
 view.clear_layers()
 for source, colour, pattern, name in STYLE:
     props = lay.LayerPropertiesNode()

@@ -199,6 +199,9 @@ def test_view_from_the_cells_banner(tmp_path):
     (tmp_path / "cells.spice").write_text("* The cells of bench psrr\n* kisal_core, extracted by Magic\n"
                                           "* kisal_pass\n* kisal_divider\n")
     assert view_of(tmp_path) == "extracted core with schematic pass device and divider"
+    (tmp_path / "cells.spice").write_text("* kisal_core, extracted by Magic\n* kisal_pass\n"
+                                          "* kisal_divider, extracted by Magic\n")
+    assert view_of(tmp_path) == "extracted core and divider with schematic pass device"
     (tmp_path / "cells.spice").write_text("* kisal_core\n* kisal_pass\n")
     with pytest.raises(SheetError, match="no kisal_divider"):
         view_of(tmp_path)

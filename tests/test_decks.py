@@ -9,7 +9,8 @@ from kisal.netlist import GROUND, cards, is_short, nodes, read_netlist, subcircu
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 REGULATOR = ROOT / "circuit" / "kisal_ldo.sp"
-DECKS = sorted((ROOT / "benches").glob("*.sp"))
+BLOCK_DECKS = {"divider_ratio": "xdiv"}      # decks of one leaf cell alone, and its instance in kisal_ldo
+DECKS = sorted(path for path in (ROOT / "benches").glob("*.sp") if path.stem not in BLOCK_DECKS)
 CELLS = ("kisal_core", "kisal_pass", "kisal_divider", "kisal_ldo")
 TOP_NETS = {"vss": "0"}         # kisal_ldo's ports as a deck names them
 
@@ -63,8 +64,23 @@ def test_deck_places_the_leaf_cells_as_the_regulator(deck):
     assert re.search(r"(?m)^\.include \.\./circuit/kisal_ldo\.sp$", deck.read_text())
 
 
+@pytest.mark.parametrize("deck, instance", sorted(BLOCK_DECKS.items()))
+def test_block_deck_places_its_cell_as_the_regulator(deck, instance):
+    """A block's deck holds its own cell, placed as in kisal_ldo, and no other leaf cell."""
+    missing = {line.split(":")[0] for line in differences(ROOT / "benches" / f"{deck}.sp")}
+    assert missing == {"xcore", "xpass", "xdiv"} - {instance}
+
+
+def test_block_deck_with_swapped_ports_is_found(tmp_path):
+    text = (ROOT / "benches" / "divider_ratio.sp").read_text()
+    assert "xdiv vout fb 0 kisal_divider" in text
+    broken = tmp_path / "divider_ratio.sp"
+    broken.write_text(text.replace("xdiv vout fb 0 kisal_divider", "xdiv fb vout 0 kisal_divider", 1))
+    assert "xdiv" in {line.split(":")[0] for line in differences(broken)}
+
+
 def test_deck_has_no_wrapper_or_gate_wire_of_its_own():
-    for deck in DECKS:
+    for deck in sorted((ROOT / "benches").glob("*.sp")):
         text = deck.read_text()
         assert "xdut" not in text, deck.name
         assert not re.search(r"(?m)^c\w* gate ", text), deck.name
