@@ -517,3 +517,16 @@ Pass sweep rejected at slow PMOS and -40 C
   rise.
 - Fix: only a rise fails now, and a test reads a sweep that is flat at its floor.
 
+
+Divider's feedback via stack too close to the lead capacitor
+------------------------------------------------------------
+
+- Seen: ``signoff run signoff/kisal_divider.toml -j 1`` on the first drawn divider failed DRC:
+  KLayout's capm.2b_a (1 item: bottom plate to other metal3 under 1.2 um, at 17.1, 2.88) and
+  Magic's capm.11 (7 items: MiM cap to unrelated metal3 under 1.34 um). LVS passed.
+- Cause: fb reaches the top plate through a metal3 island between the via2 and the via3, and
+  that island sat 1.0 um from the bottom plate's metal3 and 1.14 um from capm. An island of
+  unrelated metal3 needs 1.2 um from the bottom plate and 1.34 um from capm.
+- Fix: the island moved left over the tap ring's side, with the MIM 2.2 um from the ring in place
+  of 2.95 um. The island now keeps 1.25 um from the plate and 1.39 um from capm, both DRC decks
+  pass, and the divider is 0.75 um narrower.

@@ -23,8 +23,8 @@ guaranteed worst-case droop. A search finds the worst admissible load pattern (2
 ```
 
 The error amplifier, the Miller capacitor with its nulling resistor and the bias form the core
-(`kisal_core`), which is drawn. The pass device (`kisal_pass`) and the divider (`kisal_divider`)
-stay schematic. A 9.8 pF MIM across the divider's top leg adds phase near the light-load
+(`kisal_core`). The core and the divider (`kisal_divider`) are drawn, and the pass device
+(`kisal_pass`) stays schematic. A 9.8 pF MIM across the divider's top leg adds phase near the light-load
 unity-gain frequency, outside the local Miller loop of the pass device.
 
 The amplifier's tail follows the load. A sense device of 1/1000 of the pass device's width shares
@@ -47,9 +47,10 @@ the base tail alone, which the start-up rows hold at tt, slow and fast and `make
 
 ## Results
 
-The core (bias, error amplifier, Cc and Rz) is drawn and extracted, and the pass device and the
-divider stay schematic. Every figure below is from that view, the extracted core with the schematic
-pass device and divider, and from the runs of 2026-12-24 named under the table. The corners are tt
+The figures below were taken before the divider was drawn. Every one is from the extracted core
+(bias, error amplifier, Cc and Rz) with the schematic pass device and divider, and from the runs of
+2026-12-24 named under the table. These runs have not yet been repeated with the drawn divider
+(Layout of the divider, below). The corners are tt
 (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high passives) and fast (ff, 1.98 V, 85 C, low passives).
 The crossings are the 42 corners of `signoff/kisal_crossings.toml`, every process (tt, ss, ff,
 sf, fs) at each supply, temperature and passive extreme, and two at 1.8 V.
@@ -140,6 +141,39 @@ Cc is one 67 x 67 um MIM whose bottom plate is on `out`, with Rz (3 um long) abo
 extraction adds 380 fF of metal capacitance between the plates of Cc in parallel with the device,
 about 4% of Cc, which costs about 0.25 dB of PSRR at slow and 85 C against the schematic.
 
+### Layout of the divider
+
+![drawn divider](doc/kisal_divider_layout.png)
+
+The divider is drawn by `layout/kisal_divider.py` (87.3 by 70.4 um, 6,143 um2). It uses the same
+drawing functions as the core, from `layout/draw.py`. The five res_high_po strips (1.41 by 22 um)
+stand in one row: dummy, xrbot1, xrtop, xrbot2, dummy. The top leg is in the middle, so it shares
+its centroid with the two units of the bottom leg. A p-tap ring on vss surrounds the row, and both
+heads of each dummy are strapped to it. Cff is one 70 x 70 um MIM beside the ring, its top plate
+on fb and its bottom plate on out. Magic's extraction adds 415 fF between the plates in parallel
+with the MIM (about 4% of Cff, as with Cc), 75 fF from out to vss and 13 fF from fb to vss. The
+schematic's 10 fF estimate on fb has been removed.
+
+### Ratio of the drawn divider
+
+The specification's static-error budget gives 14 mV at the output (2.2 sigma) to the random
+offset of the amplifier and the divider together. The drawn divider's own ratio error is
+systematic, so it adds linearly to that offset, and we allot it a tenth of the budget: 1.4 mV at
+the output. With Vout = Vref / r and r = 2/3, a ratio error dr moves the output by
+dVout = 1.35 V × dr / (2/3) = 2.025 V × dr, so dr must be at most 1.4 mV / 2.025 V = 6.9e-4
+(691 ppm). The row `divider_ratio_error` of `signoff/kisal_divider.toml` holds
+|v(fb)/v(out) − 2/3| to that limit at tt, slow and fast, on the extracted divider. It is read by
+`benches/divider_ratio.sp`, which ramps out to 1.35 V, holds it and reads the settled ratio.
+
+The row reads 0 ppm at all three corners. The extraction gives capacitance only, so the three
+units come out identical (l = 22 um each). The model's voltage coefficient depends only on the
+voltage across a unit, which is 0.45 V on each. The row therefore guards the drawn sizes. A unit
+drawn 1% long would pass LVS, whose sizes need only agree within 1%, but it moves the ratio by
+about 1,050 ppm (a bottom unit) or 2,100 ppm (the top unit) at tt, and the row refuses that.
+Wire resistance is not extracted. We estimate about 5 ohm of metal1 in the lower leg (the bar
+joining the two bottom units, and the ring from xrbot2 to the vss label), which is about 100 ppm.
+Mismatch between the units is random and belongs to the 14 mV, not to this row.
+
 Outside CI, `make records` moves the searched pattern 0, 5 and 10 ns earlier on transistors and
 runs 100 ns and 1 ms supply ramps (`doc/records/`). Every ramp starts the regulator, but a 100 ns
 ramp at fast with 50 uA overshoots, which is listed as open. It also steps the load from 50 uA to
@@ -162,8 +196,8 @@ with the packages of `requirements.txt`):
 | `make` | the main job: `signoff run` on every configuration in `signoff/`, with the table of rows |
 | `make test` | the unit tests, then the same sign-off; CI runs this through `.ci/run` |
 | `make sim BENCH=loop CORNER=slow AT=iload=50u` | one bench at one corner while designing |
-| `make gds` | the core's GDS from `layout/kisal_core.py` into `build/gds/` (made by `make` and `make test` too) |
-| `make layout-png` | the PNG of the drawn core under `doc/` |
+| `make gds` | the core's and the divider's GDS from `layout/kisal_core.py` and `layout/kisal_divider.py` into `build/gds/` (made by `make` and `make test` too) |
+| `make layout-png` | the PNGs of the drawn core and divider under `doc/` |
 | `make records` | runs outside CI (droop pattern moved earlier, 100 ns and 1 ms supply ramps, load and supply steps, the macromodel's record at tt) into `doc/records/` |
 | `make step-records STEPS_TAG=_landed` | the load and supply steps alone, into records named with the tag |
 | `make modelcheck` | the macromodel at tt from block runs against its record, failing with "model moved" past 5% (the second entry of the pass-width fault) |
@@ -184,7 +218,7 @@ list.
 | `circuit/` | one hand-written SPICE subcircuit for each block, and the core and top levels |
 | `benches/` | ngspice decks for each row |
 | `kisal/` | the worst-case search, the macromodel and its block runs, the droop command bench, the measurements and the datasheet plots, in Python |
-| `layout/` | the klayout.db script that draws the core, and its renderer |
-| `signoff/` | the configurations (locked corners, crossings, drawn core), the locked limits and the pending list |
+| `layout/` | the klayout.db scripts that draw the core and the divider, their shared drawing functions (`draw.py`) and the renderer |
+| `signoff/` | the configurations (locked corners, crossings, drawn core, drawn divider), the locked limits and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design review, failure notes, the records of runs outside CI and the datasheet plots |
