@@ -185,10 +185,11 @@ Figures are from the extracted core with the schematic pass device and divider, 
      - Faults planted in the core's schematic reach no simulation once the core is drawn.
      - fatal for the faults check
      - The start-up slip is a patch of ``layout/kisal_core.py`` that straps the injector's gate
-       to vss, and the circuit fault is a divider dummy strapped to the feedback tap in the
-       schematic divider.
-     - Faults check: LVS in ``signoff/kisal_core.toml`` catches the layout patch, and row
-       ``startup`` in ``signoff/kisal.toml`` catches the divider patch (the output settles
+       to vss. The divider dummy strapped to the feedback tap was a patch of the schematic
+       divider; since the divider is drawn, it is a patch of ``layout/kisal_divider.py``.
+     - Faults check: LVS in ``signoff/kisal_core.toml`` catches the core's layout patch, and
+       LVS in ``signoff/kisal_divider.toml`` the divider's. Before the divider was drawn, row
+       ``startup`` in ``signoff/kisal.toml`` caught the schematic patch (the output settled
        near 1.75 V).
    * - R15
      - A folded Rs simulates 4 to 7% high, because every segment adds two contact heads.
