@@ -49,11 +49,13 @@ the base tail alone, which the start-up rows hold at tt, slow and fast and `make
 
 The figures below were taken before the divider was drawn. Every one is from the extracted core
 (bias, error amplifier, Cc and Rz) with the schematic pass device and divider, and from the runs of
-2026-12-24 named under the table. These runs have not yet been repeated with the drawn divider
-(Layout of the divider, below). The corners are tt
-(1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high passives) and fast (ff, 1.98 V, 85 C, low passives).
-The crossings are the 42 corners of `signoff/kisal_crossings.toml`, every process (tt, ss, ff,
-sf, fs) at each supply, temperature and passive extreme, and two at 1.8 V.
+2026-12-24 named under the table. With the drawn divider (Layout of the divider, below),
+`signoff run signoff/kisal.toml --only spec` met every row, and its figures at tt, slow and fast
+lie within 0.12 of those in the table (phase margin at 5 mA and fast 62.39 degrees against 62.5,
+droop at fast 104.54 mV against 104.6). The crossings and the records have not been repeated.
+The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high passives) and fast (ff, 1.98 V,
+85 C, low passives). The crossings are the 42 corners of `signoff/kisal_crossings.toml`, every
+process (tt, ss, ff, sf, fs) at each supply, temperature and passive extreme, and two at 1.8 V.
 
 | row | limit | tt | slow | fast | worst crossing | run |
 |---|---|---|---|---|---|---|
