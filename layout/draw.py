@@ -1,8 +1,3 @@
-"""Drawing functions shared by the block scripts: rectangles, cuts, vias, labels, a MOS row, tap
-bars and rings, a res_high_po strip and a MIM, all in um on one top cell.
-
-A script calls new_cell() with its cell's name, draws, and calls write() with its GDS path.
-"""
 import os
 
 import klayout.db as db
