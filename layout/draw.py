@@ -127,13 +127,13 @@ def place(islands, x_centre, gap=1.0):
     return placed
 
 
-def row(y_base, islands, gate_buses, sd_buses, pmos, ring_x, ring_net):
+def row(y_base, islands, gate_buses, sd_buses, pmos, ring_x, ring_net, lvt=True):
     """One row of diffusion islands with their gate buses below and drain and source buses above.
 
     An island is (x, finger W, strip nets, gate nets, gate lengths). Gates on the ring's net have
     no bus. They are tied in li to the island's end strip when that strip is on the ring's net,
-    and otherwise straight out to the ring. Returns the buses as {(net, y): [x of each via]}, the
-    diffusion's bottom and the row's top.
+    and otherwise straight out to the ring. A PMOS row gets lvtn unless lvt is False. Returns the
+    buses as {(net, y): [x of each via]}, the diffusion's bottom and the row's top.
     """
     y0 = y_base + (1.5 + PITCH * (len(gate_buses) - 1) if gate_buses else 0.8)
     y1 = y0 + max(island[1] for island in islands)
@@ -189,7 +189,7 @@ def row(y_base, islands, gate_buses, sd_buses, pmos, ring_x, ring_net):
     x_last = islands[-1][0] + island_width(islands[-1][4])
     rect("npc", x_first, y0 - 0.65, x_last, y0 - 0.28)
     rect("psdm" if pmos else "nsdm", x_first - 0.125, y0 - 0.125, x_last + 0.125, y1 + 0.125)
-    if pmos:
+    if pmos and lvt:
         rect("lvtn", x_first - 0.25, y0 - 0.25, x_last + 0.25, y1 + 0.25)
     return buses, y0, y1 + 0.9 + PITCH * (len(sd_buses) - 1) + BUS / 2
 

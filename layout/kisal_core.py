@@ -1,8 +1,9 @@
-from draw import (BUS, HEAD, RING, cuts, finger_width, fingers, gate_x, label, mim, new_cell, place, rect,
-                  resistor, row, strap_x, tap_ring, via, via2, via3, write)
+from draw import (BUS, HEAD, RING, cuts, finger_width, fingers, gate_x, island_width, label, mim, new_cell, place,
+                  rect, resistor, row, strap_x, tap_ring, via, via2, via3, write)
 
 # DEVICE SIZES
-# total W, L and fingers of each device, in um, as in circuit/kisal_bias.sp, kisal_ota.sp and kisal_comp.sp
+# total W, L and fingers of each device, in um, as in circuit/kisal_core.sp, kisal_bias.sp, kisal_ota.sp and
+# kisal_comp.sp
 XMREF = (10, 2, 1)
 XMK = (40, 2, 4)
 XMPD = (5, 2, 1)
@@ -13,6 +14,17 @@ XMLL = (10, 2, 1)
 XMSP = (0.42, 20, 1)
 XMSS = (10, 2, 1)
 XMSU = (1, 1, 1)
+XMSX = (1, 0.5, 1)
+XMPE = (1, 0.5, 1)
+XMNE = (1, 0.5, 1)
+XMLE = (1, 0.5, 1)
+XMRN = (1, 0.3, 1)
+XMRP = (2, 0.3, 1)
+XCKICK = (10, 10)  # top plate on vin, bottom plate on kick
+XMEN = (1, 0.3, 1)
+XMEP = (2, 0.3, 1)
+XMHOLD = (40, 0.3, 8)
+XMDIS = (2, 0.5, 1)
 XMP = (40, 2, 4)
 XMN = (40, 2, 4)
 XMPC = (80, 1, 8)
@@ -42,11 +54,23 @@ X_RING = (10.0, 71.0)  # outer edges of every tap ring
 X_CENTRE = sum(X_RING) / 2
 X_VSS = (8.4, 9.4)  # metal1 vss line beside the rings
 TRUNKS = ["vref", "fb", "tail", "diode", "outx", "diodex", "sense", "nbias", "kick", "pbias", "nlimit", "lmid",
-          "gate"]  # gate last, because the bus from Rz crosses every trunk left of its own
+          "en", "enb", "release", "gate"]  # gate last, because the bus from Rz crosses every trunk left of its own
 TRUNK_X = {net: X_RING[1] + 1.5 + i for i, net in enumerate(TRUNKS)}
 RING_INSIDE = (X_RING[0] + RING, X_RING[1] - RING)
 
 buses = {}
+
+
+def gather(found):
+    for (net, y), xs in found.items():
+        if xs:
+            buses.setdefault((net, round(y, 3)), []).extend(xs)
+
+
+def place_from(x_left, islands, gap=1.0):
+    """Islands side by side from x_left."""
+    total = sum(island_width(lengths) for *_, lengths in islands) + gap * (len(islands) - 1)
+    return place(islands, x_left + total / 2, gap)
 
 # NMOS: bias, tail with the boost, pair over pair, in one p-tap ring with a bar between rows
 y_nmos = 0.0
@@ -62,13 +86,23 @@ islands = place([
     fingers(XMK, ["sdeg", "pbias", "sdeg"], k_half),
     fingers(XMREF, ["vss", "nbias"], ["nbias"]),
     fingers(XMK, ["sdeg", "pbias", "sdeg"], k_half),
-    fingers(XMSU, ["pbias", "vss"], ["kick"]),
+    fingers(XMSU, ["pbias", "kickon"], ["kick"]),
     fingers(XMLU, ["nlimit", "lmid", "vss"], ["nlimit", "lmid"]),
 ], X_CENTRE)
-found, y_bias, y_top = row(y_row, islands, ["nbias", "kick", "nlimit", "lmid"],
-                           ["sdeg", "pbias", "vss", "nbias", "kick", "nlimit", "lmid"], False, RING_INSIDE, "vss")
-buses.update(found)
 bias_islands = islands
+
+# enable NMOS at the row's right end, nearest the out pad: xmsx with xmne, xmle with xmen, xmrn, xmdis
+assert finger_width(XMSX) == finger_width(XMNE) and finger_width(XMLE) == finger_width(XMEN)
+enable_islands = place_from(islands[-1][0] + island_width(islands[-1][4]) + 1.0, [
+    (finger_width(XMSX), ["kickon", "vss", "nbias"], ["en", "enb"], [XMSX[1], XMNE[1]]),
+    (finger_width(XMLE), ["nlimit", "vss", "enb"], ["enb", "en"], [XMLE[1], XMEN[1]]),
+    fingers(XMRN, ["release", "vss"], ["kick"]),
+    fingers(XMDIS, ["out", "vss"], ["enb"]),
+])
+found, y_bias, y_top = row(y_row, islands + enable_islands, ["nbias", "kick", "nlimit", "lmid", "en", "enb"],
+                           ["sdeg", "pbias", "vss", "nbias", "kick", "nlimit", "lmid", "kickon", "release", "enb",
+                            "out"], False, RING_INSIDE, "vss")
+gather(found)
 
 # tail and boost row: a dummy, then T T B B D D B B B B B B B B B B T T D C C C
 # The lone diode finger shares its drain with the limiter, because an odd count of drain-sharing
@@ -93,7 +127,7 @@ y_row = y_top + 0.5 + RING + 0.6
 islands = place([fingers(XMB, strips, gates)], X_CENTRE)
 found, y_tail, y_top = row(y_row, islands, ["nbias", "sense", "nlimit"], ["vss", "tail", "sense", "isense"],
                            False, RING_INSIDE, "vss")
-buses.update(found)
+gather(found)
 tail_islands = islands
 
 # pair: ABBA over BAAB (A = xmp on vref, B = xmn on fb), a dummy finger at each end
@@ -121,7 +155,7 @@ for sequence in (lower, upper):
     islands = place([(finger_width(XMP), strips, gates, lengths)], X_CENTRE)
     found, y_pair, y_top = row(y_row, islands, ["vref", "fb"], ["tail", "gate", "diode", "outx", "diodex"],
                                False, RING_INSIDE, "vss")
-    buses.update(found)
+    gather(found)
     pair_islands.append((islands, y_pair))
 
 y_nmos_top = y_top + 0.5 + RING
@@ -140,13 +174,43 @@ islands = place([
     fingers(XMPR, ["vin", "nbias"], ["pbias"]),
     fingers(XMSP, ["vin", "kick"], ["vss"]),
 ], X_CENTRE)
-found, _, y_top = row(y_ring + RING + 0.6, islands, ["diode", "pbias", "vss"],
-                      ["vin", "diode", "gate", "pbias", "nbias", "kick", "nlimit"], True, RING_INSIDE, "vin")
-buses.update(found)
+found, y_lvt, y_top = row(y_ring + RING + 0.6, islands, ["diode", "pbias", "vss"],
+                          ["vin", "diode", "gate", "pbias", "nbias", "kick", "nlimit"], True, RING_INSIDE, "vin")
+gather(found)
 y_ring_top = y_top + 0.5 + RING
 tap_ring(X_RING[0], y_ring, X_RING[1], y_ring_top, "nsdm")
 rect("nwell", X_RING[0] - 0.25, y_well, X_RING[1] + 0.25, y_ring_top + 0.25)
 well = (y_ring, y_ring_top)
+y_lvt_top = y_lvt + max(island[1] for island in islands)
+
+# REGULAR PMOS
+# The gate hold and the enable logic sit right of the trunks in an n-well and tap ring of their own,
+# without lvtn. Their row's top is level with the lvt row's, so vin, gate and pbias share that
+# row's buses. release and enb take the levels of diode and nbias, whose buses end at trunks
+# left of theirs.
+assert finger_width(XMRP) == finger_width(XMEP)
+hold_strips = ["vin", "gate"] * (XMHOLD[2] // 2) + ["vin"]
+regular = [
+    fingers(XMHOLD, hold_strips, ["release"] * XMHOLD[2]),
+    (finger_width(XMRP), ["release", "vin", "enb"], ["kick", "en"], [XMRP[1], XMEP[1]]),
+    fingers(XMPE, ["pbias", "vin"], ["en"]),
+]
+regular_gates = ["en", "kick", "release"]
+regular_height = max(island[0] for island in regular)
+y_regular = y_lvt_top - regular_height - 1.5 - 0.8 * (len(regular_gates) - 1)
+x_hold_left = TRUNK_X["gate"] + 1.5
+islands = place_from(x_hold_left + RING + 1.0, regular)
+x_hold_ring = (x_hold_left, islands[-1][0] + island_width(islands[-1][4]) + 1.0 + RING)
+found, _, y_top = row(y_regular, islands, regular_gates, ["vin", "release", "gate", "pbias", "enb"], True,
+                      (x_hold_ring[0] + RING, x_hold_ring[1] - RING), "vin", lvt=False)
+gather(found)
+hold_ring = (y_regular - 0.6 - RING, y_top + 0.5 + RING)
+tap_ring(x_hold_ring[0], hold_ring[0], x_hold_ring[1], hold_ring[1], "nsdm")
+rect("nwell", x_hold_ring[0] - 0.25, hold_ring[0] - 0.25, x_hold_ring[1] + 0.25, hold_ring[1] + 0.25)
+y_vin = round([y for net, y in found if net == "vin"][0], 3)
+x_hold_vin = x_hold_ring[0] + RING / 2
+via(x_hold_vin, y_vin)
+buses[("vin", y_vin)].append(x_hold_vin)
 
 # RS AND ITS DUMMIES
 # The bottom head of Rs (sdeg) sits level with the bias row's sdeg bus, whose bus runs left into it.
@@ -181,6 +245,14 @@ cuts("via", x_mim + 0.2, y_mim - 2.4, x_mim + 1.4, y_mim - 1.0, 0.15, 0.17)
 rect("met1", x_mim + 0.1, y_mim - 2.5, x_mim + 1.5, y_mim - 0.9)
 out_pad = (x_mim + 0.8, y_mim - 1.7)
 
+# The discharge device's out bus drops to the pad in metal2 just left of the MIM rather than under
+# it, because the KLayout deck's capm rules (capm.2b, capm.3, capm.11) also apply to metal2.
+y_out = [y for net, y in buses if net == "out"][0]
+x_out_drop = x_mim - 0.4
+buses[("out", y_out)].append(x_out_drop)
+rect("met2", x_out_drop - 0.2, y_mim - 2.5, x_out_drop + 0.2, y_out)
+rect("met2", x_out_drop - 0.2, y_mim - 2.5, x_mim + 0.5, y_mim - 0.9)
+
 # Rz lies above the MIM: its left head on gate, its right head up to met4 and down onto the top plate
 y_rz = y_mim + XCC[1] + 0.28 + 3.0
 rz_gate, rz_mid = resistor(x_mim + 2.0, y_rz, XRZ, horizontal=True)
@@ -195,6 +267,24 @@ via2(x_mid + 0.8, y_rz_head)
 rect("met3", x_mid + 0.55, y_rz_head - 0.25, x_mid + 1.85, y_rz_head + 0.25)
 via3(x_mid + 1.6, y_rz_head)
 rect("met4", x_mid + 1.2, capm[3] - 1.0, x_mid + 2.0, y_rz_head + 0.25)
+
+# KICK CAPACITOR
+# Right of the regular PMOS, with its bottom plate tabbed out to the kick gate bus and its top plate
+# taken up to the vin bus. The vin pad's metal3 keeps 1.4 um from the bottom plate, because both
+# decks want 1.2 um between a bottom plate and other metal3, and Magic 1.34 um from the capm.
+y_kick = [y for net, y in buses if net == "kick" and hold_ring[0] < y < y_vin][0]
+x_kick = x_hold_ring[1] + 1.5
+y_kick_cap = y_vin - 0.25 - 1.4 - XCKICK[1] - 0.28
+kick_capm = mim(x_kick, y_kick_cap, XCKICK)
+rect("met3", x_kick - 1.0, y_kick - 0.25, x_kick, y_kick + 0.25)
+via2(x_kick - 0.7, y_kick)
+buses[("kick", y_kick)].append(x_kick - 0.7)
+x_kick_top = x_kick + XCKICK[0] / 2
+via2(x_kick_top, y_vin)
+rect("met3", x_kick_top - 0.25, y_vin - 0.25, x_kick_top + 1.05, y_vin + 0.25)
+via3(x_kick_top + 0.8, y_vin)
+rect("met4", x_kick_top + 0.55, kick_capm[3] - 1.0, x_kick_top + 1.05, y_vin + 0.25)
+buses[("vin", y_vin)].append(x_kick_top)
 
 # BUSES AND TRUNKS
 # Every bus runs from its own straps to where its net leaves the row: the vss line, the n-tap
@@ -225,6 +315,7 @@ for net, (low, high) in trunk_span.items():
 label("vss", (X_VSS[0] + X_VSS[1]) / 2, y_nmos_top + 2.0)
 label("vin", X_RING[0] + RING / 2, well[0] + 5.0)
 label("out", *out_pad)
+label("en", gate_x(enable_islands[0], 0), y_bias - 0.9)
 (first_pair, y_pair), _ = pair_islands
 pair_gates = first_pair[0][3]
 label("gate", strap_x(first_pair[0], 0), y_pair + 5.0)
