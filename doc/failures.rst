@@ -517,3 +517,15 @@ Pass sweep rejected at slow PMOS and -40 C
   rise.
 - Fix: only a rise fails now, and a test reads a sweep that is flat at its floor.
 
+Kick capacitor's top-plate contact too close to its bottom plate
+----------------------------------------------------------------
+
+- Seen: ``signoff run signoff/kisal_core.toml -j 1 --only drc`` on the first drawing of the
+  enable devices. KLayout reported capm.2b_a (1.2 um between a MIM's bottom plate and other
+  metal3) and Magic capm.11 (1.34 um between capm and unrelated metal3), both at the vin contact
+  above the 10 x 10 um kick capacitor.
+- Cause: the via stack that takes the top plate up to the vin bus had its metal3 pad 0.4 um above
+  the bottom plate. That clears the plain metal3 spacing but not the wider spacing to a plate.
+- Fix: the capacitor is placed lower, so the pad keeps 1.4 um from the bottom plate and 1.54 um
+  from the capm. Both decks then passed, and the full ``signoff run signoff/kisal_core.toml -j 1``
+  ended SIGNOFF PASS.

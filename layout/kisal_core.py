@@ -270,8 +270,8 @@ rect("met4", x_mid + 1.2, capm[3] - 1.0, x_mid + 2.0, y_rz_head + 0.25)
 
 # KICK CAPACITOR
 # Right of the regular PMOS, with its bottom plate tabbed out to the kick gate bus and its top plate
-# taken up to the vin bus. The vin pad's metal3 keeps 1.4 um from the bottom plate, because both
-# decks want 1.2 um between a bottom plate and other metal3, and Magic 1.34 um from the capm.
+# taken up to the vin bus. The vin pad's metal3 keeps 1.4 um from the bottom plate, because KLayout
+# wants 1.2 um between a bottom plate and other metal3, and Magic 1.34 um from the capm.
 y_kick = [y for net, y in buses if net == "kick" and hold_ring[0] < y < y_vin][0]
 x_kick = x_hold_ring[1] + 1.5
 y_kick_cap = y_vin - 0.25 - 1.4 - XCKICK[1] - 0.28
