@@ -517,7 +517,6 @@ Pass sweep rejected at slow PMOS and -40 C
   rise.
 - Fix: only a rise fails now, and a test reads a sweep that is flat at its floor.
 
-
 Divider's feedback via stack too close to the lead capacitor
 ------------------------------------------------------------
 
@@ -530,3 +529,65 @@ Divider's feedback via stack too close to the lead capacitor
 - Fix: the island moved left over the tap ring's side, with the MIM 2.2 um from the ring in place
   of 2.95 um. The island now keeps 1.25 um from the plate and 1.39 um from capm, both DRC decks
   pass, and the divider is 0.75 um narrower.
+
+Kick capacitor's top-plate contact too close to its bottom plate
+----------------------------------------------------------------
+
+- Seen: ``signoff run signoff/kisal_core.toml -j 1 --only drc`` on the first drawing of the
+  enable devices. KLayout reported capm.2b_a (1.2 um between a MIM's bottom plate and other
+  metal3) and Magic capm.11 (1.34 um between capm and unrelated metal3), both at the vin contact
+  above the 10 x 10 um kick capacitor.
+- Cause: the via stack that takes the top plate up to the vin bus had its metal3 pad 0.4 um above
+  the bottom plate. That clears the plain metal3 spacing but not the wider spacing to a plate.
+- Fix: the capacitor is placed lower, so the pad keeps 1.4 um from the bottom plate and 1.54 um
+  from the capm. Both decks then passed, and the full ``signoff run signoff/kisal_core.toml -j 1``
+  ended SIGNOFF PASS.
+
+Gate released at power-up by a false alive signal
+-------------------------------------------------
+
+- Seen: ``signoff sim signoff/kisal.toml startup --schematic --corner fast --at iload=50u --at
+  ramp=100n`` on the first cut of the enable. The release node went high while the supply was
+  still at 0.4 V, and the bias came up only at 1.6 V.
+- Cause: the first alive detector was a copy of the bias mirror (gate on pbias) pulling a node up
+  against a pull-down on kick. At power-up pbias starts at 0 V, so the copy conducts before any
+  current flows in the NMOS half, and kick, pulled up by the weak start-up device, lagged the
+  supply and did not hold the node down.
+- Fix: kick itself is the flag. It falls only when the NMOS copy xmss, whose gate is nbias, sinks
+  more than the start-up pull-up, so it needs current in the NMOS half of the beta multiplier. A
+  10 x 10 um MIM from vin couples it up with a fast supply ramp, and release is its complement.
+  The start-up injector gets a series switch on en, so kick can rest high while disabled with no
+  current flowing.
+
+Gate hold too weak for a 100 ns supply ramp
+-------------------------------------------
+
+- Seen: the same run with the new release. The peak was still 1.43 V at fast with 50 uA.
+- Cause: the hold device (2/0.3) lagged the supply by 0.45 V at 1.6 V of vin. During a 100 ns
+  ramp the gate must follow the supply against Cc to the output and the pass device's gate, about
+  16 pF at 20 V/us, which is about 0.3 mA, so the pass device conducted before the bias was alive.
+- Fix: the hold at W/L 133 (40/0.3, eight fingers). The peak is 1.368 V at fast and 1.375 V at
+  the worst crossing (fs_198_hot_low) on the schematic.
+
+Rail lifted while the supply ramps with en low
+----------------------------------------------
+
+- Seen: ``signoff sim signoff/kisal_crossings.toml enable --schematic`` at six crossings. With en
+  low during the 10 us supply ramp, the rail rises to 0.45 V at fs_198_hot_low and 0.24 V at
+  ss_162_cold_high while the supply is between 0.3 and 0.7 V, and it is back under 0.1 V once the
+  supply reaches about 1.2 V.
+- Cause: below about 0.6 V of supply no device of the enable has gate drive, so the hold and the
+  discharge are off, while the lvt pass device at 85 C conducts at a Vsg of 0.1 V.
+- Attempts, each on the schematic at the same six crossings:
+
+  1. The hold as an lvt device (40/0.35): the rail stays under 0.16 V, but the hold's own
+     leakage with en high lifts the light-load output error at fs_198_hot_high to 3.46%, over the
+     3% limit.
+  2. The hold as an lvt device of W/L 10 (10/1): 0.38 V hot and 0.08 V cold, with the output
+     error unchanged at 1.19%.
+  3. The discharge device ten times wider (20/0.5): 0.45 V hot, no gain, because it has no more
+     gate drive than the hold.
+
+- Fix: none. No device can switch below its own threshold, and the rows that the enable has (peak,
+  settling, discharge, shutdown current) are met. The regular-threshold hold is kept. The lift is
+  printed as ``off_v`` by the enable bench and given in the datasheet.
