@@ -7,23 +7,23 @@ guaranteed worst-case droop. A search finds the worst admissible load pattern (2
 0.2 mA/ns, over 2 us), and the transistor circuit is then held to it at every corner.
 
 ```
- vin ─┬─────────────┬──────────────────────────┬─────────────────┐
-      │             │                          │ source          │
- ┌────┴─────┐  ┌────┴────────┐   gate    ┌─────┴─────┐     ┌─────┴─────┐
- │ bias     │  │ error amp   ├─────┬─────┤ pass      ├ ─ ─ ┤ sense     │ 1/1000
+ vin ─┬─────────────┬─────────────┬────────────┬─────────────────┐
+      │             │   release ──┤ hold       │ source          │
+ ┌────┴─────┐  ┌────┴────────┐    │ gate ┌─────┴─────┐     ┌─────┴─────┐
+ │ bias     │  │ error amp   ├────┴┬─────┤ pass      ├ ─ ─ ┤ sense     │ 1/1000
  │ beta     ├──┤ NMOS pair,  │     │     └─────┬─────┘     └─────┬─────┘
  │ mult.    │nb│ self-casc., │◄────┼───────────┼─────────────────┘ isense
  │ +startup ├──┤ PMOS mirror,│   ┌─┴──┐        │ drain
  │ +limit   │  │ tail+boost  │   │ Rz │        ├──────── vout ── 200 pF MIM (bench)
- └────┬─────┘  └──┬───────┬──┘   │ Cc │        │
-      │         vref      fb     └─┬──┘   ┌────┴─────┐
-      │   (0.9 V, 1 kohm)  │       └──────┤ divider  │  res_high_po, 1:2, lead MIM on top leg
-      │                    └──────────────┤ fb tap   │
- vss ─┴───────────────────────────────────┴──────────┴──────────
+ │ +enable  │  └──┬───────┬──┘   │ Cc │        ├── discharge while en is low
+ └──┬───┬───┘   vref      fb     └─┬──┘   ┌────┴─────┐
+   en   │   (0.9 V, 1 kohm) │       └──────┤ divider  │  res_high_po, 1:2, lead MIM on top leg
+        │                   └──────────────┤ fb tap   │
+ vss ───┴──────────────────────────────────┴──────────┴──────────
 ```
 
-The error amplifier, the Miller capacitor with its nulling resistor and the bias form the core
-(`kisal_core`). The core and the divider (`kisal_divider`) are drawn, and the pass device
+The error amplifier, the Miller capacitor with its nulling resistor, the bias and the enable form
+the core (`kisal_core`). The core and the divider (`kisal_divider`) are drawn, and the pass device
 (`kisal_pass`) stays schematic. A 9.8 pF MIM across the divider's top leg adds phase near the light-load
 unity-gain frequency, outside the local Miller loop of the pass device.
 
@@ -38,11 +38,24 @@ the tail away. While the gate sits at vin the sense current is zero, so the regu
 the base tail alone, which the start-up rows hold at tt, slow and fast and `make crossings` at the
 42 crossings. The pair carries self-cascoded upper halves on its own gates for DC gain.
 
+`en` turns the regulator on and off. While it is low, the bias mirror's gate is pulled to vin,
+nbias and the limiter's gate to vss and the start-up injector is opened, so no branch of the core
+conducts. The pass gate is held at vin by a PMOS switch, and an NMOS of about 1 kohm discharges the
+rail, because at fast and 85 C the lvt pass device leaks 8 to 26 uA even with its gate at vin and
+the divider alone would leave the rail above 0.1 V. When `en` rises, or when the supply comes up
+with `en` tied to it, the hold lets the gate go only once the bias is alive. The start-up node
+`kick` is that flag: it is pulled up weakly and falls only when the NMOS copy of the bias unit,
+whose gate is nbias, sinks more than the pull-up, which needs current in the NMOS half of the
+beta multiplier. A 10 x 10 um MIM from vin couples `kick` up with a fast supply ramp, so it reads
+dead until then. The amplifier then takes the gate down at the slew that its tail current sets on
+Cc, and the rail rises in 0.7 to 2.6 us without passing the top of the band.
+
 | port | direction | function |
 |---|---|---|
 | vin | supply | 1.62 to 1.98 V input |
 | vss | supply | ground |
 | vref | input | 0.9 V reference, fed through 1 kohm |
+| en | input | enable, 1.8 V CMOS in the vin domain, active high; tie to vin when unused |
 | vout | output | 1.35 V rail |
 
 ## Results
