@@ -61,12 +61,11 @@ if alive
   * divider's res_high_po strips contribute thermal noise.
   noise v(vout) vreference dec 20 10 100k 1
   let integrated_uv = noise4.onoise_total * 1e6
-  let divider_squared = noise4.onoise_total_r.xdiv.xrtop.rbody^2 + noise4.onoise_total_r.xdiv.xrtop.rhead^2
-  let divider_squared = divider_squared + noise4.onoise_total_r.xdiv.xrbot1.rbody^2 + noise4.onoise_total_r.xdiv.xrbot1.rhead^2
-  let divider_squared = divider_squared + noise4.onoise_total_r.xdiv.xrbot2.rbody^2 + noise4.onoise_total_r.xdiv.xrbot2.rhead^2
-  let divider_uv = sqrt(divider_squared) * 1e6
   let reference_uv = noise4.onoise_total_rreference * 1e6
-  print integrated_uv divider_uv reference_uv
+  print integrated_uv reference_uv
+  * The divider's devices are named by the extraction, so its share is summed by the post step.
+  set filetype=ascii
+  write noise_totals.raw
 else
   echo "regulator not alive: vout $&tran1.vstart V after start-up, $&vrest V at the operating point, bias $&bias_ua uA"
 end

@@ -321,7 +321,8 @@ def gather(signoff=SIGNOFF, noise=NOISE, with_model=True) -> Sheet:
     noise_runs = {}
     for corner in CORNERS:
         folder = existing(noise_spec / corner)
-        figures = read_figures(folder / "run.log", ["density_1k_nv", "density_100k_nv", "integrated_uv", "divider_uv"])
+        figures = read_figures(folder / "run.log", ["density_1k_nv", "density_100k_nv", "integrated_uv"])
+        figures.update(read_figures(folder / "post.log", ["divider_uv"]))
         if not figures["divider_uv"] > 0:
             raise SheetError(f"{folder}: the divider's poly resistors make no noise")
         frequency, density = curve(folder / "noise.txt", ("frequency", "density"), figures["density_1k_nv"], 1e3,
