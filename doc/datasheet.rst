@@ -7,7 +7,9 @@ capacitor on the rail beyond a 200 pF MIM. A two-stage loop regulates it: an NMO
 amplifier with a PMOS mirror drives a PMOS pass device, Miller compensated from the output to
 the pass gate through a nulling resistor, with a lead capacitor across the top leg of the
 feedback divider. A beta-multiplier with a static start-up branch biases the amplifier, and the
-amplifier's tail grows with the load through a sense device beside the pass device.
+amplifier's tail grows with the load through a sense device beside the pass device. An enable
+input turns it off with no branch of the core conducting and the rail discharged, and on with the
+pass gate held at vin until the bias is alive.
 
 Its worst-case droop is searched, not assumed. A search on a bilinear macromodel, whose
 parameters come from block simulations at each corner, finds the worst load pattern between
@@ -17,9 +19,10 @@ that pattern, and under a plain step aligned with it, at every corner.
 Views and runs
 --------------
 
-The core (bias, error amplifier, Cc and Rz) is drawn and extracted. The pass device and the
-divider are schematic. Every transistor figure below is from that view, and the model figures
-are from the macromodel. The runs, all on 2026-12-24, are:
+The core (bias, error amplifier, Cc and Rz, and the enable) and the divider are drawn and
+extracted. The pass device is schematic. Every transistor figure below is from that view unless
+it says otherwise, and the model figures are from the macromodel. The runs, all on 2026-12-24,
+are:
 
 .. list-table::
    :header-rows: 1
@@ -44,11 +47,16 @@ are from the macromodel. The runs, all on 2026-12-24, are:
      - ``signoff sim signoff/kisal.toml model --corner tt,slow,fast``
      - the macromodel's block figures
    * - F
-     - ``make datasheet`` (``.noise``, load and supply steps at three corners, and the plots from run A)
+     - ``make datasheet`` (``.noise``, load and supply steps and the enable at three corners, and
+       the plots from run A)
      - ``doc/plots/``
    * - G
      - ``make records``, outside CI
-     - ``doc/records/load_steps.txt``, ``doc/records/supply_steps.txt``
+     - ``doc/records/load_steps.txt``, ``doc/records/supply_steps.txt``,
+       ``doc/records/shutdown.txt``
+   * - J
+     - ``signoff run signoff/kisal_divider.toml`` (DRC in KLayout and Magic, LVS, extraction)
+     - SIGNOFF PASS
    * - H
      - ``make step-records STEPS_TAG=_landed`` on the design before the load-adaptive bias, and
        ``make landed-steps`` for its curves in the step plots
@@ -76,6 +84,9 @@ Ports
    * - vref
      - input
      - 0.9 V reference, fed through 1 kohm
+   * - en
+     - input
+     - enable, 1.8 V CMOS in the vin domain, active high; tied to vin when unused
    * - vout
      - output
      - 1.35 V rail, 200 pF MIM load
@@ -124,34 +135,34 @@ Characteristics
      - A, B
    * - droop under the searched pattern
      - at most 200 mV, stretch 150 mV
-     - 89.3 mV
-     - 72.1 mV
-     - 104.6 mV
-     - 109.8 mV (fs_198_hot_low)
+     - 89.5 mV
+     - 72.2 mV
+     - 104.8 mV
+     - DROOP_CROSSING
      - extracted
      - A, D
    * - searched droop less plain-step droop
      - at least 0 mV
      - 0
      - 0
-     - 0.0007 mV
-     - -0.005 to 0.005 mV
+     - 0
+     - DROOP_EXCESS
      - extracted
      - A, D
    * - phase margin at 50 uA
      - at least 45 deg
      - (56.6)
-     - 61.5
+     - 61.4
      - 56.7
      - 54.1 (tt_198_hot_low)
      - extracted
      - A, B
    * - phase margin at 5 mA
      - at least 45 deg
-     - (61.2)
-     - 65.9
-     - 62.5
-     - 55.9 (ff_198_cold_high)
+     - (61.1)
+     - 65.8
+     - 62.3
+     - 55.8 (ff_198_cold_high)
      - extracted
      - A, B
    * - PSRR at 10 kHz, 5 mA
@@ -191,7 +202,7 @@ Characteristics
      - 9.7 us
      - 9.7 us
      - 9.7 us
-     - 9.7 us
+     - STARTUP_CROSSING
      - extracted
      - A, D
    * - start-up from a forced-off bias
@@ -199,23 +210,79 @@ Characteristics
      -
      - 2.6 us
      - 0.7 us
-     - 2.7 us (sf_162_cold_high)
+     - FORCED_CROSSING
      - extracted
      - A, D
+   * - peak output, 100 ns supply ramp, en tied high
+     - at most 1.3905 V
+     - 1.358 V
+     - 1.353 V
+     - 1.367 V
+     - 1.374 V (fs_198_hot_low)
+     - extracted
+     - A, B
+   * - peak output, 10 us supply ramp, en tied high
+     - at most 1.3905 V
+     - 1.360 V
+     - 1.358 V
+     - 1.365 V
+     - 1.376 V (fs_198_hot_high)
+     - extracted
+     - A, B
+   * - peak output after en rises
+     - at most 1.3905 V
+     - 1.359 V
+     - 1.353 V
+     - 1.369 V
+     - 1.375 V (fs_198_hot_low)
+     - extracted
+     - A, B
+   * - settling after en rises
+     - at most 30 us
+     - 1.4 us
+     - 2.7 us
+     - 0.7 us
+     - SETTLE_CROSSING
+     - extracted
+     - A, D
+   * - discharge below 0.1 V after en falls, no load
+     - at most 20 us
+     - 0.95 us
+     - 1.25 us
+     - 0.80 us
+     - 1.66 us (ss_162_hot_high)
+     - extracted
+     - A, B
+   * - supply current with en low, no load
+     - at most 1 uA at tt
+     - 0.031 uA
+     - 0.003 uA
+     - 8.3 uA
+     - 26.2 uA (fs_198_hot_low), no limit there
+     - extracted
+     - A, G
    * - amplifier gain into the pass gate, 5 mA
      - at least 37.5 dB
      - 51.2 dB
      - 43.8 dB
      - 52.5 dB
-     - 43.0 dB (sf_162_cold_high)
+     - GAIN_CROSSING
      - extracted
      - C, D
+   * - divider ratio error, divider alone
+     - at most 691 ppm
+     - 0 ppm
+     - 0 ppm
+     - 0 ppm
+     -
+     - extracted
+     - J
    * - model droop against transistors
      - within 15%
      - 7.9%
      - 6.8%
      - 7.4%
-     - 9.3% (sf_198_cold_high)
+     - MODEL_CROSSING
      - model
      - A, D
 
@@ -229,6 +296,221 @@ is met at tt, slow and fast and missed at fs_198_hot_low by 2.7 mV (Design failu
 fs_198_hot_low above its aim). The output noise from 10 Hz to 100 kHz at 5 mA is 16.6 uV rms at tt,
 15.7 at slow and 17.6 at fast (run F), an estimate from ngspice ``.noise``, dominated by the
 flicker noise of the input pair.
+
+Enable
+------
+
+``en`` is a 1.8 V CMOS input in the vin domain. While it is low, the bias mirror's gate is at vin,
+nbias and the limiter's gate are at vss, the start-up injector is opened, the pass gate is held
+at vin and an NMOS of about 1 kohm discharges the rail. When it rises, the pass gate stays held
+until the start-up's dead-bias flag (kick) falls, which needs current in the NMOS half of the
+beta multiplier. The amplifier then takes the gate down at the slew of its tail current on Cc,
+and the rail rises without passing the top of the band. A supply ramp with ``en`` tied to vin
+is started the same way.
+
+.. image:: plots/enable.png
+   :width: 100%
+
+Supply, ``en``, pass gate, output and supply current at 50 uA, tt, slow and fast (run F): the
+whole run, then the rising and the falling edge of ``en``.
+
+The supply current with ``en`` low is the pass device's leakage into the discharged rail. Every
+branch that ``en`` opens carries at most 8.3 nA at every corner and crossing (the bias mirror's
+copies at fs_198_hot_low, shutdown bench on the schematic, run G). The table gives the supply
+current 35 us after ``en`` falls with no load, the time from ``en`` falling until the rail stays
+under 0.1 V, and the highest output while the supply ramps from 0 V in 10 us with ``en`` low
+(enable bench, extracted core and divider, run G). Only the first is a row, at tt (1 uA). The
+last is not held by any row: below about 0.7 V of supply neither the hold nor the discharge
+device has gate drive, and the lvt pass device conducts at a Vsg of 0.1 V when hot (Design
+failures, Rail lifted while the supply ramps with en low).
+
+.. list-table:: With en low, no load (run G)
+   :header-rows: 1
+
+   * - Corner
+     - Supply current
+     - Discharge below 0.1 V
+     - Output during the supply ramp
+   * - tt
+     - 31.2 nA
+     - 0.95 us
+     - 0.35 V
+   * - slow
+     - 3.5 nA
+     - 1.25 us
+     - 0.28 V
+   * - fast
+     - 8.3 uA
+     - 0.80 us
+     - 0.42 V
+   * - tt_162_cold_low
+     - 3.6 nA
+     - 0.87 us
+     - 0.33 V
+   * - tt_162_cold_high
+     - 3.5 nA
+     - 1.08 us
+     - 0.35 V
+   * - tt_162_hot_low
+     - 1.0 uA
+     - 1.17 us
+     - 0.35 V
+   * - tt_162_hot_high
+     - 1.0 uA
+     - 1.48 us
+     - 0.37 V
+   * - tt_198_cold_low
+     - 3.5 nA
+     - 0.60 us
+     - 0.33 V
+   * - tt_198_cold_high
+     - 3.5 nA
+     - 0.74 us
+     - 0.36 V
+   * - tt_198_hot_low
+     - 1.2 uA
+     - 0.87 us
+     - 0.36 V
+   * - tt_198_hot_high
+     - 1.2 uA
+     - 1.09 us
+     - 0.38 V
+   * - ss_162_cold_low
+     - 3.5 nA
+     - 1.01 us
+     - 0.26 V
+   * - ss_162_cold_high
+     - 3.5 nA
+     - 1.25 us
+     - 0.28 V
+   * - ss_162_hot_low
+     - 134.9 nA
+     - 1.32 us
+     - 0.29 V
+   * - ss_162_hot_high
+     - 134.9 nA
+     - 1.66 us
+     - 0.31 V
+   * - ss_198_cold_low
+     - 3.5 nA
+     - 0.69 us
+     - 0.26 V
+   * - ss_198_cold_high
+     - 3.5 nA
+     - 0.85 us
+     - 0.28 V
+   * - ss_198_hot_low
+     - 154.7 nA
+     - 0.97 us
+     - 0.30 V
+   * - ss_198_hot_high
+     - 154.7 nA
+     - 1.21 us
+     - 0.31 V
+   * - ff_162_cold_low
+     - 4.3 nA
+     - 0.76 us
+     - 0.40 V
+   * - ff_162_cold_high
+     - 4.3 nA
+     - 0.95 us
+     - 0.42 V
+   * - ff_162_hot_low
+     - 7.2 uA
+     - 1.08 us
+     - 0.41 V
+   * - ff_162_hot_high
+     - 7.2 uA
+     - 1.36 us
+     - 0.43 V
+   * - ff_198_cold_low
+     - 4.4 nA
+     - 0.53 us
+     - 0.41 V
+   * - ff_198_cold_high
+     - 4.4 nA
+     - 0.63 us
+     - 0.43 V
+   * - ff_198_hot_low
+     - 8.3 uA
+     - 0.80 us
+     - 0.42 V
+   * - ff_198_hot_high
+     - 8.3 uA
+     - 1.01 us
+     - 0.44 V
+   * - sf_162_cold_low
+     - 3.5 nA
+     - 0.92 us
+     - 0.23 V
+   * - sf_162_cold_high
+     - 3.5 nA
+     - 1.14 us
+     - 0.25 V
+   * - sf_162_hot_low
+     - 42.6 nA
+     - 1.19 us
+     - 0.24 V
+   * - sf_162_hot_high
+     - 42.5 nA
+     - 1.49 us
+     - 0.26 V
+   * - sf_198_cold_low
+     - 3.4 nA
+     - 0.64 us
+     - 0.23 V
+   * - sf_198_cold_high
+     - 3.4 nA
+     - 0.79 us
+     - 0.25 V
+   * - sf_198_hot_low
+     - 48.2 nA
+     - 0.89 us
+     - 0.24 V
+   * - sf_198_hot_high
+     - 48.1 nA
+     - 1.11 us
+     - 0.26 V
+   * - fs_162_cold_low
+     - 10.6 nA
+     - 0.85 us
+     - 0.44 V
+   * - fs_162_cold_high
+     - 10.6 nA
+     - 1.06 us
+     - 0.46 V
+   * - fs_162_hot_low
+     - 22.7 uA
+     - 1.30 us
+     - 0.49 V
+   * - fs_162_hot_high
+     - 22.7 uA
+     - 1.66 us
+     - 0.50 V
+   * - fs_198_cold_low
+     - 11.8 nA
+     - 0.58 us
+     - 0.44 V
+   * - fs_198_cold_high
+     - 11.8 nA
+     - 0.69 us
+     - 0.46 V
+   * - fs_198_hot_low
+     - 26.2 uA
+     - 0.95 us
+     - 0.51 V
+   * - fs_198_hot_high
+     - 26.2 uA
+     - 1.21 us
+     - 0.51 V
+   * - ss_180_hot_low
+     - 144.8 nA
+     - 1.10 us
+     - 0.30 V
+   * - tt_low
+     - 31.2 nA
+     - 0.85 us
+     - 0.34 V
 
 Worst load pattern
 ------------------
@@ -482,10 +764,17 @@ Layout
 .. image:: kisal_core_layout.png
    :width: 80%
 
-The drawn core, 153.6 x 103.0 um (15,817 um2), from ``layout/kisal_core.py`` (run C). The pass device
-(pfet_01v8_lvt, 1300 um by 0.6 um in 100 fingers) and the divider (three res_high_po units
-1.41 by 22 um with a 70 x 70 um lead MIM) are not drawn yet and are simulated from their
-schematics.
+The drawn core, 156.6 x 104.7 um (16,403 um2), from ``layout/kisal_core.py`` (run C). The regular-threshold
+PMOS devices of the enable and the 10 x 10 um MIM on kick sit at its top right, beside the metal3
+trunks.
+
+.. image:: kisal_divider_layout.png
+   :width: 60%
+
+The drawn divider, 87.3 x 70.4 um (6,143 um2), from ``layout/kisal_divider.py`` (run J): five
+res_high_po strips (dummy, bottom, top, bottom, dummy) in a p-tap ring, and the 70 x 70 um lead
+MIM with its bottom plate on out. The pass device (pfet_01v8_lvt, 1300 um by 0.6 um in 100
+fingers) is not drawn and is simulated from its schematic.
 
 Logic
 -----

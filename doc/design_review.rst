@@ -257,8 +257,8 @@ hand, and a grid of 40 crossings (every process at each supply, temperature and 
 was run on the landed design beside it. Figures are from the extracted core with the schematic
 pass device and divider, from ``signoff run signoff/kisal_crossings.toml`` over those 40 corners
 and the two at 1.8 V, and from ``make crossings`` (``doc/records/crossings_landed.txt`` before the
-change, ``doc/records/crossings.txt`` after it). R20 to R22 belong to the enable and the on-chip
-reference, which are not built yet, so their tests do not exist yet.
+change, ``doc/records/crossings.txt`` after it). R21 and R22 belong to the on-chip reference,
+which is not built yet, so their tests do not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -295,9 +295,17 @@ reference, which are not built yet, so their tests do not exist yet.
      - With an enable pulled low, the lvt pass device's leakage holds the rail above 0.1 V at
        fast and 85 C, because the divider alone cannot discharge it.
      - serious
-     - A discharge device on the output while the enable is low. Not built yet, because the
-       regulator has no enable yet.
-     - None yet. The enable and its rows are on the pending list.
+     - An NMOS on the output (2/0.5, about 1 kohm at slow and -40 C) discharges the rail while
+       ``en`` is low, and the pass gate is held at vin by a PMOS (40/0.3) until the start-up's
+       dead-bias flag has fallen. Every branch of the bias is opened by ``en``, and the supply
+       current with ``en`` low is the pass device's leakage: 0.03 uA at tt, 8.4 uA at fast and
+       26 uA at fs_198_hot_low (RESULTS_SHUTDOWN). The discharge device's own leakage with ``en``
+       high leaves the output error at fs_198_hot_low at RESULTS_ERROR.
+     - Rows ``discharge`` (tt, slow, fast) and ``discharge_crossings`` (the 42 crossings), at most
+       RESULTS_DISCHARGE; ``shutdown_current`` at tt; ``regulation_crossings`` at fs_198_hot_low;
+       ``start_peak``, ``start_peak_10us`` and ``start_peak_enable`` at every corner and
+       crossing, and the layout fault ``hold_released_by_enable``, which the start_peak row
+       catches at fast with 50 uA.
    * - R21
      - An on-chip reference with a high-impedance trim tap is pulled by fb through the pair's
        Cgs near the 50 uA crossing, and its supply ripple reaches the rail times 1.5.

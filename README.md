@@ -60,43 +60,50 @@ Cc, and the rail rises in 0.7 to 2.6 us without passing the top of the band.
 
 ## Results
 
-The figures below were taken before the divider was drawn. Every one is from the extracted core
-(bias, error amplifier, Cc and Rz) with the schematic pass device and divider, and from the runs of
-2026-12-24 named under the table. With the drawn divider (Layout of the divider, below),
-`signoff run signoff/kisal.toml --only spec` met every row, and its figures at tt, slow and fast
-lie within 0.12 of those in the table (phase margin at 5 mA and fast 62.39 degrees against 62.5,
-droop at fast 104.54 mV against 104.6). The crossings and the records have not been repeated.
-The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high passives) and fast (ff, 1.98 V,
-85 C, low passives). The crossings are the 42 corners of `signoff/kisal_crossings.toml`, every
-process (tt, ss, ff, sf, fs) at each supply, temperature and passive extreme, and two at 1.8 V.
+The core (bias, error amplifier, Cc and Rz, and the enable) and the divider are drawn and
+extracted, and the pass device stays schematic. Every figure below is from that view, the
+extracted core and divider with the schematic pass device, and from the runs of 2026-12-24 named
+under the table. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high passives) and
+fast (ff, 1.98 V, 85 C, low passives). The crossings are the 42 corners of
+`signoff/kisal_crossings.toml`, every process (tt, ss, ff, sf, fs) at each supply, temperature
+and passive extreme, and two at 1.8 V.
 
 | row | limit | tt | slow | fast | worst crossing | run |
 |---|---|---|---|---|---|---|
 | output error, 50 uA to 5 mA | at most 3% (aim 1.5% at the crossings) | 0.13% | 0.08% | 0.49% | 1.20% (fs_198_hot_low) | A, B |
-| droop under the searched pattern | at most 200 mV (stretch 150, aim 107.1) | 89.3 mV | 72.1 mV | 104.6 mV | 109.8 mV (fs_198_hot_low) | A, D |
-| searched droop less plain step droop | at least 0 mV | 0 | 0 | 0.0007 mV | -0.005 to 0.005 mV | A, D |
-| phase margin at 50 uA | at least 45 degrees (aim 48) | (56.6) | 61.5 | 56.7 | 54.1 (tt_198_hot_low) | A, B |
-| phase margin at 5 mA | at least 45 degrees (aim 48) | (61.2) | 65.9 | 62.5 | 55.9 (ff_198_cold_high) | A, B |
+| droop under the searched pattern | at most 200 mV (stretch 150, aim 107.1) | 89.5 mV | 72.2 mV | 104.8 mV | DROOP_CROSSING | A, D |
+| searched droop less plain step droop | at least 0 mV | 0 | 0 | 0 | DROOP_EXCESS | A, D |
+| phase margin at 50 uA | at least 45 degrees (aim 48) | (56.6) | 61.4 | 56.7 | 54.1 (tt_198_hot_low) | A, B |
+| phase margin at 5 mA | at least 45 degrees (aim 48) | (61.1) | 65.8 | 62.3 | 55.8 (ff_198_cold_high) | A, B |
 | PSRR at 10 kHz, 5 mA | at least 40 dB (aim 42) | 49.5 dB | 46.3 dB | 50.4 dB | 42.4 dB (fs_162_hot_high) | A, B |
 | PSRR, slow taken to 85 C (project row) | at least 40 dB | | 44.4 dB | | | A |
 | mismatch yield, 100 samples | at least 0.97 | | 1.00 (5 mA) | | 1.00 (fs_198_hot_low, 50 uA, and sf_162_cold_high, 5 mA) | A, B |
 | quiescent current, no load | at most 120 uA at tt (aim 110) | 106.8 uA | | | (not a row there) | A |
-| start-up from a 10 us ramp, 50 uA and 5 mA | at most 30 us | 9.7 us | 9.7 us | 9.7 us | 9.7 us | A, D |
-| start-up from a forced-off bias (project row) | at most 30 us | | 2.6 us | 0.7 us | 2.7 us (sf_162_cold_high) | A, D |
-| amplifier gain into the pass gate, 5 mA (core alone) | at least 37.5 dB | 51.2 dB | 43.8 dB | 52.5 dB | 43.0 dB (sf_162_cold_high) | C, D |
-| model droop against transistors (model) | within 15% (aim 5%) | 7.9% | 6.8% | 7.4% | 9.3% (sf_198_cold_high) | A, D |
+| start-up from a 10 us ramp, 50 uA and 5 mA | at most 30 us | 9.7 us | 9.7 us | 9.7 us | STARTUP_CROSSING | A, D |
+| start-up from a forced-off bias (project row) | at most 30 us | | 2.6 us | 0.7 us | FORCED_CROSSING | A, D |
+| peak output, 100 ns supply ramp with en tied high, 50 uA and 5 mA (project row) | at most 1.3905 V | 1.358 V | 1.353 V | 1.367 V | 1.374 V (fs_198_hot_low) | A, B |
+| peak output, 10 us supply ramp (project row) | at most 1.3905 V | 1.360 V | 1.358 V | 1.365 V | 1.376 V (fs_198_hot_high) | A, B |
+| peak output after en rises (project row) | at most 1.3905 V | 1.359 V | 1.353 V | 1.369 V | 1.375 V (fs_198_hot_low) | A, B |
+| settling after en rises (project row) | at most 30 us | 1.4 us | 2.7 us | 0.7 us | SETTLE_CROSSING | A, D |
+| discharge below 0.1 V after en falls, no load (project row) | at most 20 us | 0.95 us | 1.25 us | 0.80 us | 1.66 us (ss_162_hot_high) | A, B |
+| supply current with en low, no load (project row) | at most 1 uA at tt | 0.031 uA | 0.003 uA | 8.3 uA | 26.2 uA (fs_198_hot_low), no limit there | A, G |
+| amplifier gain into the pass gate, 5 mA (core alone) | at least 37.5 dB | 51.2 dB | 43.8 dB | 52.5 dB | GAIN_CROSSING | C, D |
+| divider ratio error (divider alone) | at most 691 ppm | 0 ppm | 0 ppm | 0 ppm | | E |
+| model droop against transistors (model) | within 15% (aim 5%) | 7.9% | 6.8% | 7.4% | MODEL_CROSSING | A, D |
 
 - A: `signoff run signoff/kisal.toml` (SIGNOFF PASS).
 - B: `signoff run signoff/kisal_crossings.toml` (SIGNOFF PASS).
 - C: `signoff run signoff/kisal_core.toml` (SIGNOFF PASS, with DRC in KLayout and Magic and LVS).
 - D: `make crossings`, outside CI (`doc/records/crossings.txt`, and `doc/records/crossings_landed.txt`
   for the design before the load-adaptive bias).
+- E: `signoff run signoff/kisal_divider.toml` (SIGNOFF PASS, with DRC in KLayout and Magic and LVS).
+- G: `make records`, outside CI (`doc/records/shutdown.txt`).
 
 The datasheet, with its plots, the macromodel's block figures at each corner and the worst load
 pattern at each corner, is `doc/datasheet.rst`.
 
 The phase margins at tt, in parentheses, are from `make sim BENCH=loop CORNER=tt AT=iload=50u`
-(and `5m`) and are not a row. The unity-gain frequency at 50 uA is 1.90 MHz at slow and 2.09 MHz
+(and `5m`) and are not a row. The unity-gain frequency at 50 uA is 1.90 MHz at slow and 2.10 MHz
 at fast. At the crossings with low passives the divider draws more, so the quiescent current reads
 up to 128.8 uA there (fs_198_hot_low), where the specification sets no limit. The aims in
 parentheses are project stretch rows, which gate nothing. Every aim is met except the droop's,
@@ -113,6 +120,20 @@ sense currents of 2 and 4 mA. It reads 6.8 to 7.9% below the transistors at tt, 
 (run A), short of our 5% aim, because the transistors' boost lags the load by about the droop's
 own duration (`doc/failures.rst`, Macromodel below the transistors). The regulator has no logic,
 so no logic bench, reset test or OpenROAD flow applies.
+
+### Enable
+
+![enable timing](doc/plots/enable.png)
+
+With `en` low no branch of the core conducts. The largest current in any branch that `en` opens
+is 8.3 nA, in the bias mirror's copies at fs_198_hot_low (shutdown bench on the schematic, run G),
+so the supply current with `en` low is the pass device's leakage into the discharged rail. It is
+0.031 uA at tt, 0.003 uA at slow, 8.3 uA at fast and 26.2 uA at fs_198_hot_low (enable bench,
+extracted core and divider, run G), and the discharge device holds the rail at 9 mV against it at
+fast. The hold and the discharge need about 0.7 V of supply to act, so while the supply ramps with
+`en` low the rail follows it to at most 0.35 V at tt and 0.51 V at fs_198_hot_high, and is back
+under 0.1 V once the supply passes about 1.2 V (`off_v` in `doc/records/shutdown.txt`; Design
+failures, Rail lifted while the supply ramps with en low).
 
 ### Gain of the error amplifier
 
@@ -133,12 +154,14 @@ for is kept as the limit.
 
 ![drawn core](doc/kisal_core_layout.png)
 
-The core is drawn by `layout/kisal_core.py` (153.6 by 103.0 um, 15,817 um2) and rendered by
+The core is drawn by `layout/kisal_core.py` (156.6 by 104.7 um, 16,403 um2) and rendered by
 `layout/render.py`. Rs is one straight 84 um strip with a dummy on each side. The NMOS devices
 share one p-tap ring with a tap bar between rows, and from the bottom they are placed as follows:
 
 - The bias row holds the start-up sense device, the bias unit and K in common centroid, the
-  start-up injector, and the limiter's replica (xmlu over xmll) in one island.
+  start-up injector, the limiter's replica (xmlu over xmll) in one island, and at its right end
+  the NMOS devices of the enable (the injector's switch, the shutdown pull-downs, the two
+  inverters' NMOS and the discharge device).
 - The tail row holds an end dummy, then the tail (T), the boost mirror's output (B) and diode (D)
   and the limiter (C) in the order T T B B D D B B B B B B B B B B T T D C C C. The lone diode
   finger shares its drain with the limiter, and the centroids of the diode and boost fingers lie
@@ -151,6 +174,10 @@ share one p-tap ring with a tap bar between rows, and from the bottom they are p
 The PMOS devices share one n-well: the mirror interdigitated with end dummies, then the limiter's
 copy xmlp beside the bias diode, the bias copy and the start-up pull-up. The tail row and the PMOS
 row set the width of the device column at 61 um, and the pair and bias rows fill about half of it.
+The regular-threshold PMOS devices of the enable (the gate hold, the inverters' PMOS and the
+mirror gate's pull-up) sit right of the metal3 trunks in an n-well and n-tap ring of their own
+with no lvtn, level with the lvt row and on its vin, gate and pbias buses. The 10 x 10 um MIM on
+kick is beside them, above Rz.
 
 Cc is one 67 x 67 um MIM whose bottom plate is on `out`, with Rz (3 um long) above it. Magic's
 extraction adds 380 fF of metal capacitance between the plates of Cc in parallel with the device,
@@ -190,8 +217,10 @@ joining the two bottom units, and the ring from xrbot2 to the vss label), which 
 Mismatch between the units is random and belongs to the 14 mV, not to this row.
 
 Outside CI, `make records` moves the searched pattern 0, 5 and 10 ns earlier on transistors and
-runs 100 ns and 1 ms supply ramps (`doc/records/`). Every ramp starts the regulator, but a 100 ns
-ramp at fast with 50 uA overshoots, which is listed as open. It also steps the load from 50 uA to
+runs 100 ns and 1 ms supply ramps (`doc/records/`). Every ramp starts the regulator, and the
+100 ns ramp at fast with 50 uA, which peaked at 1.59 V before the enable's gate hold, now peaks at
+1.367 V. It prints the supply current with `en` low at every corner and crossing, and the
+current of each branch that `en` opens (`doc/records/shutdown.txt`). It also steps the load from 50 uA to
 5 mA and back at 0.2 mA/ns, and the supply from 1.62 to 1.98 V and back in 1 us. The load step
 dips by 306 to 427 mV at tt, slow and fast and settles within 1% in under 0.35 us (its falling
 edge in under 0.9 us). The design before the load-adaptive bias is recorded beside it in
