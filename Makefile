@@ -148,7 +148,6 @@ datasheet: setup gds
 	signoff sim signoff/kisal.toml noise --corner tt,slow,fast -j 3 --out build/datasheet/noise
 	signoff sim signoff/kisal.toml loadstep --corner tt,slow,fast -j 3 --out build/datasheet/loadstep
 	signoff sim signoff/kisal.toml supplystep --corner tt,slow,fast --at iload=50u,5m -j 3 --out build/datasheet/supplystep
-	signoff sim signoff/kisal.toml enable --corner tt,slow,fast --at iload=50u -j 3 --out build/datasheet/enable
 	$(PYTHON) -m kisal.datasheet $(if $(wildcard build/datasheet/landed/loadstep),--before build/datasheet/landed)
 
 # THE DESIGN BEFORE THE LOAD-ADAPTIVE BIAS

@@ -47,8 +47,8 @@ are:
      - ``signoff sim signoff/kisal.toml model --corner tt,slow,fast``
      - the macromodel's block figures
    * - F
-     - ``make datasheet`` (``.noise``, load and supply steps and the enable at three corners, and
-       the plots from run A)
+     - ``make datasheet`` (``.noise``, load and supply steps at three corners, and the plots from
+       run A)
      - ``doc/plots/``
    * - G
      - ``make records``, outside CI
@@ -311,7 +311,7 @@ is started the same way.
 .. image:: plots/enable.png
    :width: 100%
 
-Supply, ``en``, pass gate, output and supply current at 50 uA, tt, slow and fast (run F): the
+Supply, ``en``, pass gate, output and supply current at 50 uA, tt, slow and fast (run A): the
 whole run, then the rising and the falling edge of ``en``.
 
 The supply current with ``en`` low is the pass device's leakage into the discharged rail. Every

@@ -27,7 +27,6 @@ STEPS = Path("build/datasheet")
 LOAD_STEP_COMMAND = "signoff sim signoff/kisal.toml loadstep --corner tt,slow,fast --out build/datasheet/loadstep"
 SUPPLY_STEP_COMMAND = ("signoff sim signoff/kisal.toml supplystep --corner tt,slow,fast --at iload=50u,5m "
                        "--out build/datasheet/supplystep")
-ENABLE_COMMAND = "signoff sim signoff/kisal.toml enable --corner tt,slow,fast --at iload=50u --out build/datasheet/enable"
 
 CORNERS = ("tt", "slow", "fast")
 LOOP_CORNERS = ("slow", "fast")
@@ -364,11 +363,11 @@ def gather_steps(root=STEPS) -> Steps:
                  one_view(supply_folders.values()))
 
 
-def gather_enable(root=STEPS):
-    """The enable runs at tt, slow and fast with 50 uA, read and checked before any plot is drawn."""
-    spec = Path(root) / "enable" / "spec" / "enable"
+def gather_enable(signoff=SIGNOFF):
+    """The enable runs of the sign-off at tt, slow and fast with 50 uA, read and checked before any plot is drawn."""
+    spec = Path(signoff) / "spec" / "enable"
     if not spec.is_dir():
-        raise SheetError(f"{root} holds no enable runs; run `{ENABLE_COMMAND}` first")
+        raise SheetError(f"{signoff} holds no enable runs; run `{SIGNOFF_COMMAND}` first")
     folders = {corner: spec / f"{corner}_iload_50u" for corner in CORNERS}
     return {corner: enable_run(folder) for corner, folder in folders.items()}, one_view(folders.values())
 
@@ -579,7 +578,7 @@ def plot_supply_step(steps, out, root, before=None):
                         f"{root}/supplystep/spec/supplystep/CORNER_iload_LOAD/supplystep.txt"))
 
 
-def plot_enable(runs, view, out, root):
+def plot_enable(runs, view, out, signoff):
     windows = {"whole run": None, "en rising": (-1e-6, 5e-6), "en falling": (-0.5e-6, 3e-6)}
     fig = figure(11.0, 8.5)
     grid = fig.subplots(4, 3, sharex="col", height_ratios=(1, 1, 1.5, 1))
@@ -609,7 +608,7 @@ def plot_enable(runs, view, out, root):
     grid[3, 2].legend(fontsize=7, loc="upper right")
     for row, name in enumerate(("vin, en dashed (V)", "pass gate (V)", "Vout (V)", "supply current (uA)")):
         grid[row, 0].set_ylabel(name)
-    return save(fig, out / "enable.png", caption(view, ENABLE_COMMAND, f"{root}/enable/spec/enable/CORNER_iload_50u/enable.txt"))
+    return save(fig, out / "enable.png", caption(view, SIGNOFF_COMMAND, f"{signoff}/spec/enable/CORNER_iload_50u/enable.txt"))
 
 
 def main(arguments=None):
@@ -629,7 +628,7 @@ def main(arguments=None):
     with_model = not options.without_model
     sheet = None if options.steps_only else gather(options.signoff, options.noise, with_model)
     steps = gather_steps(options.steps)
-    enables, enable_view = (None, None) if options.steps_only else gather_enable(options.steps)
+    enables, enable_view = (None, None) if options.steps_only else gather_enable(options.signoff)
     before = None if options.before is None else gather_steps(options.before)
     written = []
     with matplotlib.rc_context(STYLE):
@@ -643,7 +642,7 @@ def main(arguments=None):
         written += [plot_load_step(steps, options.out, options.steps, before),
                     plot_supply_step(steps, options.out, options.steps, before)]
         if enables is not None:
-            written.append(plot_enable(enables, enable_view, options.out, options.steps))
+            written.append(plot_enable(enables, enable_view, options.out, options.signoff))
     for path in written:
         print(f"{path} {path.stat().st_size / 1e3:.0f} kB")
 

@@ -143,7 +143,7 @@ def test_datasheet_enable_peak_that_disagrees_with_its_run_fails(tmp_path):
 
 
 def test_datasheet_enable_needs_every_corner(tmp_path):
-    spec = tmp_path / "enable" / "spec" / "enable"
+    spec = tmp_path / "spec" / "enable"
     for corner in ("tt", "slow"):
         write_run(spec / f"{corner}_iload_50u")
     with pytest.raises(datasheet.SheetError, match="fast_iload_50u does not exist"):
