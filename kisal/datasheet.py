@@ -578,6 +578,10 @@ def plot_supply_step(steps, out, root, before=None):
                         f"{root}/supplystep/spec/supplystep/CORNER_iload_LOAD/supplystep.txt"))
 
 
+def shutdown(microamps):
+    return f"{microamps * 1e3:.1f} nA" if microamps < 1 else f"{microamps:.1f} uA"
+
+
 def plot_enable(runs, view, out, signoff):
     windows = {"whole run": None, "en rising": (-1e-6, 5e-6), "en falling": (-0.5e-6, 3e-6)}
     fig = figure(11.0, 8.5)
@@ -596,7 +600,7 @@ def plot_enable(runs, view, out, signoff):
                      "en falling": f"{corner}: under 0.1 V in {run_.figures['discharge_us']:.2f} us"}[title]
             grid[2, column].plot(times, run_.vout[shown], color=colour, label=label)
             grid[3, column].plot(times, run_.supply_current[shown] * 1e6, color=colour,
-                                 label=f"{corner}: {run_.figures['shutdown_ua'] * 1e3:.1f} nA with en low"
+                                 label=f"{corner}: {shutdown(run_.figures['shutdown_ua'])} with en low"
                                  if column == 2 else None)
             if window is not None:
                 grid[3, column].set_xlim(window[0] * 1e6, window[1] * 1e6)
