@@ -138,7 +138,7 @@ Characteristics
      - 89.5 mV
      - 72.2 mV
      - 104.8 mV
-     - DROOP_CROSSING
+     - 110.0 mV (fs_198_hot_low)
      - extracted
      - A, D
    * - searched droop less plain-step droop
@@ -146,7 +146,7 @@ Characteristics
      - 0
      - 0
      - 0
-     - DROOP_EXCESS
+     - -0.005 to 0.005 mV
      - extracted
      - A, D
    * - phase margin at 50 uA
@@ -202,7 +202,7 @@ Characteristics
      - 9.7 us
      - 9.7 us
      - 9.7 us
-     - STARTUP_CROSSING
+     - 9.7 us
      - extracted
      - A, D
    * - start-up from a forced-off bias
@@ -210,7 +210,7 @@ Characteristics
      -
      - 2.6 us
      - 0.7 us
-     - FORCED_CROSSING
+     - 2.7 us (sf_162_cold_high)
      - extracted
      - A, D
    * - peak output, 100 ns supply ramp, en tied high
@@ -242,7 +242,7 @@ Characteristics
      - 1.4 us
      - 2.7 us
      - 0.7 us
-     - SETTLE_CROSSING
+     - 2.7 us (sf_162_cold_high)
      - extracted
      - A, D
    * - discharge below 0.1 V after en falls, no load
@@ -266,7 +266,7 @@ Characteristics
      - 51.2 dB
      - 43.8 dB
      - 52.5 dB
-     - GAIN_CROSSING
+     - 43.0 dB (sf_162_cold_high)
      - extracted
      - C, D
    * - divider ratio error, divider alone
@@ -282,7 +282,7 @@ Characteristics
      - 7.9%
      - 6.8%
      - 7.4%
-     - MODEL_CROSSING
+     - 9.3% (sf_198_cold_high)
      - model
      - A, D
 
@@ -292,7 +292,7 @@ reads up to 128.8 uA at the crossings with low passives, where the divider draws
 crossing configuration also prints the aims as stretch rows: PSRR at least 42 dB, phase margin
 at least 48 degrees at both loads and output error at most 1.5% at every crossing, all met
 (run B). The droop aim, no more than the 107.1 mV of the design before the load-adaptive bias,
-is met at tt, slow and fast and missed at fs_198_hot_low by 2.7 mV (Design failures, Droop at
+is met at tt, slow and fast and missed at fs_198_hot_low by 2.9 mV (Design failures, Droop at
 fs_198_hot_low above its aim). The output noise from 10 Hz to 100 kHz at 5 mA is 16.6 uV rms at tt,
 15.7 at slow and 17.6 at fast (run F), an estimate from ngspice ``.noise``, dominated by the
 flicker noise of the input pair.
@@ -530,20 +530,20 @@ against the linear seed (run A):
      - Plain step
      - Model, refined pattern
    * - tt
-     - 89.30 mV
-     - 89.31 mV
-     - 89.31 mV
-     - 82.23 mV
+     - 89.45 mV
+     - 89.45 mV
+     - 89.45 mV
+     - 82.37 mV
    * - slow
-     - 72.04 mV
-     - 72.05 mV
-     - 72.05 mV
-     - 67.17 mV
+     - 72.17 mV
+     - 72.18 mV
+     - 72.18 mV
+     - 67.30 mV
    * - fast
-     - 104.60 mV
-     - 104.60 mV
-     - 104.60 mV
-     - 96.88 mV
+     - 104.76 mV
+     - 104.76 mV
+     - 104.76 mV
+     - 97.02 mV
 
 .. image:: plots/droop.png
    :width: 100%
@@ -591,12 +591,12 @@ whole regulator:
      - 0.61, 7.5
      - 0.68, 7.1
    * - amplifier output conductance at 2 and 4 mA (uS)
-     - 1.39, 1.72
+     - 1.40, 1.72
      - 1.44, 1.78
      - 2.03, 2.07
    * - Rz (kohm), Cc (pF)
      - 0.97, 9.40
-     - 1.07, 10.47
+     - 1.07, 10.46
      - 0.86, 8.38
    * - pass gm at rest, 2 to 4 mA chord (mS)
      - 18.96, 24.01
@@ -607,25 +607,25 @@ whole regulator:
      - 1.56
      - 0.62
    * - pass gate capacitance with the wire, core's gate side (pF)
-     - 3.27, 0.19
-     - 3.06, 0.20
-     - 3.42, 0.17
+     - 3.27, 0.21
+     - 3.06, 0.23
+     - 3.42, 0.20
    * - divider top, bottom conductance (uS)
      - 187.1, 93.6
      - 170.4, 85.2
      - 210.8, 105.4
-   * - lead capacitor (pF)
-     - 9.84
-     - 11.00
-     - 8.74
+   * - lead capacitor with its extracted plate wiring (pF)
+     - 10.26
+     - 11.42
+     - 9.15
    * - rail capacitance (pF)
      - 199.9
      - 223.0
      - 177.8
    * - model droop, searched pattern (mV)
-     - 82.2
-     - 67.2
-     - 96.9
+     - 82.4
+     - 67.3
+     - 97.0
 
 The model reads 6.8 to 7.9% below the transistors at tt, slow and fast (run A), and 3.0 to 9.3%
 below them at the 42 crossings (run D), within the 15% of the row but short of the 5% that we aim
@@ -675,8 +675,9 @@ dip or lift is taken from the output's settled level before the edge. Each settl
 from the start of the edge until the output stays within 1% of 1.35 V (13.5 mV) of the level it
 settles to after that edge. No row of the specification covers these steps.
 
-Each cell gives the figure after the load-adaptive bias, from run G, and before it, from run H,
-both on the extracted core with the schematic pass device and divider.
+Each cell gives the figure after the load-adaptive bias, from run G on the extracted core and
+divider with the schematic pass device, and before it, from run H on the extracted core with the
+schematic pass device and divider.
 
 .. list-table:: Load step, after and before (runs G and H)
    :header-rows: 1
@@ -686,17 +687,17 @@ both on the extracted core with the schematic pass device and divider.
      - slow
      - fast
    * - dip, 50 uA to 5 mA (mV)
-     - 374.3, 354.5
-     - 305.9, 298.0
-     - 426.8, 393.8
+     - 375.1, 354.5
+     - 306.5, 298.0
+     - 427.7, 393.8
    * - settling after it (us)
-     - 0.30, 0.37
+     - 0.31, 0.37
      - 0.34, 0.46
      - 0.28, 0.29
    * - lift, 5 mA to 50 uA (mV)
-     - 241.2, 250.8
-     - 194.9, 206.8
-     - 281.5, 279.9
+     - 241.5, 250.8
+     - 195.2, 206.8
+     - 281.9, 279.9
    * - settling after it (us)
      - 0.89, 0.82
      - 0.87, 0.83
@@ -715,24 +716,24 @@ the boost follows the load only after the edge. It settles faster, once the boos
      - slow
      - fast
    * - lift, 1.62 V to 1.98 V (mV), 50 uA
-     - 45.5, 27.4
-     - 53.4, 33.3
-     - 39.2, 23.6
+     - 45.4, 27.4
+     - 53.3, 33.3
+     - 39.1, 23.6
    * - lift, 1.62 V to 1.98 V (mV), 5 mA
      - 19.7, 26.5
-     - 21.6, 31.5
-     - 20.2, 23.5
+     - 21.5, 31.5
+     - 20.1, 23.5
    * - settling after it (us), 50 uA and 5 mA
      - 1.20, 1.02
      - 1.25, 1.03
      - 1.16, 1.02
    * - dip, 1.98 V to 1.62 V (mV), 50 uA
-     - 49.1, 28.0
+     - 49.0, 28.0
      - 60.1, 34.4
-     - 40.8, 23.6
+     - 40.7, 23.6
    * - dip, 1.98 V to 1.62 V (mV), 5 mA
      - 21.3, 29.1
-     - 23.9, 34.9
+     - 24.0, 34.9
      - 21.6, 25.4
    * - settling after it (us), 50 uA and 5 mA
      - 1.20, 1.03

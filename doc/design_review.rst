@@ -299,10 +299,10 @@ which is not built yet, so their tests do not exist yet.
        ``en`` is low, and the pass gate is held at vin by a PMOS (40/0.3) until the start-up's
        dead-bias flag has fallen. Every branch of the bias is opened by ``en``, and the supply
        current with ``en`` low is the pass device's leakage: 0.03 uA at tt, 8.4 uA at fast and
-       26 uA at fs_198_hot_low (RESULTS_SHUTDOWN). The discharge device's own leakage with ``en``
-       high leaves the output error at fs_198_hot_low at RESULTS_ERROR.
-     - Rows ``discharge`` (tt, slow, fast) and ``discharge_crossings`` (the 42 crossings), at most
-       RESULTS_DISCHARGE; ``shutdown_current`` at tt; ``regulation_crossings`` at fs_198_hot_low;
+       26 uA at fs_198_hot_low (``make records``, ``doc/records/shutdown.txt``). The discharge device's own leakage with ``en``
+       high leaves the output error at fs_198_hot_low at 1.20%, as before the enable.
+     - Rows ``discharge`` (tt, slow, fast) and ``discharge_crossings`` (the 42 crossings), worst
+       1.66 us at ss_162_hot_high against 20 us; ``shutdown_current`` at tt; ``regulation_crossings`` at fs_198_hot_low;
        ``start_peak``, ``start_peak_10us`` and ``start_peak_enable`` at every corner and
        crossing, and the layout fault ``hold_released_by_enable``, which the start_peak row
        catches at fast with 50 uA.

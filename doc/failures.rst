@@ -493,7 +493,8 @@ Droop at fs_198_hot_low above its aim
 - Fix: none yet. Attempt 3 would likely meet the aim on the drawn core too (the drawn core reads
   about 1.2 mV above the schematic here), but it needs the tail row redrawn with six more boost
   fingers and every record made again, which this change does not include. The aim stays missed
-  at 109.8 mV, 2.7 mV over, and the droop row (200 mV) is met with 90 mV to spare.
+  at 109.8 mV, 2.7 mV over, and the droop row (200 mV) is met with 90 mV to spare. With the
+  enable and the drawn divider it reads 110.0 mV there (``make crossings``), 2.9 mV over.
 
 Full-range load step deeper at light load
 -----------------------------------------

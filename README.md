@@ -71,25 +71,25 @@ and passive extreme, and two at 1.8 V.
 | row | limit | tt | slow | fast | worst crossing | run |
 |---|---|---|---|---|---|---|
 | output error, 50 uA to 5 mA | at most 3% (aim 1.5% at the crossings) | 0.13% | 0.08% | 0.49% | 1.20% (fs_198_hot_low) | A, B |
-| droop under the searched pattern | at most 200 mV (stretch 150, aim 107.1) | 89.5 mV | 72.2 mV | 104.8 mV | DROOP_CROSSING | A, D |
-| searched droop less plain step droop | at least 0 mV | 0 | 0 | 0 | DROOP_EXCESS | A, D |
+| droop under the searched pattern | at most 200 mV (stretch 150, aim 107.1) | 89.5 mV | 72.2 mV | 104.8 mV | 110.0 mV (fs_198_hot_low) | A, D |
+| searched droop less plain step droop | at least 0 mV | 0 | 0 | 0 | -0.005 to 0.005 mV | A, D |
 | phase margin at 50 uA | at least 45 degrees (aim 48) | (56.6) | 61.4 | 56.7 | 54.1 (tt_198_hot_low) | A, B |
 | phase margin at 5 mA | at least 45 degrees (aim 48) | (61.1) | 65.8 | 62.3 | 55.8 (ff_198_cold_high) | A, B |
 | PSRR at 10 kHz, 5 mA | at least 40 dB (aim 42) | 49.5 dB | 46.3 dB | 50.4 dB | 42.4 dB (fs_162_hot_high) | A, B |
 | PSRR, slow taken to 85 C (project row) | at least 40 dB | | 44.4 dB | | | A |
 | mismatch yield, 100 samples | at least 0.97 | | 1.00 (5 mA) | | 1.00 (fs_198_hot_low, 50 uA, and sf_162_cold_high, 5 mA) | A, B |
 | quiescent current, no load | at most 120 uA at tt (aim 110) | 106.8 uA | | | (not a row there) | A |
-| start-up from a 10 us ramp, 50 uA and 5 mA | at most 30 us | 9.7 us | 9.7 us | 9.7 us | STARTUP_CROSSING | A, D |
-| start-up from a forced-off bias (project row) | at most 30 us | | 2.6 us | 0.7 us | FORCED_CROSSING | A, D |
+| start-up from a 10 us ramp, 50 uA and 5 mA | at most 30 us | 9.7 us | 9.7 us | 9.7 us | 9.7 us | A, D |
+| start-up from a forced-off bias (project row) | at most 30 us | | 2.6 us | 0.7 us | 2.7 us (sf_162_cold_high) | A, D |
 | peak output, 100 ns supply ramp with en tied high, 50 uA and 5 mA (project row) | at most 1.3905 V | 1.358 V | 1.353 V | 1.367 V | 1.374 V (fs_198_hot_low) | A, B |
 | peak output, 10 us supply ramp (project row) | at most 1.3905 V | 1.360 V | 1.358 V | 1.365 V | 1.376 V (fs_198_hot_high) | A, B |
 | peak output after en rises (project row) | at most 1.3905 V | 1.359 V | 1.353 V | 1.369 V | 1.375 V (fs_198_hot_low) | A, B |
-| settling after en rises (project row) | at most 30 us | 1.4 us | 2.7 us | 0.7 us | SETTLE_CROSSING | A, D |
+| settling after en rises (project row) | at most 30 us | 1.4 us | 2.7 us | 0.7 us | 2.7 us (sf_162_cold_high) | A, D |
 | discharge below 0.1 V after en falls, no load (project row) | at most 20 us | 0.95 us | 1.25 us | 0.80 us | 1.66 us (ss_162_hot_high) | A, B |
 | supply current with en low, no load (project row) | at most 1 uA at tt | 0.031 uA | 0.003 uA | 8.3 uA | 26.2 uA (fs_198_hot_low), no limit there | A, G |
-| amplifier gain into the pass gate, 5 mA (core alone) | at least 37.5 dB | 51.2 dB | 43.8 dB | 52.5 dB | GAIN_CROSSING | C, D |
+| amplifier gain into the pass gate, 5 mA (core alone) | at least 37.5 dB | 51.2 dB | 43.8 dB | 52.5 dB | 43.0 dB (sf_162_cold_high) | C, D |
 | divider ratio error (divider alone) | at most 691 ppm | 0 ppm | 0 ppm | 0 ppm | | E |
-| model droop against transistors (model) | within 15% (aim 5%) | 7.9% | 6.8% | 7.4% | MODEL_CROSSING | A, D |
+| model droop against transistors (model) | within 15% (aim 5%) | 7.9% | 6.8% | 7.4% | 9.3% (sf_198_cold_high) | A, D |
 
 - A: `signoff run signoff/kisal.toml` (SIGNOFF PASS).
 - B: `signoff run signoff/kisal_crossings.toml` (SIGNOFF PASS).
@@ -107,7 +107,7 @@ The phase margins at tt, in parentheses, are from `make sim BENCH=loop CORNER=tt
 at fast. At the crossings with low passives the divider draws more, so the quiescent current reads
 up to 128.8 uA there (fs_198_hot_low), where the specification sets no limit. The aims in
 parentheses are project stretch rows, which gate nothing. Every aim is met except the droop's,
-which is met at tt, slow and fast and missed at fs_198_hot_low by 2.7 mV against the 107.1 mV of
+which is met at tt, slow and fast and missed at fs_198_hot_low by 2.9 mV against the 107.1 mV of
 the design before the load-adaptive bias (`doc/failures.rst`, with its attempts).
 
 The searched pattern is one slew-limited step at every corner and crossing, as expected for an
@@ -222,7 +222,7 @@ runs 100 ns and 1 ms supply ramps (`doc/records/`). Every ramp starts the regula
 1.367 V. It prints the supply current with `en` low at every corner and crossing, and the
 current of each branch that `en` opens (`doc/records/shutdown.txt`). It also steps the load from 50 uA to
 5 mA and back at 0.2 mA/ns, and the supply from 1.62 to 1.98 V and back in 1 us. The load step
-dips by 306 to 427 mV at tt, slow and fast and settles within 1% in under 0.35 us (its falling
+dips by 306 to 428 mV at tt, slow and fast and settles within 1% in under 0.35 us (its falling
 edge in under 0.9 us). The design before the load-adaptive bias is recorded beside it in
 `doc/records/load_steps_landed.txt` and `doc/records/supply_steps_landed.txt`, where the dip was
 298 to 394 mV. The datasheet gives both, and why the light-load steps grew.
