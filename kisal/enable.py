@@ -26,23 +26,6 @@ def edge(times, enable, rising: bool) -> float:
     return float(times[i] + (middle - enable[i]) / (enable[i + 1] - enable[i]) * (times[i + 1] - times[i]))
 
 
-def discharge_time(times, vout, start: float, end: float) -> float:
-    """Time after start from which vout stays below OFF up to end."""
-    times, vout = waveform(times, vout)
-    if not times[0] <= start < end <= times[-1]:
-        raise ValueError("the discharge window lies outside the waveform")
-    window = (times > start) & (times <= end)
-    t, v = np.concatenate([[start], times[window]]), np.concatenate([[np.interp(start, times, vout)], vout[window]])
-    above = np.flatnonzero(v >= OFF)
-    if len(above) == 0:
-        return 0.0
-    last = above[-1]
-    if last == len(t) - 1:
-        raise ValueError(f"the rail is still at {v[-1]:.3f} V at the end of the run")
-    fraction = (v[last] - OFF) / (v[last] - v[last + 1])
-    return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
-
-
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     table = read_wrdata(os.path.join(folder, "enable.txt"), names=COLUMNS)
@@ -61,10 +44,11 @@ def main():
         print("note: Vout is outside the band when en falls, so settle_us is the time enabled")
         settle = off - on
     print(f"settle_us = {settle * 1e6:.4f}")
+    # discharged means settled within OFF of 0 V
     try:
-        print(f"discharge_us = {discharge_time(times, vout, off, times[-1]) * 1e6:.4f}")
-    except ValueError as error:
-        print(f"note: {error}, so discharge_us is the time disabled")
+        print(f"discharge_us = {settle_time(times, vout, start=off, target=0.0, band=OFF) * 1e6:.4f}")
+    except ValueError:
+        print(f"note: the rail is still at {vout[-1]:.3f} V at the end of the run, so discharge_us is the time disabled")
         print(f"discharge_us = {(times[-1] - off) * 1e6:.4f}")
 
 
