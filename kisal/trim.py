@@ -75,6 +75,9 @@ def typical_corner(corner: Corner) -> Corner:
 
 def bit_sources(vdd: float, codes) -> str:
     """One source a trim bit, stepping through the codes from FIRST with one DWELL each."""
+    if len(codes) == 1:
+        return "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if codes[0] >> bit & 1 else 0:.6g}"
+                         for bit in reversed(range(BITS)))
     lines = []
     for bit in reversed(range(BITS)):
         points = [(0.0, 0.0)]
@@ -109,7 +112,7 @@ vsupply supply 0 pwl(0 0 {RAMP:.6e} {corner.vdd:.6g})
 rsupply supply vin 1
 
 * TRIM CODES 0 TO {CODES - 1}
-{bit_sources(corner.vdd, range(CODES))}
+{bit_sources(corner.vdd, list(range(CODES)))}
 {regulator(f"0 0 {WAKE:.6e} 0 {WAKE + EDGE:.6e} {TRIM_LOAD:.6g}")}
 .control
 set num_threads=1
