@@ -9,9 +9,10 @@ from kisal.netlist import GROUND, cards, is_short, nodes, read_netlist, subcircu
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 REGULATOR = ROOT / "circuit" / "kisal_ldo.sp"
+ONCHIP = ROOT / "circuit" / "kisal_ldo_ref.sp"
 BLOCK_DECKS = {"divider_ratio": "xdiv"}      # decks of one leaf cell alone, and its instance in kisal_ldo
 DECKS = sorted(path for path in (ROOT / "benches").glob("*.sp") if path.stem not in BLOCK_DECKS)
-CELLS = ("kisal_core", "kisal_pass", "kisal_divider", "kisal_ldo")
+CELLS = ("kisal_core", "kisal_pass", "kisal_divider", "kisal_ref", "kisal_ldo", "kisal_ldo_ref")
 TOP_NETS = {"vss": "0", "en": "vin"}    # kisal_ldo's ports as a deck names them, en tied high
 
 
@@ -45,19 +46,27 @@ def drives_enable(statements) -> bool:
     return any(card[0].startswith("v") and "en" in nodes(card) for card in statements)
 
 
+def top_level(deck: Path) -> tuple:
+    """The regulator that a deck includes: kisal_ldo, or kisal_ldo_ref in the on-chip mode."""
+    if re.search(r"(?m)^\.include \.\./circuit/kisal_ldo_ref\.sp$", deck.read_text()):
+        return "kisal_ldo_ref", ONCHIP
+    return "kisal_ldo", REGULATOR
+
+
 def differences(deck: Path) -> list:
-    """Where the deck's top level places the leaf cells otherwise than kisal_ldo does.
+    """Where the deck's top level places the leaf cells otherwise than its regulator does.
 
     en is expected on vin unless a source of the deck drives it.
     """
     statements = read_netlist(deck, title=True).top
     find = joined(statements)
-    regulator = read_netlist(REGULATOR).subcircuits["kisal_ldo"]
+    name, path = top_level(deck)
+    regulator = read_netlist(path).subcircuits[name]
     top_nets = dict(TOP_NETS, en="en") if drives_enable(statements) else TOP_NETS
     expected = placements(regulator.cards, lambda net: find(top_nets.get(net, net)))
     found = placements(statements, find)
-    return [f"{name}: {found.get(name)} where kisal_ldo has {expected.get(name)}"
-            for name in sorted(set(expected) | set(found)) if found.get(name) != expected.get(name)]
+    return [f"{instance}: {found.get(instance)} where {name} has {expected.get(instance)}"
+            for instance in sorted(set(expected) | set(found)) if found.get(instance) != expected.get(instance)]
 
 
 def test_regulator_holds_only_the_leaf_cells():
@@ -67,10 +76,17 @@ def test_regulator_holds_only_the_leaf_cells():
     assert regulator.ports == ["vin", "vss", "vref", "vout", "en"]
 
 
+def test_onchip_regulator_holds_the_leaf_cells_and_the_reference():
+    regulator = read_netlist(ONCHIP).subcircuits["kisal_ldo_ref"]
+    assert {card[0]: subcircuit_of(card) for card in regulator.cards} == {
+        "xref": "kisal_ref", "xcore": "kisal_core", "xpass": "kisal_pass", "xdiv": "kisal_divider"}
+    assert regulator.ports == ["vin", "vss", "vout", "en", "trim4", "trim3", "trim2", "trim1", "trim0"]
+
+
 @pytest.mark.parametrize("deck", DECKS, ids=lambda path: path.stem)
 def test_deck_places_the_leaf_cells_as_the_regulator(deck):
     assert differences(deck) == []
-    assert re.search(r"(?m)^\.include \.\./circuit/kisal_ldo\.sp$", deck.read_text())
+    assert re.search(r"(?m)^\.include \.\./circuit/kisal_ldo(_ref)?\.sp$", deck.read_text())
 
 
 @pytest.mark.parametrize("deck, instance", sorted(BLOCK_DECKS.items()))
