@@ -10,7 +10,8 @@ space := $(empty) $(empty)
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup gds layout-png signoff unit test sim records step-records crossings datasheet landed-steps modelcheck clean
+.PHONY: all setup gds layout-png signoff unit test sim records step-records crossings datasheet landed-steps modelcheck \
+	trim-sim trim-lint trim-flow trim-flow-figures clean
 
 all: signoff
 
@@ -47,6 +48,39 @@ signoff: setup gds
 	  signoff run $$config $$jobs || status=1; \
 	  if [ -f build/signoff/$$name/spec/table.md ]; then cat build/signoff/$$name/spec/table.md; fi; \
 	done; exit $$status
+
+# TRIM REGISTER
+# The bench exits 0 once it has run to its end and leaves failures and checks to signoff's
+# rows. It is compiled on every run, so a patched copy of the RTL is never missed.
+TRIM_RTL := rtl/kisal_trim.sv
+
+trim-sim:
+	mkdir -p build/trim
+	iverilog -g2012 -Wall -o build/trim/kisal_trim_tb.vvp $(TRIM_RTL) rtl/kisal_trim_tb.sv
+	vvp -n build/trim/kisal_trim_tb.vvp
+
+# Any Yosys warning is an error here.
+trim-lint:
+	verilator --lint-only -Wall $(TRIM_RTL)
+	yosys -q -e "." -p "read_slang $(TRIM_RTL); synth -top kisal_trim; check -assert"
+
+# The flow starts from an empty folder and its output goes to a log. Only the figures of
+# kisal.flowreport reach the terminal, because signoff reads them from it.
+TRIM_FLOW := build/flow/kisal_trim
+TRIM_CORES ?= 3
+TRIM_ORFS = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/kisal_trim/config.mk \
+	WORK_HOME=$(CURDIR)/$(TRIM_FLOW) NUM_CORES=$(TRIM_CORES)
+TRIM_RESULTS = sky130hd/kisal_trim/base
+
+trim-flow: setup
+	rm -rf $(TRIM_FLOW) && mkdir -p $(TRIM_FLOW)
+	{ $(TRIM_ORFS) && $(TRIM_ORFS) drc && \
+	  $(TRIM_ORFS) run RUN_SCRIPT=$(CURDIR)/flow/kisal_trim/slack.tcl RUN_LOG_NAME_STEM=kisal_slack; \
+	} > $(TRIM_FLOW)/flow.log 2>&1 || { tail -40 $(TRIM_FLOW)/flow.log >&2; exit 1; }
+	$(MAKE) --no-print-directory trim-flow-figures
+
+trim-flow-figures: setup
+	$(PYTHON) -m kisal.flowreport $(TRIM_FLOW)/reports/$(TRIM_RESULTS) $(TRIM_FLOW)/logs/$(TRIM_RESULTS)
 
 # TESTS
 unit: setup
