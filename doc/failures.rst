@@ -592,3 +592,34 @@ Rail lifted while the supply ramps with en low
 - Fix: none. No device can switch below its own threshold, and the rows that the enable has (peak,
   settling, discharge, shutdown current) are met. The regular-threshold hold is kept. The lift is
   printed as ``off_v`` by the enable bench and given in the datasheet.
+
+Trim register read unknown under reset
+--------------------------------------
+
+- Seen: ``make trim-sim`` on the first testbench. The check before any clock edge read
+  ``trim = xxxxx`` with rst_n low, and the bench ended with one failure.
+- Cause: rst_n was low from its declaration. A variable's initial value gives no edge, so the
+  register's ``negedge rst_n`` never fired before the first clock edge.
+- Fix: rst_n starts high and falls 1 ns into the run, and the first check comes 10 ns later. The
+  bench then ended with ``failures = 0`` of 391 checks.
+
+Testbench times off by a thousand
+---------------------------------
+
+- Seen: the same run printed the reset check at 10000 ns instead of 10 ns, and Icarus warned that
+  ``kisal_trim`` had no time unit.
+- Cause: ``%t`` prints in the simulation's precision (1 ps) unless ``$timeformat`` says otherwise,
+  and the RTL had no timescale of its own, so its time unit depended on the order of the files.
+- Fix: the testbench sets ``$timeformat`` to ns, and the RTL carries the same ``timescale`` as the
+  testbench. The warning is gone and the failure lines give times in ns.
+
+Slack script stopped on the asynchronous path group
+---------------------------------------------------
+
+- Seen: the first ``flow/kisal_trim/slack.tcl`` ended with "no setup path at the slow corner"
+  on a routed design whose flow report showed 77.94 ns of setup slack.
+- Cause: ``find_timing_paths -group_path_count 1`` returns one path for each path group. The
+  reset's recovery and removal checks form a group of their own beside clk, so the script's test
+  for exactly one path failed.
+- Fix: the script takes the worst slack over every path returned, and fails only when none is.
+  The recovery and removal checks are thereby part of the setup and hold figures.

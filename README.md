@@ -118,8 +118,9 @@ bench (`kisal/blocks.py`, `kisal/macromodel.py`). Its bilinear terms are the pas
 the amplifier's boost, whose gm and output conductance run with the load between core runs at the
 sense currents of 2 and 4 mA. It reads 6.8 to 7.9% below the transistors at tt, slow and fast
 (run A), short of our 5% aim, because the transistors' boost lags the load by about the droop's
-own duration (`doc/failures.rst`, Macromodel below the transistors). The regulator has no logic,
-so no logic bench, reset test or OpenROAD flow applies.
+own duration (`doc/failures.rst`, Macromodel below the transistors). The regulator itself has no
+logic. The trim register of the future on-chip reference has its own testbench and flow, described
+under Trim register below.
 
 ### Enable
 
@@ -230,6 +231,72 @@ edge in under 0.9 us). The design before the load-adaptive bias is recorded besi
 What is not built yet, and every unmet row, is listed in `signoff/pending`. Design failures met
 on the way are in `doc/failures.rst`, and the review of the plan in `doc/design_review.rst`.
 
+## Trim register
+
+The bandgap reference that will replace the bench's `vref` takes a 5-bit trim code. The code is
+held in `kisal_trim` (`rtl/kisal_trim.sv`), a 5-bit shift register fed from `sdi` on every rising
+edge of `clk`, and a holding register behind it that drives `trim`. On a rising edge with `load`
+high, the holding register takes the shift register's contents from before that edge, so `trim`
+changes only on a load and never while a code is being shifted in. The shift register keeps
+shifting on the load edge, and that bit does not reach `trim`.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | shift clock, 10 MHz (100 ns) in the flow |
+| rst_n | input | reset, active low, asserted asynchronously and released in step with clk |
+| sdi | input | serial data, sampled on the rising edge of clk |
+| load | input | copies the shift register into the holding register on the rising edge of clk |
+| trim[4:0] | output | trim code of the reference |
+
+A code is sent MSB first: the first bit shifted in ends in `trim[4]` and the fifth in `trim[0]`.
+Loading a code therefore takes six clock edges, five with `load` low and `sdi` carrying the bits,
+and a sixth with `load` high. While `rst_n` is low both registers hold the mid code 5'b10000
+(16), whatever `clk`, `sdi` and `load` do, so a load straight after reset also gives 16.
+
+### Testbench
+
+The testbench `rtl/kisal_trim_tb.sv` runs in Icarus Verilog on the RTL. It checks the reset code
+before any clock edge and through three edges with `sdi` and `load` high, and again after a reset
+asserted between clock edges. It then shifts in every code from 0 to 31, first MSB first and then
+LSB first, checks after each of the five shifting edges that `trim` has kept the previous code, and
+checks the code after the load edge (the code itself for MSB first, its bit reverse for LSB first),
+so a register that shifts the other way fails. The bit on `sdi` at the load edge is the opposite of
+the last data bit, so a register that loads after one more shift fails too. The bench prints
+`checks = 391` and `failures = 0`. It exits non-zero with no figure if it fails to compile or
+hangs past 2000 clock periods.
+
+### Flow
+
+The register is placed and routed by the OpenROAD flow scripts on sky130hd (`flow/kisal_trim/`),
+at a 100 ns clock on a 50 x 50 um die. Inputs have 20 ns of the period as their maximum delay and
+1 ns as their minimum, outputs 20 ns, inputs are driven by a buf_2 and each output carries 20 fF.
+The flow repairs timing at two corners, the slow Liberty (ss, 1.60 V, 100 C) and the fast one (ff,
+1.95 V, -40 C), with 0.1 ns of hold margin. After the flow, `flow/kisal_trim/slack.tcl` times the
+routed design with its OpenRCX parasitics at each corner, the flow's KLayout deck checks the final
+GDS, and `kisal/flowreport.py` prints the figures.
+
+The figures below are from the routed layout with extracted parasitics, in the run `signoff run
+signoff/kisal_trim.toml` of 2026-12-24 (SIGNOFF PASS in 1 min 23 s, the planted fault caught).
+
+| figure | slow | fast | row |
+|---|---|---|---|
+| worst setup or recovery slack | 77.94 ns | 79.32 ns | at least 0 |
+| worst hold or removal slack | 0.494 ns | 0.232 ns | at least 0 |
+| violations left by the detailed router | 0 | | at most 0 |
+| markers of the KLayout deck on the GDS | 0 | | at most 0 |
+| standard-cell area, fill excluded | 454.2 um2 | | at most 600 um2 |
+| cells | 43 | | none |
+
+The 43 cells are the ten registers (eight dfrtp_1, and two dfstp_1 for the set bit 4), five mux2_2
+for the load, eight port buffers, four cells of the clock tree and 16 taps. No hold buffer was
+needed. The tightest hold path is the shift register's own (shift[1] to shift[2]) at fast, and the
+tightest removal path is from `rst_n` at slow. Synthesis in Yosys gives no warning, and `make
+trim-lint` turns any Yosys warning into an error.
+
+Not run on this block: LVS, because the flow's `make lvs` fails as installed, the kit's own DRC
+decks in KLayout and Magic that `signoff` runs on the drawn cells, and a simulation of the gate-level
+netlist.
+
 ## Use
 
 Two commands do all the set-up on a fresh machine (a Python virtual environment in `build/venv`
@@ -248,6 +315,10 @@ with the packages of `requirements.txt`):
 | `make crossings` | every block's shortest bench at each crossing, outside CI, into `doc/records/crossings.txt` |
 | `make datasheet` | the noise, load step and supply step benches at tt, slow and fast, then the plots under `doc/plots/` from those runs and the last `signoff run signoff/kisal.toml` |
 | `make landed-steps` | the load and supply steps of the design before the load-adaptive bias, from a worktree of that commit, which `make datasheet` then draws dashed |
+| `make trim-sim` | the trim register's testbench in Icarus Verilog, printing checks and failures |
+| `make trim-lint` | Verilator's lint and a Yosys synthesis of the trim register, failing on any warning |
+| `make trim-flow` | the trim register's OpenROAD flow into `build/flow/kisal_trim/`, then its figures |
+| `make trim-flow-figures` | the figures of the last flow run, without running it again |
 
 The project needs ngspice, the sky130A PDK under `$PDK_ROOT`, KLayout's Python module in
 `$PYTHON_EXE` for the layout script, and the `signoff` command, which
@@ -261,8 +332,10 @@ list.
 |---|---|
 | `circuit/` | one hand-written SPICE subcircuit for each block, and the core and top levels |
 | `benches/` | ngspice decks for each row |
-| `kisal/` | the worst-case search, the macromodel and its block runs, the droop command bench, the measurements and the datasheet plots, in Python |
+| `kisal/` | the worst-case search, the macromodel and its block runs, the droop command bench, the measurements, the datasheet plots and the reader of the trim register's flow reports, in Python |
+| `rtl/` | the trim register in SystemVerilog and its testbench |
+| `flow/` | the trim register's OpenROAD configuration, constraints and slack script |
 | `layout/` | the klayout.db scripts that draw the core and the divider, their shared drawing functions (`draw.py`) and the renderer |
-| `signoff/` | the configurations (locked corners, crossings, drawn core, drawn divider), the locked limits and the pending list |
+| `signoff/` | the configurations (locked corners, crossings, drawn core, drawn divider, trim register), the locked limits and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design review, failure notes, the records of runs outside CI and the datasheet plots |
