@@ -278,14 +278,16 @@ GDS, and `kisal/flowreport.py` prints the figures.
 The figures below are from the routed layout with extracted parasitics, in the run `signoff run
 signoff/kisal_trim.toml` of 2026-12-24 (SIGNOFF PASS in 1 min 23 s, the planted fault caught).
 
-| figure | slow | fast | row |
-|---|---|---|---|
-| worst setup or recovery slack | 77.94 ns | 79.32 ns | at least 0 |
-| worst hold or removal slack | 0.494 ns | 0.232 ns | at least 0 |
-| violations left by the detailed router | 0 | | at most 0 |
-| markers of the KLayout deck on the GDS | 0 | | at most 0 |
-| standard-cell area, fill excluded | 454.2 um2 | | at most 600 um2 |
-| cells | 43 | | none |
+| figure | value | row |
+|---|---|---|
+| worst setup or recovery slack, slow | 77.94 ns | at least 0 |
+| worst setup or recovery slack, fast | 79.32 ns | at least 0 |
+| worst hold or removal slack, slow | 0.494 ns | at least 0 |
+| worst hold or removal slack, fast | 0.232 ns | at least 0 |
+| violations left by the detailed router | 0 | at most 0 |
+| markers of the KLayout deck on the GDS | 0 | at most 0 |
+| standard-cell area, fill excluded | 454.2 um2 | at most 600 um2 |
+| cells | 43 | none |
 
 The 43 cells are the ten registers (eight dfrtp_1, and two dfstp_1 for the set bit 4), five mux2_2
 for the load, eight port buffers, four cells of the clock tree and 16 taps. No hold buffer was
