@@ -22,6 +22,9 @@ SIGNOFF = Path("build/signoff/kisal")
 NOISE = Path("build/datasheet/noise")
 PLOTS = Path("doc/plots")
 SIGNOFF_COMMAND = "signoff run signoff/kisal.toml"
+ONCHIP = Path("build/signoff/kisal_onchip")
+ONCHIP_COMMAND = "signoff run signoff/kisal_onchip.toml"
+TRIM_CORNER = "fs_198_hot_low"
 NOISE_COMMAND = "signoff sim signoff/kisal.toml noise --corner tt,slow,fast --out build/datasheet/noise"
 STEPS = Path("build/datasheet")
 LOAD_STEP_COMMAND = "signoff sim signoff/kisal.toml loadstep --corner tt,slow,fast --out build/datasheet/loadstep"
@@ -363,6 +366,29 @@ def gather_steps(root=STEPS) -> Steps:
                  one_view(supply_folders.values()))
 
 
+@dataclass
+class Trim:
+    codes: np.ndarray
+    trimmed: np.ndarray         # % at tt and 27 C, at the chosen code
+    errors: np.ndarray          # % at TRIM_CORNER, worst over the loads
+    in_band: np.ndarray
+    view: str
+
+
+def trim_samples(onchip=ONCHIP, corner=TRIM_CORNER, samples=SAMPLES) -> Trim:
+    """The trim search's code and errors of every sample folder CORNER_sample_N of the on-chip sign-off."""
+    root = Path(onchip) / "spec" / "trim"
+    if not root.is_dir():
+        raise SheetError(f"{onchip} holds no trim runs; run `{ONCHIP_COMMAND}` first")
+    folders = [root / f"{corner}_sample_{number}" for number in range(1, samples + 1)]
+    found = {path.name for path in root.glob(f"{corner}_sample_*")}
+    if found != {folder.name for folder in folders}:
+        raise SheetError(f"{root} does not hold exactly {samples} trimmed samples at {corner}")
+    rows = [read_figures(folder / "command.log", ["code", "trimmed_pct", "error_pct", "in_band"]) for folder in folders]
+    return Trim(*(np.array([row[name] for row in rows]) for name in ("code", "trimmed_pct", "error_pct", "in_band")),
+                one_view(folders))
+
+
 def gather_enable(signoff=SIGNOFF):
     """The enable runs of the sign-off at tt, slow and fast with 50 uA, read and checked before any plot is drawn."""
     spec = Path(signoff) / "spec" / "enable"
@@ -576,6 +602,23 @@ def plot_supply_step(steps, out, root, before=None):
     return save(fig, out / "supply_step.png",
                 caption(steps.supply_view, SUPPLY_STEP_COMMAND,
                         f"{root}/supplystep/spec/supplystep/CORNER_iload_LOAD/supplystep.txt"))
+
+
+def plot_trim(trim, out, onchip):
+    fig = figure(10.0, 4.0)
+    codes, errors = fig.subplots(1, 2)
+    codes.hist(trim.codes, bins=np.arange(-0.5, 32.5, 1.0), color="tab:purple", edgecolor="white")
+    codes.set_xlabel("trim code chosen at tt and 27 C")
+    codes.set_ylabel("samples")
+    codes.set_xlim(-0.5, 31.5)
+    codes.set_title(f"Trim codes of {len(trim.codes)} mismatch samples")
+    errors.hist(trim.errors, bins=20, color=COLOURS["fast"], edgecolor="white")
+    errors.axvline(3.0, color="0.4", linestyle=":")
+    errors.set_xlabel(f"worst output error at {TRIM_CORNER}, 50 uA to 5 mA (%)")
+    errors.set_title(f"After the trim: {int(np.sum(trim.in_band))} of {len(trim.in_band)} within +-3%, "
+                     f"worst {np.max(trim.errors):.2f}%")
+    return save(fig, out / "trim.png", caption(trim.view, ONCHIP_COMMAND,
+                                               f"{onchip}/spec/trim/{TRIM_CORNER}_sample_N/command.log"))
 
 
 def shutdown(microamps):
