@@ -10,7 +10,9 @@ ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 REGULATOR = ROOT / "circuit" / "kisal_ldo.sp"
 BLOCK_DECKS = {"divider_ratio": "xdiv"}      # decks of one leaf cell alone, and its instance in kisal_ldo
-DECKS = sorted(path for path in (ROOT / "benches").glob("*.sp") if path.stem not in BLOCK_DECKS)
+# the reference's decks hold kisal_ref alone and are checked in test_reference.py
+DECKS = sorted(path for path in (ROOT / "benches").glob("*.sp")
+               if path.stem not in BLOCK_DECKS and not path.stem.startswith("ref_"))
 CELLS = ("kisal_core", "kisal_pass", "kisal_divider", "kisal_ldo")
 TOP_NETS = {"vss": "0", "en": "vin"}    # kisal_ldo's ports as a deck names them, en tied high
 
