@@ -592,3 +592,83 @@ Rail lifted while the supply ramps with en low
 - Fix: none. No device can switch below its own threshold, and the rows that the enable has (peak,
   settling, discharge, shutdown current) are met. The regular-threshold hold is kept. The lift is
   printed as ``off_v`` by the enable bench and given in the datasheet.
+
+Reference's output branch at 1.1 V loses supply rejection at 1.62 V
+-------------------------------------------------------------------
+
+- Seen: the first cut of ``kisal_ref`` put its two output units on a 1.08 V node (r2 and Q3 to
+  ground, the trim string below it). A scratch AC deck on the kit's models, outside signoff, gave
+  50.0 dB of rejection at vref at 10 kHz at tt and 38.6 dB at fs, 1.62 V, 85 C, high passives.
+  The 56 dB that the reference needs was missed at both.
+- Cause: the loop corrects the supply's pull on xm1 and xm2 by moving pgate, which is right for
+  the output units only if their output conductance matches. Their drains were at 1.08 V against
+  0.56 to 0.80 V for va and vb, so at 1.62 V they had 0.55 V against 1.06 V. Ideal PMOS cascodes
+  with a bias that follows vin did not help at that corner (35 to 48 dB), because they had no
+  room left between 1.08 V and the supply.
+- Fix: the output units drive vref itself. r2 and Q3 then form the divider's top leg, with the
+  1.23 V bandgap behind them, and the string below vref carries the trim. The output drains sit
+  at 0.9 V, and the same deck gave 67.9 dB at tt and 66.5 dB at fs, 1.62 V, 85 C.
+
+Reference oscillates after start-up at tt
+-----------------------------------------
+
+- Seen: ``signoff sim signoff/kisal_onchip.toml ref_drift --corner tt --schematic`` on the next
+  cut. vref read 1.62 V at -40 C and 1.56 V at 27 C, and va - vb was -0.28 V. pgate swung
+  between 0.98 and 1.47 V for the whole 100 us run.
+- Cause: a loop gain run with pgate broken open (scratch deck) gave 25 degrees of phase margin
+  at 326 kHz. The lvt loads of 16/16 put about 3 pF on the amplifier's diode node at 15 uS, a
+  pole near 800 kHz, and the pair's 1.4 pF each on va and vb added another near 1.5 MHz.
+- Fix: smaller loads and pair first (8/8 and 16/4), 64 to 74 degrees. A load of 4/8 gave a
+  second operating point at ss, 1.62 V, -40 C, with pgate at 0.22 V and both pair devices in
+  triode, because the tail current grew without bound with the mirror. The mirror's source
+  degeneration now caps that current, and an operating point started from pgate at 0 V finds the
+  live state at seven corners. The final amplifier (pair 48/12, loads 4/20, 3 pF to vin) has 57
+  to 70 degrees at 100 to 160 kHz at tt, slow, fast, fs_162_hot_high and sf, 1.98 V, -40 C.
+
+Start-up pull-up with no valid model at slow and cold
+-----------------------------------------------------
+
+- Seen: a scratch run at ss, -40 C stopped with "Fatal: Pclm = -0.00102272 is not positive" for
+  the start-up pull-up, pfet_01v8 0.42 / 20.
+- Cause: that width falls in a bin whose pclm turns negative at ss and -40 C.
+- Fix: 0.6 / 20, two in series, which also holds the pull-up near 0.36 uA at tt.
+
+Untrimmed spread and drift spread of the reference too wide
+-----------------------------------------------------------
+
+- Seen: ``signoff sim signoff/kisal_onchip.toml ref_drift --corner tt --schematic --samples 30``
+  on the cut with a weak-inversion mirror and no degeneration. vref at 27 C had a sigma of
+  11.9 mV (1.3% of 0.92 V), and the drift of one sample reached 0.57%, over the 0.5% row.
+- Cause: an lvt PMOS mismatches by 10.9 mV um, so the 32/8 units in weak inversion mismatched
+  by about 2% in current. The output units' error scales the 0.4 V PTAT part of vref directly,
+  and the amplifier's offset reached vref times 7.5. Part of the load's share of the offset grows
+  with temperature and tilts the drift.
+- Fix: 200 kohm of source degeneration on every mirror unit (0.2 V, about 0.3% a unit), the
+  pair at 48/12 and the loads at 4/20, so that the loads' gm and share stay low, and two units
+  into va, so that delta Vbe is 72 mV and the offset reaches vref times 5.6. The same run with
+  100 samples gives a sigma of 3.3 mV and drifts from 0.30% to 0.46%.
+
+Trim steps too uneven for the drift budget
+------------------------------------------
+
+- Seen: ``signoff sim signoff/kisal_onchip.toml ref_trim --corner tt --schematic`` with 20 um
+  units (9.4 kohm). The steps ran from 2.1 to 3.7 mV, -5.7% to +3.9% about the mid code. Half
+  the largest step (1.9 mV) and the 2.9 mV drift came to 4.8 mV, over the 4.5 mV budget at vref.
+- Cause: vref is the bandgap times B / (B + r2), so equal units in B give steps that shrink as
+  B grows, here by a factor of 1.8 over the range.
+- Fix: the range is cut to what the mismatch run needs and centred on 0.9 V, with 13 um units
+  (6.5 kohm) and 660 kohm below vref. The steps run from 1.6 to 2.5 mV, and -3.6% to +3.5% of
+  0.9 V is covered at tt. A string with complementary segments in a top leg would give equal
+  steps, but it needs ten switches and PMOS at 1 V, whose on-resistance drifts.
+
+Reference overshoots after a fast start
+---------------------------------------
+
+- Seen: a scratch transient at ff, 1.98 V, 85 C with a 100 ns supply ramp. vref peaked at
+  1.07 V before it settled at 0.90 V about 1 us later. The same happened after an en edge.
+- Cause: the start-up injector (1/1) pulled pgate to ground with tens of microamps, and the
+  amplifier's 1 uA tail then slews pgate back up through the 3 pF to vin.
+- Fix: the injector at 0.42 / 10. The same scratch transient was run at seven corners with a
+  100 ns and a 1 ms supply ramp (en on vin) and with an en edge 40 us after a 10 us ramp. Every
+  start reached its final value, within 11 us of the edge at ss, -40 C, and the highest peak is
+  0.99 V, after the en edge at ff, 1.98 V, -40 C.
