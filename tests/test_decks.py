@@ -11,7 +11,9 @@ CASES = Path(__file__).parent / "cases"
 REGULATOR = ROOT / "circuit" / "kisal_ldo.sp"
 ONCHIP = ROOT / "circuit" / "kisal_ldo_ref.sp"
 BLOCK_DECKS = {"divider_ratio": "xdiv"}      # decks of one leaf cell alone, and its instance in kisal_ldo
-DECKS = sorted(path for path in (ROOT / "benches").glob("*.sp") if path.stem not in BLOCK_DECKS)
+# the reference's decks hold kisal_ref alone and are checked in test_reference.py
+DECKS = sorted(path for path in (ROOT / "benches").glob("*.sp")
+               if path.stem not in BLOCK_DECKS and not path.stem.startswith("ref_"))
 CELLS = ("kisal_core", "kisal_pass", "kisal_divider", "kisal_ref", "kisal_ldo", "kisal_ldo_ref")
 TOP_NETS = {"vss": "0", "en": "vin"}    # kisal_ldo's ports as a deck names them, en tied high
 
