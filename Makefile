@@ -175,13 +175,18 @@ crossings: setup gds
 	} > $(CROSSINGS_RECORD)
 
 # DATASHEET
-# The plots read the last `signoff run signoff/kisal.toml` in build/signoff/kisal, which this
-# target does not repeat, and the noise and step runs made here. The step plots alone need no
+# The plots read the last `signoff run signoff/kisal.toml` in build/signoff/kisal and of
+# signoff/kisal_onchip.toml in build/signoff/kisal_onchip, which this target does not repeat, and the noise and step runs made here. The step plots alone need no
 # sign-off run (python -m kisal.datasheet --steps-only).
+# the code that the on-chip rows run at, which the row trim_code holds to the search's choice at tt
+TRIM_CODE := $(shell awk '/^name = "trim_code"/ {found = 1} found && /^min = / {print $$3; exit}' signoff/kisal_onchip.toml)
+
 datasheet: setup gds
 	signoff sim signoff/kisal.toml noise --corner tt,slow,fast -j 3 --out build/datasheet/noise
 	signoff sim signoff/kisal.toml loadstep --corner tt,slow,fast -j 3 --out build/datasheet/loadstep
 	signoff sim signoff/kisal.toml supplystep --corner tt,slow,fast --at iload=50u,5m -j 3 --out build/datasheet/supplystep
+	signoff sim signoff/kisal_onchip.toml ref_temperature --corner tt,slow,fast --at code=$(TRIM_CODE) -j 3 \
+	  --out build/datasheet/ref_temperature
 	$(PYTHON) -m kisal.datasheet $(if $(wildcard build/datasheet/landed/loadstep),--before build/datasheet/landed)
 
 # THE DESIGN BEFORE THE LOAD-ADAPTIVE BIAS

@@ -25,6 +25,9 @@ SIGNOFF_COMMAND = "signoff run signoff/kisal.toml"
 ONCHIP = Path("build/signoff/kisal_onchip")
 ONCHIP_COMMAND = "signoff run signoff/kisal_onchip.toml"
 TRIM_CORNER = "fs_198_hot_low"
+REFERENCE = Path("build/datasheet/ref_temperature")
+REFERENCE_COMMAND = ("signoff sim signoff/kisal_onchip.toml ref_temperature --corner tt,slow,fast --at code=CODE "
+                     "--out build/datasheet/ref_temperature")
 NOISE_COMMAND = "signoff sim signoff/kisal.toml noise --corner tt,slow,fast --out build/datasheet/noise"
 STEPS = Path("build/datasheet")
 LOAD_STEP_COMMAND = "signoff sim signoff/kisal.toml loadstep --corner tt,slow,fast --out build/datasheet/loadstep"
@@ -389,6 +392,25 @@ def trim_samples(onchip=ONCHIP, corner=TRIM_CORNER, samples=SAMPLES) -> Trim:
                 one_view(folders))
 
 
+def reference_runs(root=REFERENCE) -> tuple:
+    """vref against temperature at tt, slow and fast, each checked for its eleven temperatures."""
+    spec = Path(root) / "spec" / "ref_temperature"
+    if not spec.is_dir():
+        raise SheetError(f"{root} holds no reference runs; run `{REFERENCE_COMMAND}` first")
+    runs, folders = {}, []
+    for corner in CORNERS:
+        found = sorted(spec.glob(f"{corner}_code_*"))
+        if len(found) != 1:
+            raise SheetError(f"{spec} holds {len(found)} runs at {corner}, expected one")
+        count = read_figures(found[0] / "run.log", ["temperatures"])["temperatures"]
+        table = read_wrdata(existing(found[0] / "ref_temperature.txt"), columns=2)
+        if len(table) != count:
+            raise SheetError(f"{found[0]}/ref_temperature.txt holds {len(table)} temperatures, its run printed {count:g}")
+        runs[corner] = (table[:, 0], table[:, 1], found[0].name.split("_code_")[1])
+        folders.append(found[0])
+    return runs, one_view(folders)
+
+
 def gather_enable(signoff=SIGNOFF):
     """The enable runs of the sign-off at tt, slow and fast with 50 uA, read and checked before any plot is drawn."""
     spec = Path(signoff) / "spec" / "enable"
@@ -621,6 +643,22 @@ def plot_trim(trim, out, onchip):
                                                f"{onchip}/spec/trim/{TRIM_CORNER}_sample_N/command.log"))
 
 
+def plot_reference(runs, view, out, root):
+    fig = figure()
+    axes = fig.subplots()
+    for corner, (temperatures, vref, code) in runs.items():
+        room = float(np.interp(27.0, temperatures, vref))
+        spread = (np.max(vref) - np.min(vref)) * 1e3
+        axes.plot(temperatures, vref, marker="o", color=COLOURS[corner],
+                  label=f"{corner}: {room:.4f} V at 27 C, {spread:.2f} mV from -40 to 85 C")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("vref (V)")
+    axes.set_title(f"On-chip reference at code {code}, each temperature from its own start-up")
+    axes.legend(fontsize=8)
+    return save(fig, out / "reference.png", caption(view, REFERENCE_COMMAND.replace("CODE", code),
+                                                    f"{root}/spec/ref_temperature/CORNER_code_{code}/ref_temperature.txt"))
+
+
 def shutdown(microamps):
     return f"{microamps * 1e3:.1f} nA" if microamps < 1 else f"{microamps:.1f} uA"
 
@@ -665,6 +703,8 @@ def main(arguments=None):
     parser.add_argument("--steps", type=Path, default=STEPS)
     parser.add_argument("--before", type=Path,
                         help="step runs of the design before the load-adaptive bias, drawn dashed")
+    parser.add_argument("--onchip", type=Path, default=ONCHIP)
+    parser.add_argument("--reference", type=Path, default=REFERENCE)
     parser.add_argument("--out", type=Path, default=PLOTS)
     parser.add_argument("--without-model", action="store_true",
                         help="draw the droop plot without the model curve, while model_searched.txt is not written")
@@ -676,6 +716,8 @@ def main(arguments=None):
     sheet = None if options.steps_only else gather(options.signoff, options.noise, with_model)
     steps = gather_steps(options.steps)
     enables, enable_view = (None, None) if options.steps_only else gather_enable(options.signoff)
+    trim = None if options.steps_only else trim_samples(options.onchip)
+    reference = None if options.steps_only else reference_runs(options.reference)
     before = None if options.before is None else gather_steps(options.before)
     written = []
     with matplotlib.rc_context(STYLE):
@@ -690,6 +732,9 @@ def main(arguments=None):
                     plot_supply_step(steps, options.out, options.steps, before)]
         if enables is not None:
             written.append(plot_enable(enables, enable_view, options.out, options.signoff))
+        if trim is not None:
+            written += [plot_trim(trim, options.out, options.onchip),
+                        plot_reference(*reference, options.out, options.reference)]
     for path in written:
         print(f"{path} {path.stat().st_size / 1e3:.0f} kB")
 

@@ -223,3 +223,57 @@ def test_step_plots_with_the_design_before_and_without_its_runs(tmp_path):
     with pytest.raises(SheetError, match="no load step runs"):
         datasheet.main(["--steps-only", "--steps", str(tmp_path / "after"), "--before", str(tmp_path / "none"),
                         "--out", str(tmp_path / "plots")])
+
+
+# ON-CHIP MODE
+
+def write_trim_samples(root, samples, codes=None):
+    for number in range(1, samples + 1):
+        folder = root / "spec" / "trim" / f"fs_198_hot_low_sample_{number}"
+        folder.mkdir(parents=True)
+        code = 14 if codes is None else codes[number - 1]
+        (folder / "command.log").write_text(f"code = {code}\ntrimmed_pct = -0.05\nerror_pct = {1.0 + number / 100:.4f}\n"
+                                            f"in_band = 1\n")
+        (folder / "cells.spice").write_text(CELLS)
+
+
+def test_trim_samples_read_every_code(tmp_path):
+    from kisal.datasheet import trim_samples
+    write_trim_samples(tmp_path, 4, codes=[13, 14, 15, 14])
+    found = trim_samples(tmp_path, samples=4)
+    np.testing.assert_array_equal(found.codes, [13, 14, 15, 14])
+    assert found.errors[-1] == pytest.approx(1.04) and np.all(found.in_band == 1)
+
+
+def test_missing_trim_sample_fails(tmp_path):
+    from kisal.datasheet import trim_samples
+    write_trim_samples(tmp_path, 3)
+    with pytest.raises(SheetError, match="exactly 4 trimmed samples"):
+        trim_samples(tmp_path, samples=4)
+
+
+def write_reference_run(root, corner, rows, printed=11):
+    folder = root / "spec" / "ref_temperature" / f"{corner}_code_14.0"
+    folder.mkdir(parents=True)
+    (folder / "ref_temperature.txt").write_text("".join(f"{t:g} {v:.6f}\n" for t, v in rows))
+    (folder / "run.log").write_text(f"temperatures = {printed}\n")
+    (folder / "cells.spice").write_text(CELLS)
+
+
+def test_reference_runs_at_three_corners(tmp_path):
+    from kisal.datasheet import reference_runs
+    temperatures = np.linspace(-40, 85, 11)
+    for corner in ("tt", "slow", "fast"):
+        write_reference_run(tmp_path, corner, [(t, 0.9 - 1e-6 * (t - 22.5) ** 2) for t in temperatures])
+    runs, view = reference_runs(tmp_path)
+    found_temperatures, vref, code = runs["slow"]
+    np.testing.assert_allclose(found_temperatures, temperatures)
+    assert vref.max() == pytest.approx(0.9, abs=1e-4) and code == "14.0"
+
+
+def test_reference_run_short_of_its_temperatures_fails(tmp_path):
+    from kisal.datasheet import reference_runs
+    for corner in ("tt", "slow", "fast"):
+        write_reference_run(tmp_path, corner, [(-40, 0.897), (85, 0.897)])
+    with pytest.raises(SheetError, match="holds 2 temperatures"):
+        reference_runs(tmp_path)
