@@ -227,6 +227,12 @@ edge in under 0.9 us). The design before the load-adaptive bias is recorded besi
 `doc/records/load_steps_landed.txt` and `doc/records/supply_steps_landed.txt`, where the dip was
 298 to 394 mV. The datasheet gives both, and why the light-load steps grew.
 
+The on-chip reference `kisal_ref` (a trimmed bandgap on the vertical PNP) is built and judged on
+its own by `signoff/kisal_onchip.toml`, on the schematic: 7.7 uA at tt, at least 63.9 dB of
+rejection at 10 kHz, at most 0.35% of drift from -40 to 85 C, and a monotonic 5-bit trim over
+-3.6% to +3.5% of 0.9 V. Its design note is `doc/reference.rst`. The regulator still takes its
+reference from the bench.
+
 What is not built yet, and every unmet row, is listed in `signoff/pending`. Design failures met
 on the way are in `doc/failures.rst`, and the review of the plan in `doc/design_review.rst`.
 
@@ -263,6 +269,6 @@ list.
 | `benches/` | ngspice decks for each row |
 | `kisal/` | the worst-case search, the macromodel and its block runs, the droop command bench, the measurements and the datasheet plots, in Python |
 | `layout/` | the klayout.db scripts that draw the core and the divider, their shared drawing functions (`draw.py`) and the renderer |
-| `signoff/` | the configurations (locked corners, crossings, drawn core, drawn divider), the locked limits and the pending list |
+| `signoff/` | the configurations (locked corners, crossings, drawn core, drawn divider, the on-chip reference), the locked limits and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | design review, failure notes, the records of runs outside CI and the datasheet plots |
+| `doc/` | design review, failure notes, the reference's design note, the records of runs outside CI and the datasheet plots |
