@@ -83,21 +83,34 @@ def read_figures(path, names) -> dict:
 
 
 def view_of(folder) -> str:
-    """Which cells of the run were extracted, from the banner signoff puts in cells.spice."""
+    """Which cells of the run were extracted, from the banner signoff puts in cells.spice.
+
+    A run of the reference alone holds kisal_ref only, and a run of the on-chip mode holds it
+    beside the regulator's cells.
+    """
     text = existing(Path(folder) / "cells.spice").read_text(errors="replace")
-    extracted = {}
-    for cell in ("kisal_core", "kisal_pass", "kisal_divider"):
-        banner = re.search(rf"(?m)^\* {cell}(, extracted by \w+)?\s*$", text)
-        if banner is None:
+
+    def banner(cell):
+        found = re.search(rf"(?m)^\* {cell}(, extracted by \w+)?\s*$", text)
+        return None if found is None else found.group(1) is not None
+
+    reference = banner("kisal_ref")
+    reference_view = None if reference is None else f"{'extracted' if reference else 'schematic'} reference"
+    extracted = {cell: banner(cell) for cell in ("kisal_core", "kisal_pass", "kisal_divider")}
+    if reference_view and all(done is None for done in extracted.values()):
+        return reference_view
+    for cell, done in extracted.items():
+        if done is None:
             raise SheetError(f"{folder}/cells.spice holds no {cell}")
-        extracted[cell] = banner.group(1) is not None
     if extracted == {"kisal_core": True, "kisal_pass": False, "kisal_divider": False}:
-        return "extracted core with schematic pass device and divider"
-    if extracted == {"kisal_core": True, "kisal_pass": False, "kisal_divider": True}:
-        return "extracted core and divider with schematic pass device"
-    if not any(extracted.values()):
-        return "schematic core, pass device and divider"
-    return ", ".join(f"{cell} {'extracted' if done else 'schematic'}" for cell, done in extracted.items())
+        view = "extracted core with schematic pass device and divider"
+    elif extracted == {"kisal_core": True, "kisal_pass": False, "kisal_divider": True}:
+        view = "extracted core and divider with schematic pass device"
+    elif not any(extracted.values()):
+        view = "schematic core, pass device and divider"
+    else:
+        view = ", ".join(f"{cell} {'extracted' if done else 'schematic'}" for cell, done in extracted.items())
+    return view if reference_view is None else f"{view}, {reference_view}"
 
 
 def one_view(folders) -> str:

@@ -277,3 +277,11 @@ def test_reference_run_short_of_its_temperatures_fails(tmp_path):
         write_reference_run(tmp_path, corner, [(-40, 0.897), (85, 0.897)])
     with pytest.raises(SheetError, match="holds 2 temperatures"):
         reference_runs(tmp_path)
+
+
+def test_view_names_the_reference(tmp_path):
+    from kisal.datasheet import view_of
+    (tmp_path / "cells.spice").write_text("* kisal_ref\n")
+    assert view_of(tmp_path) == "schematic reference"
+    (tmp_path / "cells.spice").write_text(CELLS + "* kisal_ref\n")
+    assert view_of(tmp_path) == "extracted core with schematic pass device and divider, schematic reference"
