@@ -419,7 +419,7 @@ def reference_runs(root=REFERENCE) -> tuple:
         table = read_wrdata(existing(found[0] / "ref_temperature.txt"), columns=2)
         if len(table) != count:
             raise SheetError(f"{found[0]}/ref_temperature.txt holds {len(table)} temperatures, its run printed {count:g}")
-        runs[corner] = (table[:, 0], table[:, 1], found[0].name.split("_code_")[1])
+        runs[corner] = (table[:, 0], table[:, 1], f"{float(found[0].name.split('_code_')[1]):g}")
         folders.append(found[0])
     return runs, one_view(folders)
 
@@ -669,7 +669,7 @@ def plot_reference(runs, view, out, root):
     axes.set_title(f"On-chip reference at code {code}, each temperature from its own start-up")
     axes.legend(fontsize=8)
     return save(fig, out / "reference.png", caption(view, REFERENCE_COMMAND.replace("CODE", code),
-                                                    f"{root}/spec/ref_temperature/CORNER_code_{code}/ref_temperature.txt"))
+                                                    f"{root}/spec/ref_temperature/CORNER_code_{code}.0/ref_temperature.txt"))
 
 
 def shutdown(microamps):

@@ -268,7 +268,7 @@ def test_reference_runs_at_three_corners(tmp_path):
     runs, view = reference_runs(tmp_path)
     found_temperatures, vref, code = runs["slow"]
     np.testing.assert_allclose(found_temperatures, temperatures)
-    assert vref.max() == pytest.approx(0.9, abs=1e-4) and code == "14.0"
+    assert vref.max() == pytest.approx(0.9, abs=1e-4) and code == "14"
 
 
 def test_reference_run_short_of_its_temperatures_fails(tmp_path):
