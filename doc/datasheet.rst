@@ -780,6 +780,5 @@ fingers) is not drawn and is simulated from its schematic.
 Logic
 -----
 
-The regulator has no logic. The 5-bit trim register of the on-chip reference, which is not built
-yet, is logic and has its own testbench and OpenROAD flow, described in the project overview under
-Trim register.
+The regulator has no logic. The 5-bit trim register of the on-chip reference is logic and has its
+own testbench and OpenROAD flow, described in the project overview under Trim register.

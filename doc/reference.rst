@@ -4,8 +4,9 @@ KISAL on-chip reference
 ``kisal_ref`` makes the regulator's 0.9 V reference on chip from a first-order bandgap on the
 kit's vertical PNP, trimmed by a 5-bit code. It draws 7.7 uA at tt, rejects supply ripple at
 10 kHz by at least 63.9 dB at the corners below, and drifts by at most 0.35% of 0.9 V from -40 to
-85 C. It is judged alone here. The regulator's on-chip mode, the trim search and the trim
-register come next and are not built.
+85 C. This note judges it alone. The regulator on this reference (``kisal_ldo_ref``), the trim
+search at its output and the trim register are described in the project overview under On-chip
+mode and Trim register.
 
 Design
 ------

@@ -119,8 +119,8 @@ the amplifier's boost, whose gm and output conductance run with the load between
 sense currents of 2 and 4 mA. It reads 6.8 to 7.9% below the transistors at tt, slow and fast
 (run A), short of our 5% aim, because the transistors' boost lags the load by about the droop's
 own duration (`doc/failures.rst`, Macromodel below the transistors). The regulator itself has no
-logic. The trim register of the future on-chip reference has its own testbench and flow, described
-under Trim register below.
+logic. The trim register of the on-chip reference has its own testbench and flow, described under
+Trim register below.
 
 ### Enable
 
@@ -228,13 +228,64 @@ edge in under 0.9 us). The design before the load-adaptive bias is recorded besi
 `doc/records/load_steps_landed.txt` and `doc/records/supply_steps_landed.txt`, where the dip was
 298 to 394 mV. The datasheet gives both, and why the light-load steps grew.
 
-The on-chip reference `kisal_ref` (a trimmed bandgap on the vertical PNP) is built and judged on
-its own by `signoff/kisal_onchip.toml`, on the schematic: 7.7 uA at tt, at least 63.9 dB of
-rejection at 10 kHz, at most 0.35% of drift from -40 to 85 C, and a monotonic 5-bit trim over
--3.6% to +3.5% of 0.9 V. Its design note is `doc/reference.rst`. The regulator still takes its
-reference from the bench.
+## On-chip mode
 
-What is not built yet, and every unmet row, is listed in `signoff/pending`. Design failures met
+`circuit/kisal_ldo_ref.sp` is the regulator on its own reference. `kisal_ref`, a first-order
+bandgap on the kit's vertical PNP (1 : 8 from separate instances), drives vref directly through a
+resistor string with a 5-bit trim, held by a 10 pF MIM. It draws 7.7 uA at tt. Its design note is
+`doc/reference.rst`. `kisal_ldo.sp` stays the top level with the bench reference.
+
+| port of kisal_ldo_ref | direction | function |
+|---|---|---|
+| vin, vss | supply | 1.62 to 1.98 V input, ground |
+| en | input | enable of the regulator and the reference, active high |
+| trim4 to trim0 | input | trim code from the trim register, 1.8 V CMOS, trim4 the MSB; vref rises with the code |
+| vout | output | 1.35 V rail |
+
+The trim is made once, at tt and 27 C with 1 mA, at the regulator's output, so that it also takes
+out the amplifier's and the divider's offset. The trim search (`kisal/trim.py`, the command bench
+`trim`) steps the code from 0 to 31 in one transient, 4 us a code, reads the output at the end of
+each step and chooses the code nearest 1.35 V. It refuses a run whose error does not change sign
+across the codes. It then judges the regulator at the run's own corner with that code, over the
+load staircase from 50 uA to 5 mA. A mismatch sample is trimmed on its own mismatch: the corner's
+header with tt transistors, typical passives, 1.8 V and 27 C put in keeps the sample's seed, and
+the kit draws the same mismatch from it (checked once on the regulator: sample 3 gave 1.350938 V
+at tt both ways). The other rows of the mode run at the code that the search chooses at tt
+(14), which the row `trim_code` holds.
+
+Every figure below is from `signoff run signoff/kisal_onchip.toml` (SIGNOFF PASS), on the extracted
+core and divider with the schematic pass device and reference. The crossings are those where the
+grid of the bench-reference mode is worst.
+
+| row | limit | tt | slow | fast | worst crossing |
+|---|---|---|---|---|---|
+| output error after the trim, 50 uA to 5 mA | at most 3% | 0.10% | 0.40% | 0.38% | 1.04% (fs_198_hot_low) |
+| trimmed mismatch samples in the band at fs_198_hot_low, 50 uA to 5 mA | at least 0.97 | | | | 1.00 (100 samples, worst 1.30%) |
+| phase margin at 50 uA | at least 45 degrees | 57.2 | 62.0 | 57.5 | 54.9 (tt_198_hot_low) |
+| phase margin at 5 mA | at least 45 degrees | 61.5 | 65.8 | 62.8 | 56.3 (ff_198_cold_high) |
+| rail PSRR at 10 kHz, 5 mA | at least 40 dB | 48.2 dB | 46.0 dB | 49.1 dB | 41.0 dB (fs_162_hot_high) |
+| quiescent current with the reference, no load | at most 120 uA at tt | 114.4 uA | | | |
+| start-up from a 10 us ramp, en tied to vin | at most 30 us | 14.2 us | 18.7 us | 12.2 us | |
+| start-up from en with the supply up | at most 30 us | 5.1 us | 9.7 us | 3.0 us | |
+| reference drift from -40 to 85 C, at the trimmed code | at most 0.5% of 0.9 V | 0.32% | 0.33% | 0.33% | |
+| reference's own rejection at 10 kHz | at least 56 dB (aim 60) | 84.7 dB | 70.5 dB | 87.7 dB | 63.9 dB (fs_162_hot_high) |
+| reference current | at most 12 uA at tt | 7.7 uA | | | |
+| trim monotonic in the code | 1 | 1 | 1 | 1 | 1 at every corner of the configuration |
+
+The rail's PSRR at fs_162_hot_high falls from 42.4 dB with the bench reference to 41.0 dB, within
+the 40 dB limit, because the reference passes its own ripple at 64 dB times 1.5. The start-up is
+slower than with the bench reference, because the rail waits for the reference's own start and its
+10 pF. The trim step is 0.23% of the output on average (1.6 to 2.5 mV at vref), so half a step
+and the drift use 4.2 to 4.3 mV of the 4.5 mV that the static-error budget gives the reference at
+tt, slow and fast. Under mismatch the drift runs from 0.30 to 0.46% over 100 samples of the
+reference alone (`doc/failures.rst`), so a sample on the largest step can pass that share, but the
+trimmed mismatch row, which holds the whole output error, has every sample in the band.
+
+![trimmed codes](doc/plots/trim.png)
+
+![reference against temperature](doc/plots/reference.png)
+
+What is not built yet, and every unmet row, would be listed in `signoff/pending`, which is empty now. Design failures met
 on the way are in `doc/failures.rst`, and the review of the plan in `doc/design_review.rst`.
 
 ## Trim register
