@@ -57,6 +57,12 @@ are:
    * - J
      - ``signoff run signoff/kisal_divider.toml`` (DRC in KLayout and Magic, LVS, extraction)
      - SIGNOFF PASS
+   * - K
+     - ``signoff run signoff/kisal_onchip.toml``, the on-chip mode with the schematic reference
+     - SIGNOFF PASS
+   * - L
+     - ``signoff run signoff/kisal_trim.toml``, the trim register's testbench and flow
+     - SIGNOFF PASS
    * - H
      - ``make step-records STEPS_TAG=_landed`` on the design before the load-adaptive bias, and
        ``make landed-steps`` for its curves in the step plots
@@ -758,6 +764,121 @@ and before it (run H, dashed).
 
 Output at 50 uA and 5 mA and the supply at each supply edge, tt, slow and fast, after the change
 (run F, solid) and before it (run H, dashed).
+
+On-chip mode
+------------
+
+``kisal_ldo_ref`` is the regulator on its own trimmed bandgap (``kisal_ref``, design note
+``doc/reference.rst``). The trim is made once, at tt and 27 C with 1 mA, at the regulator's
+output: the trim search steps the code from 0 to 31 and keeps the code nearest 1.35 V (14 for
+the nominal design), and every other row of the mode runs at that code. Each mismatch sample is
+trimmed on its own mismatch before it is judged. The figures are from ``signoff run
+signoff/kisal_onchip.toml`` (run K, SIGNOFF PASS) on the extracted core and divider with the
+schematic pass device and reference.
+
+.. list-table:: On-chip mode (run K)
+   :header-rows: 1
+   :widths: 30 18 10 10 10 22
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Worst crossing
+   * - output error after the trim, 50 uA to 5 mA
+     - at most 3%
+     - 0.10%
+     - 0.40%
+     - 0.38%
+     - 1.04% (fs_198_hot_low)
+   * - trimmed mismatch samples in the band, 100 samples
+     - at least 0.97
+     -
+     -
+     -
+     - 1.00 (fs_198_hot_low, worst 1.30%)
+   * - phase margin at 50 uA
+     - at least 45 deg
+     - 57.2
+     - 62.0
+     - 57.5
+     - 54.9 (tt_198_hot_low)
+   * - phase margin at 5 mA
+     - at least 45 deg
+     - 61.5
+     - 65.8
+     - 62.8
+     - 56.3 (ff_198_cold_high)
+   * - rail PSRR at 10 kHz, 5 mA
+     - at least 40 dB
+     - 48.2 dB
+     - 46.0 dB
+     - 49.1 dB
+     - 41.0 dB (fs_162_hot_high)
+   * - quiescent current with the reference
+     - at most 120 uA at tt
+     - 114.4 uA
+     -
+     -
+     -
+   * - start-up from a 10 us ramp
+     - at most 30 us
+     - 14.2 us
+     - 18.7 us
+     - 12.2 us
+     -
+   * - start-up from en
+     - at most 30 us
+     - 5.1 us
+     - 9.7 us
+     - 3.0 us
+     -
+   * - reference drift, -40 to 85 C
+     - at most 0.5% of 0.9 V
+     - 0.32%
+     - 0.33%
+     - 0.33%
+     -
+   * - reference rejection at 10 kHz
+     - at least 56 dB
+     - 84.7 dB
+     - 70.5 dB
+     - 87.7 dB
+     - 63.9 dB (fs_162_hot_high)
+   * - reference current
+     - at most 12 uA at tt
+     - 7.7 uA
+     -
+     -
+     -
+
+The reference's own ports are vin, vss, en, trim4 to trim0 (trim4 the MSB, vref rising with
+the code) and vref. Its trim covers -3.6% to +3.5% of 0.9 V at tt in steps of 1.6 to 2.5 mV.
+
+.. image:: plots/trim.png
+   :width: 100%
+
+Trim codes chosen at tt for the 100 mismatch samples, and each sample's worst output error at
+fs_198_hot_low after its trim (run K).
+
+.. image:: plots/reference.png
+   :width: 80%
+
+vref against temperature at tt, slow and fast at code 14, each temperature from its own start-up
+(``make datasheet``, schematic reference).
+
+Trim register
+-------------
+
+``kisal_trim`` (``rtl/kisal_trim.sv``) holds the code: a 5-bit shift register fed MSB first from
+``sdi`` on each rising edge of ``clk``, copied on a clock edge with ``load`` high into the holding
+register that drives ``trim[4:0]``. ``rst_n`` (active low) sets both to 16. Its Icarus testbench
+makes 391 checks with no failure, and its OpenROAD flow on sky130hd at 100 ns gives 77.9 and
+79.3 ns of setup slack and 0.49 and 0.23 ns of hold slack at the slow and fast corners, no DRC
+violation and 454 um2 (``signoff run signoff/kisal_trim.toml``, run L, SIGNOFF PASS; routed
+layout with extracted parasitics). The port table and the flow's settings are in the project
+overview under Trim register.
 
 Layout
 ------

@@ -290,7 +290,7 @@ on the way are in `doc/failures.rst`, and the review of the plan in `doc/design_
 
 ## Trim register
 
-The bandgap reference that will replace the bench's `vref` takes a 5-bit trim code. The code is
+The on-chip reference of `kisal_ldo_ref` takes a 5-bit trim code. The code is
 held in `kisal_trim` (`rtl/kisal_trim.sv`), a 5-bit shift register fed from `sdi` on every rising
 edge of `clk`, and a holding register behind it that drives `trim`. On a rising edge with `load`
 high, the holding register takes the shift register's contents from before that edge, so `trim`
