@@ -257,8 +257,9 @@ hand, and a grid of 40 crossings (every process at each supply, temperature and 
 was run on the landed design beside it. Figures are from the extracted core with the schematic
 pass device and divider, from ``signoff run signoff/kisal_crossings.toml`` over those 40 corners
 and the two at 1.8 V, and from ``make crossings`` (``doc/records/crossings_landed.txt`` before the
-change, ``doc/records/crossings.txt`` after it). R21 and R22 belong to the on-chip reference,
-which is not built yet, so their tests do not exist yet.
+change, ``doc/records/crossings.txt`` after it). R21 and R22 are answered in the on-chip mode,
+by ``signoff run signoff/kisal_onchip.toml`` on the extracted core and divider with the schematic
+pass device and reference.
 
 .. list-table::
    :header-rows: 1
@@ -310,15 +311,20 @@ which is not built yet, so their tests do not exist yet.
      - An on-chip reference with a high-impedance trim tap is pulled by fb through the pair's
        Cgs near the 50 uA crossing, and its supply ripple reaches the rail times 1.5.
      - serious
-     - Buffer the tap or hold it with at least 10 pF, and hold the rail's PSRR in the on-chip
-       mode. Not built yet.
-     - None yet. The reference is on the pending list.
+     - vref is held by a 10 pF MIM, and the reference rejects supply ripple by 63.9 dB at 10 kHz
+       at fs_162_hot_high (84.7, 70.5 and 87.7 dB at tt, slow and fast), where the rail's own
+       margin is least. The loop and psrr benches run in the on-chip mode.
+     - Rows ``phase_margin_onchip`` (worst 54.9 degrees at tt_198_hot_low and 50 uA, 56.3 at
+       ff_198_cold_high and 5 mA) and ``psrr_onchip`` (worst 41.0 dB at fs_162_hot_high, 42.4 dB
+       with the bench reference); rows ``reference_psrr`` and ``reference_psrr_aim``.
    * - R22
      - The on-chip mode's error and current budgets do not close as first planned at
        fs_198_hot_low with 50 uA.
      - serious
-     - Trim at the regulator's output, and lower the light-load error at that corner. The
-       second part is done here: the output error there is 1.20% (was 1.91%) and the
-       quiescent current at tt is 106.8 uA (was 113.6 uA). The trim is not built yet.
-     - Row ``regulation_crossings`` at fs_198_hot_low; row ``quiescent`` at tt. The on-chip
-       mode's rows are on the pending list.
+     - The trim is made at the regulator's output at tt and 27 C, so it also takes out the
+       amplifier's and the divider's offset, and each mismatch sample is trimmed on its own
+       mismatch. The light-load error at fs_198_hot_low was lowered first (1.20%, was 1.91%).
+       The reference draws 7.7 uA, and the regulator with it 114.4 uA at tt.
+     - Rows ``trimmed_error`` (worst 1.04% at fs_198_hot_low), ``mismatch_trimmed`` (100 of 100
+       samples in the band there, worst 1.30%), ``quiescent_onchip``, ``reference_drift`` (at
+       most 0.33% at tt, slow and fast) and ``trim_code``; the trim search's own tests.

@@ -703,3 +703,13 @@ Reference overshoots after a fast start
   100 ns and a 1 ms supply ramp (en on vin) and with an en edge 40 us after a 10 us ramp. Every
   start reached its final value, within 11 us of the edge at ss, -40 C, and the highest peak is
   0.99 V, after the en edge at ff, 1.98 V, -40 C.
+
+Trim judged at code 0 for its first loads
+-----------------------------------------
+
+- Seen: the first run of the trim command bench with a stand-in reference. The code chosen at tt
+  left an error of 0.01% at 1 mA, yet the judging run read 2.9% at tt.
+- Cause: the judging deck drove the trim bits with the stepped sources of the search, which hold
+  code 0 until the first step at 30 us, and the load staircase begins at 20 us.
+- Fix: the judging deck drives the bits with constant sources at the chosen code, and a test holds
+  a single code from the start.
