@@ -104,25 +104,31 @@ iload vout 0 pwl({load})
 """
 
 
-def write_sweep(corner: Corner) -> Path:
-    stop = FIRST + CODES * DWELL
-    return write_deck(corner, "trim_sweep", f"""
+def write_run(corner: Corner, name: str, codes: list, load: str, stop: float) -> Path:
+    """A transient of the regulator on its reference, the codes stepped or one held, writing vout and the bias."""
+    label = f" {codes[0]}" if len(codes) == 1 else f"S {codes[0]} TO {codes[-1]}"
+    return write_deck(corner, name, f"""
 * SUPPLY
 vsupply supply 0 pwl(0 0 {RAMP:.6e} {corner.vdd:.6g})
 rsupply supply vin 1
 
-* TRIM CODES 0 TO {CODES - 1}
-{bit_sources(corner.vdd, list(range(CODES)))}
-{regulator(f"0 0 {WAKE:.6e} 0 {WAKE + EDGE:.6e} {TRIM_LOAD:.6g}")}
+* TRIM CODE{label}
+{bit_sources(corner.vdd, codes)}
+{regulator(load)}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v({corner.bias_node})
 tran {MAX_STEP:.6e} {stop:.6e} 0 {MAX_STEP:.6e}
-wrdata trim_sweep.txt v(vout) v({corner.bias_node})
+wrdata {name}.txt v(vout) v({corner.bias_node})
 .endc
 """)
+
+
+def write_sweep(corner: Corner) -> Path:
+    return write_run(corner, "trim_sweep", list(range(CODES)),
+                     f"0 0 {WAKE:.6e} 0 {WAKE + EDGE:.6e} {TRIM_LOAD:.6g}", FIRST + CODES * DWELL)
 
 
 def staircase() -> str:
@@ -134,24 +140,7 @@ def staircase() -> str:
 
 
 def write_judge(corner: Corner, code: int) -> Path:
-    stop = FIRST - SETTLE + len(LEVELS) * SETTLE
-    return write_deck(corner, "trim_judge", f"""
-* SUPPLY
-vsupply supply 0 pwl(0 0 {RAMP:.6e} {corner.vdd:.6g})
-rsupply supply vin 1
-
-* TRIM CODE {code}
-{bit_sources(corner.vdd, [code])}
-{regulator(staircase())}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(vout) v({corner.bias_node})
-tran {MAX_STEP:.6e} {stop:.6e} 0 {MAX_STEP:.6e}
-wrdata trim_judge.txt v(vout) v({corner.bias_node})
-.endc
-""")
+    return write_run(corner, "trim_judge", [code], staircase(), FIRST - SETTLE + len(LEVELS) * SETTLE)
 
 
 # READING
