@@ -368,11 +368,11 @@ with the packages of `requirements.txt`):
 | `make sim BENCH=loop CORNER=slow AT=iload=50u` | one bench at one corner while designing |
 | `make gds` | the core's and the divider's GDS from `layout/kisal_core.py` and `layout/kisal_divider.py` into `build/gds/` (made by `make` and `make test` too) |
 | `make layout-png` | the PNGs of the drawn core and divider under `doc/` |
-| `make records` | runs outside CI (droop pattern moved earlier, 100 ns and 1 ms supply ramps, load and supply steps, the macromodel's record at tt) into `doc/records/` |
+| `make records` | runs outside CI (droop pattern moved earlier, 100 ns and 1 ms supply ramps, load and supply steps, the macromodel's record at tt, the shutdown currents) into `doc/records/` |
 | `make step-records STEPS_TAG=_landed` | the load and supply steps alone, into records named with the tag |
 | `make modelcheck` | the macromodel at tt from block runs against its record, failing with "model moved" past 5% (the second entry of the pass-width fault) |
 | `make crossings` | every block's shortest bench at each crossing, outside CI, into `doc/records/crossings.txt` |
-| `make datasheet` | the noise, load step and supply step benches at tt, slow and fast, then the plots under `doc/plots/` from those runs and the last `signoff run signoff/kisal.toml` |
+| `make datasheet` | the noise, load step and supply step benches and the reference against temperature at tt, slow and fast, then the plots under `doc/plots/` from those runs and the last `signoff run` of `signoff/kisal.toml` and `signoff/kisal_onchip.toml` |
 | `make landed-steps` | the load and supply steps of the design before the load-adaptive bias, from a worktree of that commit, which `make datasheet` then draws dashed |
 | `make trim-sim` | the trim register's testbench in Icarus Verilog, printing checks and failures |
 | `make trim-lint` | Verilator's lint and a Yosys synthesis of the trim register, failing on any warning |
@@ -380,7 +380,8 @@ with the packages of `requirements.txt`):
 | `make trim-flow-figures` | the figures of the last flow run, without running it again |
 
 The project needs ngspice, the sky130A PDK under `$PDK_ROOT`, KLayout's Python module in
-`$PYTHON_EXE` for the layout script, and the `signoff` command, which
+`$PYTHON_EXE` for the layout scripts, Icarus Verilog, Verilator, Yosys, OpenROAD with its flow
+scripts under `$FLOW_HOME` for the trim register, and the `signoff` command, which
 judges every row of the specification and runs the planted faults. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list.
