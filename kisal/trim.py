@@ -162,13 +162,17 @@ def window_means(path: Path, bias_node: str, windows) -> tuple:
     return np.array(means), bias_current
 
 
+def read_windows(start: float, span: float, count: int) -> list:
+    """The last READ of each of count steps of span from start."""
+    return [(start + (index + 1) * span - READ, start + (index + 1) * span) for index in range(count)]
+
+
 def sweep_windows():
-    return [(FIRST + (index + 1) * DWELL - READ, FIRST + (index + 1) * DWELL) for index in range(CODES)]
+    return read_windows(FIRST, DWELL, CODES)
 
 
 def judge_windows():
-    return [(FIRST - SETTLE + (index + 1) * SETTLE - READ, FIRST - SETTLE + (index + 1) * SETTLE)
-            for index in range(len(LEVELS))]
+    return read_windows(FIRST - SETTLE, SETTLE, len(LEVELS))
 
 
 # SEARCH
