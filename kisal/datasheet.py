@@ -137,21 +137,22 @@ def regulation_levels(folder):
     return np.array(list(LEVELS.values())), np.array([figures[name] for name in LEVELS])
 
 
-def mismatch_samples(root, corner=MISMATCH_CORNER, samples=SAMPLES):
-    """error_pct and in_band of every sample folder CORNER_sample_N, N from 1 to samples."""
+def sample_figures(root, corner, samples, log, names, kind="samples") -> list:
+    """The named figures of every sample folder CORNER_sample_N, N from 1 to samples, from its log."""
     root = existing(root)
     found = {path.name for path in root.glob(f"{corner}_sample_*")}
     expected = {f"{corner}_sample_{number}" for number in range(1, samples + 1)}
     if found != expected:
         missing, extra = sorted(expected - found), sorted(found - expected)
-        raise SheetError(f"{root} does not hold exactly {samples} samples at {corner}: "
+        raise SheetError(f"{root} does not hold exactly {samples} {kind} at {corner}: "
                          f"missing {missing[:5]}{' ...' if len(missing) > 5 else ''}, extra {extra[:5]}")
-    errors, in_band = [], []
-    for number in range(1, samples + 1):
-        figures = read_figures(root / f"{corner}_sample_{number}" / "run.log", ["error_pct", "in_band"])
-        errors.append(figures["error_pct"])
-        in_band.append(figures["in_band"])
-    return np.array(errors), np.array(in_band)
+    return [read_figures(root / f"{corner}_sample_{number}" / log, names) for number in range(1, samples + 1)]
+
+
+def mismatch_samples(root, corner=MISMATCH_CORNER, samples=SAMPLES):
+    """error_pct and in_band of every sample folder CORNER_sample_N, N from 1 to samples."""
+    rows = sample_figures(root, corner, samples, "run.log", ["error_pct", "in_band"])
+    return np.array([row["error_pct"] for row in rows]), np.array([row["in_band"] for row in rows])
 
 
 def curve(path, names, printed=None, at=None, scale=1.0, tolerance=None):
@@ -396,13 +397,10 @@ def trim_samples(onchip=ONCHIP, corner=TRIM_CORNER, samples=SAMPLES) -> Trim:
     root = Path(onchip) / "spec" / "trim"
     if not root.is_dir():
         raise SheetError(f"{onchip} holds no trim runs; run `{ONCHIP_COMMAND}` first")
-    folders = [root / f"{corner}_sample_{number}" for number in range(1, samples + 1)]
-    found = {path.name for path in root.glob(f"{corner}_sample_*")}
-    if found != {folder.name for folder in folders}:
-        raise SheetError(f"{root} does not hold exactly {samples} trimmed samples at {corner}")
-    rows = [read_figures(folder / "command.log", ["code", "trimmed_pct", "error_pct", "in_band"]) for folder in folders]
-    return Trim(*(np.array([row[name] for row in rows]) for name in ("code", "trimmed_pct", "error_pct", "in_band")),
-                one_view(folders))
+    names = ["code", "trimmed_pct", "error_pct", "in_band"]
+    rows = sample_figures(root, corner, samples, "command.log", names, kind="trimmed samples")
+    return Trim(*(np.array([row[name] for row in rows]) for name in names),
+                one_view(root / f"{corner}_sample_{number}" for number in range(1, samples + 1)))
 
 
 def reference_runs(root=REFERENCE) -> tuple:
