@@ -22,42 +22,6 @@ guaranteed worst-case droop. A search finds the worst admissible load pattern (2
  vss ───┴──────────────────────────────────┴──────────┴──────────
 ```
 
-The error amplifier, the Miller capacitor with its nulling resistor, the bias and the enable form
-the core (`kisal_core`). The core and the divider (`kisal_divider`) are drawn, and the pass device
-(`kisal_pass`) stays schematic. A 9.8 pF MIM across the divider's top leg adds phase near the light-load
-unity-gain frequency, outside the local Miller loop of the pass device.
-
-The amplifier's tail follows the load. A sense device of 1/1000 of the pass device's width shares
-its gate and source, and its drain current (`isense`, inside `kisal_ldo`) passes a limiter into a
-diode whose mirror adds four times that current to a base tail of 11 uA. At 50 uA the light-load
-loop sees the base tail alone, which keeps its phase margin and the quiescent current low. At
-5 mA the tail is 30 uA at sf_198_cold_high and 41 uA at fs_162_hot_high (operating points on the
-schematic), which raises the loop gain at 10 kHz where PSRR is shortest. The limiter passes at most three bias units of sense current (about 7 uA at -40 C and 10 uA at
-85 C), so a gate driven hard at start-up, in dropout or near triode at slow and 1.62 V cannot run
-the tail away. While the gate sits at vin the sense current is zero, so the regulator starts on
-the base tail alone, which the start-up rows hold at tt, slow and fast and `make crossings` at the
-42 crossings. The pair carries self-cascoded upper halves on its own gates for DC gain.
-
-`en` turns the regulator on and off. While it is low, the bias mirror's gate is pulled to vin,
-nbias and the limiter's gate to vss and the start-up injector is opened, so no branch of the core
-conducts. The pass gate is held at vin by a PMOS switch, and an NMOS of about 1 kohm discharges the
-rail, because at fast and 85 C the lvt pass device leaks 8 to 26 uA even with its gate at vin and
-the divider alone would leave the rail above 0.1 V. When `en` rises, or when the supply comes up
-with `en` tied to it, the hold lets the gate go only once the bias is alive. The start-up node
-`kick` is that flag: it is pulled up weakly and falls only when the NMOS copy of the bias unit,
-whose gate is nbias, sinks more than the pull-up, which needs current in the NMOS half of the
-beta multiplier. A 10 x 10 um MIM from vin couples `kick` up with a fast supply ramp, so it reads
-dead until then. The amplifier then takes the gate down at the slew that its tail current sets on
-Cc, and the rail rises in 0.7 to 2.6 us without passing the top of the band.
-
-| port | direction | function |
-|---|---|---|
-| vin | supply | 1.62 to 1.98 V input |
-| vss | supply | ground |
-| vref | input | 0.9 V reference, fed through 1 kohm |
-| en | input | enable, 1.8 V CMOS in the vin domain, active high; tie to vin when unused |
-| vout | output | 1.35 V rail |
-
 ## Results
 
 The core (bias, error amplifier, Cc and Rz, and the enable) and the divider are drawn and
@@ -121,6 +85,72 @@ sense currents of 2 and 4 mA. It reads 6.8 to 7.9% below the transistors at tt, 
 own duration (`doc/failures.rst`, Macromodel below the transistors). The regulator itself has no
 logic. The trim register of the on-chip reference has its own testbench and flow, described under
 Trim register below.
+
+### On-chip mode
+
+Every figure below is from `signoff run signoff/kisal_onchip.toml` (SIGNOFF PASS), on the extracted
+core and divider with the schematic pass device and reference. The crossings are those where the
+grid of the bench-reference mode is worst.
+
+| row | limit | tt | slow | fast | worst crossing |
+|---|---|---|---|---|---|
+| output error after the trim, 50 uA to 5 mA | at most 3% | 0.10% | 0.40% | 0.38% | 1.04% (fs_198_hot_low) |
+| trimmed mismatch samples in the band at fs_198_hot_low, 50 uA to 5 mA | at least 0.97 | | | | 1.00 (100 samples, worst 1.30%) |
+| phase margin at 50 uA | at least 45 degrees | 57.2 | 62.0 | 57.5 | 54.9 (tt_198_hot_low) |
+| phase margin at 5 mA | at least 45 degrees | 61.5 | 65.8 | 62.8 | 56.3 (ff_198_cold_high) |
+| rail PSRR at 10 kHz, 5 mA | at least 40 dB | 48.2 dB | 46.0 dB | 49.1 dB | 41.0 dB (fs_162_hot_high) |
+| quiescent current with the reference, no load | at most 120 uA at tt | 114.4 uA | | | |
+| start-up from a 10 us ramp, en tied to vin | at most 30 us | 14.2 us | 18.7 us | 12.2 us | |
+| start-up from en with the supply up | at most 30 us | 5.1 us | 9.7 us | 3.0 us | |
+| reference drift from -40 to 85 C, at the trimmed code | at most 0.5% of 0.9 V | 0.32% | 0.33% | 0.33% | |
+| reference's own rejection at 10 kHz | at least 56 dB (aim 60) | 84.7 dB | 70.5 dB | 87.7 dB | 63.9 dB (fs_162_hot_high) |
+| reference current | at most 12 uA at tt | 7.7 uA | | | |
+| trim monotonic in the code | 1 | 1 | 1 | 1 | 1 at every corner of the configuration |
+
+What is not built yet, and every unmet row, would be listed in `signoff/pending`, which is empty now. Design failures met
+on the way are in `doc/failures.rst`, and the review of the plan in `doc/design_review.rst`.
+
+## Design
+
+### Blocks
+
+The error amplifier, the Miller capacitor with its nulling resistor, the bias and the enable form
+the core (`kisal_core`). The core and the divider (`kisal_divider`) are drawn, and the pass device
+(`kisal_pass`) stays schematic. A 9.8 pF MIM across the divider's top leg adds phase near the light-load
+unity-gain frequency, outside the local Miller loop of the pass device.
+
+The amplifier's tail follows the load. A sense device of 1/1000 of the pass device's width shares
+its gate and source, and its drain current (`isense`, inside `kisal_ldo`) passes a limiter into a
+diode whose mirror adds four times that current to a base tail of 11 uA. At 50 uA the light-load
+loop sees the base tail alone, which keeps its phase margin and the quiescent current low. At
+5 mA the tail is 30 uA at sf_198_cold_high and 41 uA at fs_162_hot_high (operating points on the
+schematic), which raises the loop gain at 10 kHz where PSRR is shortest. The limiter passes at most three bias units of sense current (about 7 uA at -40 C and 10 uA at
+85 C), so a gate driven hard at start-up, in dropout or near triode at slow and 1.62 V cannot run
+the tail away. While the gate sits at vin the sense current is zero, so the regulator starts on
+the base tail alone, which the start-up rows hold at tt, slow and fast and `make crossings` at the
+42 crossings. The pair carries self-cascoded upper halves on its own gates for DC gain.
+
+`en` turns the regulator on and off. While it is low, the bias mirror's gate is pulled to vin,
+nbias and the limiter's gate to vss and the start-up injector is opened, so no branch of the core
+conducts. The pass gate is held at vin by a PMOS switch, and an NMOS of about 1 kohm discharges the
+rail, because at fast and 85 C the lvt pass device leaks 8 to 26 uA even with its gate at vin and
+the divider alone would leave the rail above 0.1 V. When `en` rises, or when the supply comes up
+with `en` tied to it, the hold lets the gate go only once the bias is alive. The start-up node
+`kick` is that flag: it is pulled up weakly and falls only when the NMOS copy of the bias unit,
+whose gate is nbias, sinks more than the pull-up, which needs current in the NMOS half of the
+beta multiplier. A 10 x 10 um MIM from vin couples `kick` up with a fast supply ramp, so it reads
+dead until then. The amplifier then takes the gate down at the slew that its tail current sets on
+Cc, and the rail rises in 0.7 to 2.6 us without passing the top of the band.
+
+### Ports
+
+| port | direction | function |
+|---|---|---|
+| vin | supply | 1.62 to 1.98 V input |
+| vss | supply | ground |
+| vref | input | 0.9 V reference, fed through 1 kohm |
+| en | input | enable, 1.8 V CMOS in the vin domain, active high; tie to vin when unused |
+| vout | output | 1.35 V rail |
 
 ### Enable
 
@@ -228,7 +258,7 @@ edge in under 0.9 us). The design before the load-adaptive bias is recorded besi
 `doc/records/load_steps_landed.txt` and `doc/records/supply_steps_landed.txt`, where the dip was
 298 to 394 mV. The datasheet gives both, and why the light-load steps grew.
 
-## On-chip mode
+## The on-chip reference and its trim
 
 `circuit/kisal_ldo_ref.sp` is the regulator on its own reference. `kisal_ref`, a first-order
 bandgap on the kit's vertical PNP (1 : 8 from separate instances), drives vref directly through a
@@ -253,25 +283,6 @@ the kit draws the same mismatch from it (checked once on the regulator: sample 3
 at tt both ways). The other rows of the mode run at the code that the search chooses at tt
 (14), which the row `trim_code` holds.
 
-Every figure below is from `signoff run signoff/kisal_onchip.toml` (SIGNOFF PASS), on the extracted
-core and divider with the schematic pass device and reference. The crossings are those where the
-grid of the bench-reference mode is worst.
-
-| row | limit | tt | slow | fast | worst crossing |
-|---|---|---|---|---|---|
-| output error after the trim, 50 uA to 5 mA | at most 3% | 0.10% | 0.40% | 0.38% | 1.04% (fs_198_hot_low) |
-| trimmed mismatch samples in the band at fs_198_hot_low, 50 uA to 5 mA | at least 0.97 | | | | 1.00 (100 samples, worst 1.30%) |
-| phase margin at 50 uA | at least 45 degrees | 57.2 | 62.0 | 57.5 | 54.9 (tt_198_hot_low) |
-| phase margin at 5 mA | at least 45 degrees | 61.5 | 65.8 | 62.8 | 56.3 (ff_198_cold_high) |
-| rail PSRR at 10 kHz, 5 mA | at least 40 dB | 48.2 dB | 46.0 dB | 49.1 dB | 41.0 dB (fs_162_hot_high) |
-| quiescent current with the reference, no load | at most 120 uA at tt | 114.4 uA | | | |
-| start-up from a 10 us ramp, en tied to vin | at most 30 us | 14.2 us | 18.7 us | 12.2 us | |
-| start-up from en with the supply up | at most 30 us | 5.1 us | 9.7 us | 3.0 us | |
-| reference drift from -40 to 85 C, at the trimmed code | at most 0.5% of 0.9 V | 0.32% | 0.33% | 0.33% | |
-| reference's own rejection at 10 kHz | at least 56 dB (aim 60) | 84.7 dB | 70.5 dB | 87.7 dB | 63.9 dB (fs_162_hot_high) |
-| reference current | at most 12 uA at tt | 7.7 uA | | | |
-| trim monotonic in the code | 1 | 1 | 1 | 1 | 1 at every corner of the configuration |
-
 The rail's PSRR at fs_162_hot_high falls from 42.4 dB with the bench reference to 41.0 dB, within
 the 40 dB limit, because the reference passes its own ripple at 64 dB times 1.5. The start-up is
 slower than with the bench reference, because the rail waits for the reference's own start and its
@@ -284,9 +295,6 @@ trimmed mismatch row, which holds the whole output error, has every sample in th
 ![trimmed codes](doc/plots/trim.png)
 
 ![reference against temperature](doc/plots/reference.png)
-
-What is not built yet, and every unmet row, would be listed in `signoff/pending`, which is empty now. Design failures met
-on the way are in `doc/failures.rst`, and the review of the plan in `doc/design_review.rst`.
 
 ## Trim register
 
