@@ -28,10 +28,15 @@ build/venv/.installed: requirements.txt
 # klayout's own Python, with the shared functions of layout/draw.py.
 DRAWN := kisal_core kisal_divider
 
-gds: $(DRAWN:%=build/gds/%.gds)
+gds: $(DRAWN:%=build/gds/%.gds) build/gds/kisal_core.stress.json
 
 build/gds/%.gds: layout/%.py layout/draw.py
 	$(LAYOUT_PYTHON) layout/$*.py
+
+# The core's script also writes the sa and sb of every finger that it draws, which the stress bench
+# reads. The table names the GDS's hash, so the two are always written together.
+build/gds/kisal_core.gds build/gds/kisal_core.stress.json &: layout/kisal_core.py layout/draw.py
+	$(LAYOUT_PYTHON) layout/kisal_core.py
 
 layout-png: $(DRAWN:%=doc/%_layout.png)
 

@@ -1,4 +1,7 @@
+import hashlib
+import json
 import os
+from typing import NamedTuple
 
 import klayout.db as db
 
@@ -24,6 +27,7 @@ layout = db.Layout()
 layout.dbu = 0.001
 index = {name: layout.layer(*number) for name, number in LAYERS.items()}
 top = None
+channels = []  # (device, channel box in um) of every gate that row() draws
 
 
 def new_cell(name):
@@ -88,56 +92,80 @@ def label(name, x, y, layer="met1_label"):
 
 
 # DEVICES
+class Fingers(NamedTuple):
+    """One diffusion island before it is placed."""
+    width: float  # of one finger
+    strips: list  # source and drain nets, left to right
+    gates: list  # gate nets
+    lengths: list  # gate lengths
+    devices: list  # schematic instance of each finger, such as xbias.xmref
+
+
+class Island(NamedTuple):
+    x: float  # left end of the diffusion
+    width: float
+    strips: list
+    gates: list
+    lengths: list
+    devices: list
+
+
 def finger_width(size):
     return size[0] / size[2]
 
 
-def fingers(size, strips, gates):
-    """An island of one finger width and length, as (finger W, strip nets, gate nets, gate lengths)."""
-    return finger_width(size), strips, gates, [size[1]] * len(gates)
+def fingers(size, strips, gates, devices):
+    """An island of one finger width and length; devices is one name for every gate, or a list."""
+    if isinstance(devices, str):
+        devices = [devices] * len(gates)
+    assert len(devices) == len(gates) == len(strips) - 1, (devices, gates, strips)
+    return Fingers(finger_width(size), strips, gates, [size[1]] * len(gates), devices)
 
 
 def strap_x(island, strip):
-    x, w, strips, gates, lengths = island
-    return x + SD / 2 + sum(lengths[:strip]) + strip * SD
+    return island.x + SD / 2 + sum(island.lengths[:strip]) + strip * SD
 
 
 def gate_x(island, finger):
-    x, w, strips, gates, lengths = island
-    return x + SD + sum(lengths[:finger]) + finger * SD + lengths[finger] / 2
+    return island.x + SD + sum(island.lengths[:finger]) + finger * SD + island.lengths[finger] / 2
 
 
 def island_width(lengths):
     return sum(lengths) + (len(lengths) + 1) * SD
 
 
+def island_end(island):
+    return island.x + island_width(island.lengths)
+
+
 def place(islands, x_centre, gap=1.0):
     """Islands side by side, centred on x_centre."""
-    total = sum(island_width(lengths) for *_, lengths in islands) + gap * (len(islands) - 1)
+    total = sum(island_width(island.lengths) for island in islands) + gap * (len(islands) - 1)
     x = round((x_centre - total / 2) * 200) / 200
     placed = []
-    for w, strips, gates, lengths in islands:
-        placed.append((x, w, strips, gates, lengths))
-        x = round((x + island_width(lengths) + gap) * 200) / 200
+    for island in islands:
+        placed.append(Island(x, *island))
+        x = round((x + island_width(island.lengths) + gap) * 200) / 200
     return placed
 
 
 def row(y_base, islands, gate_buses, sd_buses, pmos, ring_x, ring_net, lvt=True):
     """One row of diffusion islands with their gate buses below and drain and source buses above.
 
-    An island is (x, finger W, strip nets, gate nets, gate lengths). Gates on the ring's net have
-    no bus. They are tied in li to the island's end strip when that strip is on the ring's net,
-    and otherwise straight out to the ring. A PMOS row gets lvtn unless lvt is False. Returns the
-    buses as {(net, y): [x of each via]}, the diffusion's bottom and the row's top.
+    Gates on the ring's net are tied in li to the island's end strip when that strip is on the
+    ring's net. Otherwise they take the row's bus of that net if it has one, or run straight out
+    to the ring in li, which suits only an island at the row's end. A PMOS row gets lvtn unless
+    lvt is False. Returns the buses as {(net, y): [x of each via]}, the diffusion's bottom and the
+    row's top.
     """
     y0 = y_base + (1.5 + PITCH * (len(gate_buses) - 1) if gate_buses else 0.8)
-    y1 = y0 + max(island[1] for island in islands)
+    y1 = y0 + max(island.width for island in islands)
     gate_y = {net: y0 - 1.3 - PITCH * i for i, net in enumerate(gate_buses)}
     sd_y = {net: y1 + 0.9 + PITCH * i for i, net in enumerate(sd_buses)}
     buses = {(net, y): [] for net, y in list(gate_y.items()) + list(sd_y.items())}
 
     for island in islands:
-        x, w, strips, gates, lengths = island
+        x, w, strips, gates, lengths, devices = island
         rect("diff", x, y0, x + island_width(lengths), y0 + w)
 
         # sources and drains
@@ -156,6 +184,7 @@ def row(y_base, islands, gate_buses, sd_buses, pmos, ring_x, ring_net, lvt=True)
             xc = gate_x(island, i)
             xg = xc - l / 2
             rect("poly", xg, y0 - 0.7, xg + l, y0 + w + 0.15)
+            channels.append((devices[i], (xg, y0, xg + l, y0 + w)))
             box = cuts("licon", xg + 0.05, y0 - 0.55, xg + l - 0.05, y0 - 0.38, 0.17, 0.17)
             li = (box[0] - 0.08, y0 - 0.59, box[2] + 0.08, y0 - 0.34)
             rect("li", *li)
@@ -164,15 +193,18 @@ def row(y_base, islands, gate_buses, sd_buses, pmos, ring_x, ring_net, lvt=True)
                     xs = strap_x(island, 0)
                     rect("li", xs - 0.125, li[1], li[2], li[3])
                     rect("li", xs - 0.125, li[1], xs + 0.125, y0 + 0.3)
-                elif i == len(gates) - 1 and strips[-1] == net:
+                    continue
+                if i == len(gates) - 1 and strips[-1] == net:
                     xs = strap_x(island, len(strips) - 1)
                     rect("li", li[0], li[1], xs + 0.125, li[3])
                     rect("li", xs - 0.125, li[1], xs + 0.125, y0 + 0.3)
-                elif xg - ring_x[0] < ring_x[1] - xg:
-                    rect("li", ring_x[0], li[1], li[2], li[3])
-                else:
-                    rect("li", li[0], li[1], ring_x[1], li[3])
-                continue
+                    continue
+                if net not in gate_y:
+                    if xg - ring_x[0] < ring_x[1] - xg:
+                        rect("li", ring_x[0], li[1], li[2], li[3])
+                    else:
+                        rect("li", li[0], li[1], ring_x[1], li[3])
+                    continue
             box = cuts("mcon", li[0], y0 - 0.55, li[2], y0 - 0.38, 0.17, 0.19)
             rect("met1", box[0] - 0.06, box[1] - 0.03, box[2] + 0.06, box[3] + 0.03)
             rect("met1", xc - STRAP / 2, gate_y[net] - STRAP / 2, xc + STRAP / 2, box[3] + 0.03)
@@ -180,8 +212,8 @@ def row(y_base, islands, gate_buses, sd_buses, pmos, ring_x, ring_net, lvt=True)
             buses[(net, gate_y[net])].append(xc)
 
     # implants and the gate contacts' npc, one box for the row
-    x_first = islands[0][0]
-    x_last = islands[-1][0] + island_width(islands[-1][4])
+    x_first = islands[0].x
+    x_last = island_end(islands[-1])
     rect("npc", x_first, y0 - 0.65, x_last, y0 - 0.28)
     rect("psdm" if pmos else "nsdm", x_first - 0.125, y0 - 0.125, x_last + 0.125, y1 + 0.125)
     if pmos and lvt:
@@ -263,3 +295,35 @@ def mim(x, y, size):
     rect("met4", *capm)
     cuts("via3", capm[0] + 0.3, capm[1] + 0.3, capm[2] - 0.3, capm[3] - 0.3, 0.2, 1.8)
     return capm
+
+
+# STRESS
+def stress(gds):
+    """sa and sb of every finger that row() drew, measured on the drawn diffusion and poly.
+
+    sa is the distance from a gate's left edge to the left end of its diffusion, sb from its
+    right edge to the right end. The table is tied to the GDS by its hash, so a bench can refuse
+    a table that belongs to another drawing.
+    """
+    diffusion = db.Region(top.shapes(index["diff"])).merged()
+    gates = diffusion & db.Region(top.shapes(index["poly"]))
+    devices = {}
+    for device, (x1, y1, x2, y2) in channels:
+        channel = db.Box(nm(x1), nm(y1), nm(x2), nm(y2))
+        found = [polygon for polygon in gates.each() if polygon.bbox().overlaps(channel)]
+        assert len(found) == 1 and found[0].is_box(), (device, channel)
+        gate = found[0].bbox()
+        islands = [polygon for polygon in diffusion.each() if polygon.bbox().contains(gate.p1)]
+        assert len(islands) == 1 and islands[0].is_box(), (device, gate)
+        island = islands[0].bbox()
+        devices.setdefault(device, []).append({
+            "sa": (gate.left - island.left) / 1000, "sb": (island.right - gate.right) / 1000,
+            "w": gate.height() / 1000, "l": gate.width() / 1000})
+    return {"cell": top.name, "gds": gds, "gds_sha256": hashlib.sha256(open(gds, "rb").read()).hexdigest(),
+            "unit": "um", "devices": devices}
+
+
+def write_stress(path, gds):
+    with open(path, "w") as output:
+        json.dump(stress(gds), output, indent=1)
+        output.write("\n")

@@ -1,5 +1,5 @@
-from draw import (BUS, HEAD, RING, cuts, finger_width, fingers, gate_x, island_width, label, mim, new_cell, place,
-                  rect, resistor, row, strap_x, tap_ring, via, via2, via3, write)
+from draw import (BUS, HEAD, RING, Fingers, cuts, finger_width, fingers, gate_x, island_end, island_width, label, mim,
+                  new_cell, place, rect, resistor, row, strap_x, tap_ring, via, via2, via3, write, write_stress)
 
 # DEVICE SIZES
 # total W, L and fingers of each device, in um, as in circuit/kisal_core.sp, kisal_bias.sp, kisal_ota.sp and
@@ -41,6 +41,7 @@ XRZ = (1.41, 3)
 XCC = (67, 67)  # top plate on mid, bottom plate on out
 
 OUTPUT = "build/gds/kisal_core.gds"
+STRESS = "build/gds/kisal_core.stress.json"
 
 # PLAN
 TRUNK = 0.5  # metal3 trunk width
@@ -69,7 +70,7 @@ def gather(found):
 
 def place_from(x_left, islands, gap=1.0):
     """Islands side by side from x_left."""
-    total = sum(island_width(lengths) for *_, lengths in islands) + gap * (len(islands) - 1)
+    total = sum(island_width(island.lengths) for island in islands) + gap * (len(islands) - 1)
     return place(islands, x_left + total / 2, gap)
 
 # NMOS: bias, tail with the boost, pair over pair, in one p-tap ring with a bar between rows
@@ -82,22 +83,23 @@ y_row = y_nmos + RING + 0.6
 k_half = ["nbias"] * (XMK[2] // 2)
 assert XMLL == XMLU
 islands = place([
-    fingers(XMSS, ["kick", "vss"], ["nbias"]),
-    fingers(XMK, ["sdeg", "pbias", "sdeg"], k_half),
-    fingers(XMREF, ["vss", "nbias"], ["nbias"]),
-    fingers(XMK, ["sdeg", "pbias", "sdeg"], k_half),
-    fingers(XMSU, ["pbias", "kickon"], ["kick"]),
-    fingers(XMLU, ["nlimit", "lmid", "vss"], ["nlimit", "lmid"]),
+    fingers(XMSS, ["kick", "vss"], ["nbias"], "xbias.xmss"),
+    fingers(XMK, ["sdeg", "pbias", "sdeg"], k_half, "xbias.xmk"),
+    fingers(XMREF, ["vss", "nbias"], ["nbias"], "xbias.xmref"),
+    fingers(XMK, ["sdeg", "pbias", "sdeg"], k_half, "xbias.xmk"),
+    fingers(XMSU, ["pbias", "kickon"], ["kick"], "xbias.xmsu"),
+    fingers(XMLU, ["nlimit", "lmid", "vss"], ["nlimit", "lmid"], ["xbias.xmlu", "xbias.xmll"]),
 ], X_CENTRE)
 bias_islands = islands
 
 # enable NMOS at the row's right end, nearest the out pad: xmsx with xmne, xmle with xmen, xmrn, xmdis
 assert finger_width(XMSX) == finger_width(XMNE) and finger_width(XMLE) == finger_width(XMEN)
-enable_islands = place_from(islands[-1][0] + island_width(islands[-1][4]) + 1.0, [
-    (finger_width(XMSX), ["kickon", "vss", "nbias"], ["en", "enb"], [XMSX[1], XMNE[1]]),
-    (finger_width(XMLE), ["nlimit", "vss", "enb"], ["enb", "en"], [XMLE[1], XMEN[1]]),
-    fingers(XMRN, ["release", "vss"], ["kick"]),
-    fingers(XMDIS, ["out", "vss"], ["enb"]),
+enable_islands = place_from(island_end(islands[-1]) + 1.0, [
+    Fingers(finger_width(XMSX), ["kickon", "vss", "nbias"], ["en", "enb"], [XMSX[1], XMNE[1]],
+            ["xbias.xmsx", "xbias.xmne"]),
+    Fingers(finger_width(XMLE), ["nlimit", "vss", "enb"], ["enb", "en"], [XMLE[1], XMEN[1]], ["xbias.xmle", "xmen"]),
+    fingers(XMRN, ["release", "vss"], ["kick"], "xbias.xmrn"),
+    fingers(XMDIS, ["out", "vss"], ["enb"], "xmdis"),
 ])
 found, y_bias, y_top = row(y_row, islands + enable_islands, ["nbias", "kick", "nlimit", "lmid", "en", "enb"],
                            ["sdeg", "pbias", "vss", "nbias", "kick", "nlimit", "lmid", "kickon", "release", "enb",
@@ -111,20 +113,23 @@ gather(found)
 mirror = ["B", "B", "D", "D"] + ["B"] * 10
 order = ["T", "T"] + mirror + ["T", "T", "D"]
 drains = {"T": "tail", "B": "tail", "D": "sense"}
+names = {"T": "xota.xmt", "B": "xota.xmb", "D": "xota.xmd"}
 gate_nets = {"T": "nbias", "B": "sense", "D": "sense"}
 for device, size in {"T": XMT, "B": XMB, "D": XMD}.items():
     assert order.count(device) == size[2], device
 for size in (XMT, XMD, XMC):
     assert finger_width(size) == finger_width(XMB) and size[1] == XMB[1]
-strips, gates = ["vss", "vss"], ["vss"]
+strips, gates, devices = ["vss", "vss"], ["vss"], ["xota.xmdt"]
 for i, device in enumerate(order):
     gates.append(gate_nets[device])
+    devices.append(names[device])
     strips.append(drains[device] if i % 2 == 0 else "vss")
 strips += ["isense", "sense", "isense"]
 gates += ["nlimit"] * XMC[2]
+devices += ["xota.xmc"] * XMC[2]
 crossbars.append(y_top + 0.5)
 y_row = y_top + 0.5 + RING + 0.6
-islands = place([fingers(XMB, strips, gates)], X_CENTRE)
+islands = place([fingers(XMB, strips, gates, devices)], X_CENTRE)
 found, y_tail, y_top = row(y_row, islands, ["nbias", "sense", "nlimit"], ["vss", "tail", "sense", "isense"],
                            False, RING_INSIDE, "vss")
 gather(found)
@@ -141,6 +146,8 @@ swap = {"gate": "diode", "diode": "gate", "outx": "diodex", "diodex": "outx", "t
 upper = [(swap[net], swap[device]) for net, device in lower]
 pair_devices = {"P": ("vref", XMP), "PC": ("vref", XMPC), "N": ("fb", XMN), "NC": ("fb", XMNC),
                 "dummy": ("vss", XMDUMMY)}
+pair_names = {"P": "xota.xmp", "PC": "xota.xmpc", "N": "xota.xmn", "NC": "xota.xmnc"}
+end_dummies = {"gate": ["xota.xmdo1", "xota.xmdo2"], "diode": ["xota.xmdd1", "xota.xmdd2"]}
 for device, (_, size) in pair_devices.items():
     assert finger_width(size) == finger_width(XMP)
     if device != "dummy":
@@ -150,9 +157,11 @@ for sequence in (lower, upper):
     strips = [net for net, _ in sequence] + [sequence[0][0]]
     gates = [pair_devices[device][0] for _, device in sequence]
     lengths = [pair_devices[device][1][1] for _, device in sequence]
+    devices = [pair_names.get(device) for _, device in sequence]
+    devices[0], devices[-1] = end_dummies[sequence[0][0]]
     crossbars.append(y_top + 0.5)
     y_row = y_top + 0.5 + RING + 0.6
-    islands = place([(finger_width(XMP), strips, gates, lengths)], X_CENTRE)
+    islands = place([Fingers(finger_width(XMP), strips, gates, lengths, devices)], X_CENTRE)
     found, y_pair, y_top = row(y_row, islands, ["vref", "fb"], ["tail", "gate", "diode", "outx", "diodex"],
                                False, RING_INSIDE, "vss")
     gather(found)
@@ -169,10 +178,11 @@ y_ring = y_well + 0.25
 assert XMPD == XMLP and XMLO == XMLD
 islands = place([
     fingers(XMLD, ["vin", "vin", "diode", "vin", "gate", "vin", "gate", "vin", "diode", "vin", "vin"],
-            ["vin"] + ["diode"] * (XMLD[2] + XMLO[2]) + ["vin"]),
-    fingers(XMLP, ["nlimit", "vin", "pbias"], ["pbias", "pbias"]),
-    fingers(XMPR, ["vin", "nbias"], ["pbias"]),
-    fingers(XMSP, ["vin", "kick"], ["vss"]),
+            ["vin"] + ["diode"] * (XMLD[2] + XMLO[2]) + ["vin"],
+            ["xota.xmdl1"] + ["xota.xmld"] * 2 + ["xota.xmlo"] * 4 + ["xota.xmld"] * 2 + ["xota.xmdl2"]),
+    fingers(XMLP, ["nlimit", "vin", "pbias"], ["pbias", "pbias"], ["xbias.xmlp", "xbias.xmpd"]),
+    fingers(XMPR, ["vin", "nbias"], ["pbias"], "xbias.xmpr"),
+    fingers(XMSP, ["vin", "kick"], ["vss"], "xbias.xmsp"),
 ], X_CENTRE)
 found, y_lvt, y_top = row(y_ring + RING + 0.6, islands, ["diode", "pbias", "vss"],
                           ["vin", "diode", "gate", "pbias", "nbias", "kick", "nlimit"], True, RING_INSIDE, "vin")
@@ -181,7 +191,7 @@ y_ring_top = y_top + 0.5 + RING
 tap_ring(X_RING[0], y_ring, X_RING[1], y_ring_top, "nsdm")
 rect("nwell", X_RING[0] - 0.25, y_well, X_RING[1] + 0.25, y_ring_top + 0.25)
 well = (y_ring, y_ring_top)
-y_lvt_top = y_lvt + max(island[1] for island in islands)
+y_lvt_top = y_lvt + max(island.width for island in islands)
 
 # REGULAR PMOS
 # The gate hold and the enable logic sit right of the trunks in an n-well and tap ring of their own,
@@ -191,16 +201,16 @@ y_lvt_top = y_lvt + max(island[1] for island in islands)
 assert finger_width(XMRP) == finger_width(XMEP)
 hold_strips = ["vin", "gate"] * (XMHOLD[2] // 2) + ["vin"]
 regular = [
-    fingers(XMHOLD, hold_strips, ["release"] * XMHOLD[2]),
-    (finger_width(XMRP), ["release", "vin", "enb"], ["kick", "en"], [XMRP[1], XMEP[1]]),
-    fingers(XMPE, ["pbias", "vin"], ["en"]),
+    fingers(XMHOLD, hold_strips, ["release"] * XMHOLD[2], "xmhold"),
+    Fingers(finger_width(XMRP), ["release", "vin", "enb"], ["kick", "en"], [XMRP[1], XMEP[1]], ["xbias.xmrp", "xmep"]),
+    fingers(XMPE, ["pbias", "vin"], ["en"], "xbias.xmpe"),
 ]
 regular_gates = ["en", "kick", "release"]
-regular_height = max(island[0] for island in regular)
+regular_height = max(island.width for island in regular)
 y_regular = y_lvt_top - regular_height - 1.5 - 0.8 * (len(regular_gates) - 1)
 x_hold_left = TRUNK_X["gate"] + 1.5
 islands = place_from(x_hold_left + RING + 1.0, regular)
-x_hold_ring = (x_hold_left, islands[-1][0] + island_width(islands[-1][4]) + 1.0 + RING)
+x_hold_ring = (x_hold_left, island_end(islands[-1]) + 1.0 + RING)
 found, _, y_top = row(y_regular, islands, regular_gates, ["vin", "release", "gate", "pbias", "enb"], True,
                       (x_hold_ring[0] + RING, x_hold_ring[1] - RING), "vin", lvt=False)
 gather(found)
@@ -317,11 +327,11 @@ label("vin", X_RING[0] + RING / 2, well[0] + 5.0)
 label("out", *out_pad)
 label("en", gate_x(enable_islands[0], 0), y_bias - 0.9)
 (first_pair, y_pair), _ = pair_islands
-pair_gates = first_pair[0][3]
+pair_gates = first_pair[0].gates
 label("gate", strap_x(first_pair[0], 0), y_pair + 5.0)
 label("vref", gate_x(first_pair[0], pair_gates.index("vref")), y_pair - 0.9)
 label("fb", gate_x(first_pair[0], pair_gates.index("fb")), y_pair - 0.9)
-tail_strips = tail_islands[0][2]
+tail_strips = tail_islands[0].strips
 label("isense", strap_x(tail_islands[0], tail_strips.index("isense")), y_tail + 5.0)
 label("xota_tail", strap_x(tail_islands[0], tail_strips.index("tail")), y_tail + 5.0)
 start_sense, k_first, reference = bias_islands[:3]
@@ -331,3 +341,4 @@ label("xbias_pbias", strap_x(k_first, 1), y_bias + 5.0)
 label("xbias_kick", strap_x(start_sense, 0), y_bias + 5.0)
 
 write(OUTPUT)
+write_stress(STRESS, OUTPUT)
