@@ -51,9 +51,11 @@ new_cell("kisal_core")
 # FLOOR PLAN
 # Left to right: Rs with its dummies, the vss line, the device column in its tap rings, the metal3
 # trunks that join the rows, then Cc with Rz above it.
-X_RING = (10.0, 71.0)  # outer edges of every tap ring
+X_RING = (12.0, 90.5)  # outer edges of every tap ring, wide enough for the lvt row
 X_CENTRE = sum(X_RING) / 2
-X_VSS = (8.4, 9.4)  # metal1 vss line beside the rings
+X_VSS = (10.4, 11.4)  # metal1 vss line beside the rings
+RS_PITCH = 2.41  # 1.0 um of poly between strips
+RS_CLEAR = 1.0  # from Rs's ring to its rpm
 TRUNKS = ["vref", "fb", "tail", "diode", "outx", "diodex", "sense", "nbias", "kick", "pbias", "nlimit", "lmid",
           "en", "enb", "release", "gate"]  # gate last, because the bus from Rz crosses every trunk left of its own
 TRUNK_X = {net: X_RING[1] + 1.5 + i for i, net in enumerate(TRUNKS)}
@@ -78,35 +80,41 @@ y_nmos = 0.0
 crossbars = []
 y_row = y_nmos + RING + 0.6
 
-# bias row: start-up sense, K, unit, K (unit and K in common centroid), injector, then the
-# limiter's replica stacked in one island
+# bias row: start-up sense, then K, unit, K in common centroid, injector, and the limiter's replica
+# stacked in one island. Every matched finger has dummies on both sides, so that its diffusion ends
+# lie as far out as a tail finger's: the unit and K sit five and two to three gates in, and the
+# tail's fingers two to seven. Dummies between two nets are off devices in the schematic.
 k_half = ["nbias"] * (XMK[2] // 2)
 assert XMLL == XMLU
-islands = place([
-    fingers(XMSS, ["kick", "vss"], ["nbias"], "xbias.xmss"),
-    fingers(XMK, ["sdeg", "pbias", "sdeg"], k_half, "xbias.xmk"),
-    fingers(XMREF, ["vss", "nbias"], ["nbias"], "xbias.xmref"),
-    fingers(XMK, ["sdeg", "pbias", "sdeg"], k_half, "xbias.xmk"),
+assert finger_width(XMSS) == finger_width(XMK) == finger_width(XMREF) and XMSS[1] == XMK[1] == XMREF[1]
+islands = [
+    fingers(XMSS, ["kick", "kick", "kick", "vss", "vss", "vss"], ["vss", "vss", "nbias", "vss", "vss"],
+            ["xbias.xmds1", "xbias.xmds2", "xbias.xmss", "xbias.xmds3", "xbias.xmds4"]),
+    fingers(XMREF, ["sdeg", "sdeg", "sdeg", "pbias", "sdeg", "vss", "nbias", "sdeg", "pbias", "sdeg", "sdeg", "sdeg"],
+            ["vss", "vss"] + k_half + ["vss", "nbias", "vss"] + k_half + ["vss", "vss"],
+            ["xbias.xmdb1", "xbias.xmdb2", "xbias.xmk", "xbias.xmk", "xbias.xmdb3", "xbias.xmref", "xbias.xmdb4",
+             "xbias.xmk", "xbias.xmk", "xbias.xmdb5", "xbias.xmdb6"]),
     fingers(XMSU, ["pbias", "kickon"], ["kick"], "xbias.xmsu"),
-    fingers(XMLU, ["nlimit", "lmid", "vss"], ["nlimit", "lmid"], ["xbias.xmlu", "xbias.xmll"]),
-], X_CENTRE)
-bias_islands = islands
+    fingers(XMLU, ["nlimit", "nlimit", "lmid", "vss", "vss"], ["vss", "nlimit", "lmid", "vss"],
+            ["xbias.xmdu1", "xbias.xmlu", "xbias.xmll", "xbias.xmdu2"]),
+]
 
 # enable NMOS at the row's right end, nearest the out pad: xmsx with xmne, xmle with xmen, xmrn, xmdis
 assert finger_width(XMSX) == finger_width(XMNE) and finger_width(XMLE) == finger_width(XMEN)
-enable_islands = place_from(island_end(islands[-1]) + 1.0, [
+islands = place(islands + [
     Fingers(finger_width(XMSX), ["kickon", "vss", "nbias"], ["en", "enb"], [XMSX[1], XMNE[1]],
             ["xbias.xmsx", "xbias.xmne"]),
     Fingers(finger_width(XMLE), ["nlimit", "vss", "enb"], ["enb", "en"], [XMLE[1], XMEN[1]], ["xbias.xmle", "xmen"]),
     fingers(XMRN, ["release", "vss"], ["kick"], "xbias.xmrn"),
     fingers(XMDIS, ["out", "vss"], ["enb"], "xmdis"),
-])
-found, y_bias, y_top = row(y_row, islands + enable_islands, ["nbias", "kick", "nlimit", "lmid", "en", "enb"],
+], X_CENTRE)
+bias_islands, enable_islands = islands[:4], islands[4:]
+found, y_bias, y_top = row(y_row, islands, ["nbias", "kick", "nlimit", "lmid", "en", "enb", "vss"],
                            ["sdeg", "pbias", "vss", "nbias", "kick", "nlimit", "lmid", "kickon", "release", "enb",
                             "out"], False, RING_INSIDE, "vss")
 gather(found)
 
-# tail and boost row: a dummy, then T T B B D D B B B B B B B B B B T T D C C C
+# tail and boost row: two dummies, T T B B D D B B B B B B B B B B T T D C C C, two dummies
 # The lone diode finger shares its drain with the limiter, because an odd count of drain-sharing
 # fingers leaves one drain strip over. The diode pair is placed so that the three diode fingers
 # and the twelve boost fingers have their centroids within 0.2 of a finger pitch.
@@ -119,14 +127,14 @@ for device, size in {"T": XMT, "B": XMB, "D": XMD}.items():
     assert order.count(device) == size[2], device
 for size in (XMT, XMD, XMC):
     assert finger_width(size) == finger_width(XMB) and size[1] == XMB[1]
-strips, gates, devices = ["vss", "vss"], ["vss"], ["xota.xmdt"]
+strips, gates, devices = ["vss", "vss", "vss"], ["vss", "vss"], ["xota.xmdt1", "xota.xmdt2"]
 for i, device in enumerate(order):
     gates.append(gate_nets[device])
     devices.append(names[device])
     strips.append(drains[device] if i % 2 == 0 else "vss")
-strips += ["isense", "sense", "isense"]
-gates += ["nlimit"] * XMC[2]
-devices += ["xota.xmc"] * XMC[2]
+strips += ["isense", "sense", "isense", "isense", "isense"]
+gates += ["nlimit"] * XMC[2] + ["vss", "vss"]
+devices += ["xota.xmc"] * XMC[2] + ["xota.xmdt3", "xota.xmdt4"]
 crossbars.append(y_top + 0.5)
 y_row = y_top + 0.5 + RING + 0.6
 islands = place([fingers(XMB, strips, gates, devices)], X_CENTRE)
@@ -171,20 +179,35 @@ y_nmos_top = y_top + 0.5 + RING
 tap_ring(X_RING[0], y_nmos, X_RING[1], y_nmos_top, "psdm", crossbars)
 rect("met1", X_VSS[0], y_nmos, X_RING[0], y_nmos_top)
 
-# PMOS: one n-well and row, the mirror interdigitated with a dummy at each end, then the limiter's
-# copy, the bias diode and its copy, and the start-up pull-up
+# PMOS: one n-well and row. The mirror load is D O O D D O O D between two dummies at each end,
+# so that its two sides see the same diffusion ends. The bias diode and its copy share their vin
+# strip between one dummy each side, and the limiter's copy sits one gate in from a dummy and two
+# from the other, as they do. Then the start-up pull-up.
 y_well = y_nmos_top + 1.0
 y_ring = y_well + 0.25
-assert XMPD == XMLP and XMLO == XMLD
+assert XMPD == XMLP == XMPR and XMLO == XMLD
+mirror_order = ["D", "O", "O", "D", "D", "O", "O", "D"]
+load_names = {"D": "xota.xmld", "O": "xota.xmlo"}
+load_drains = {"D": "diode", "O": "gate"}
+assert mirror_order.count("D") == XMLD[2] and mirror_order.count("O") == XMLO[2]
+# the end fingers share their drain with the dummies, the inner ones pairwise
+assert mirror_order[0] == mirror_order[-1] == "D"
+assert all(mirror_order[i] == mirror_order[i + 1] for i in range(1, len(mirror_order) - 1, 2))
+load_strips = ["diode", "diode", "diode"]
+for i, device in enumerate(mirror_order):
+    load_strips.append("vin" if i % 2 == 0 else load_drains[device])
+load_strips += ["diode", "diode"]
 islands = place([
-    fingers(XMLD, ["vin", "vin", "diode", "vin", "gate", "vin", "gate", "vin", "diode", "vin", "vin"],
-            ["vin"] + ["diode"] * (XMLD[2] + XMLO[2]) + ["vin"],
-            ["xota.xmdl1"] + ["xota.xmld"] * 2 + ["xota.xmlo"] * 4 + ["xota.xmld"] * 2 + ["xota.xmdl2"]),
-    fingers(XMLP, ["nlimit", "vin", "pbias"], ["pbias", "pbias"], ["xbias.xmlp", "xbias.xmpd"]),
-    fingers(XMPR, ["vin", "nbias"], ["pbias"], "xbias.xmpr"),
+    fingers(XMLD, load_strips, ["vin", "vin"] + ["diode"] * len(mirror_order) + ["vin", "vin"],
+            ["xota.xmdl1", "xota.xmdl2"] + [load_names[device] for device in mirror_order]
+            + ["xota.xmdl3", "xota.xmdl4"]),
+    fingers(XMPD, ["nbias", "nbias", "vin", "pbias", "pbias"], ["vin", "pbias", "pbias", "vin"],
+            ["xbias.xmdp1", "xbias.xmpr", "xbias.xmpd", "xbias.xmdp2"]),
+    fingers(XMLP, ["nlimit", "nlimit", "vin", "vin", "vin"], ["vin", "pbias", "vin", "vin"],
+            ["xbias.xmdp3", "xbias.xmlp", "xbias.xmdp4", "xbias.xmdp5"]),
     fingers(XMSP, ["vin", "kick"], ["vss"], "xbias.xmsp"),
 ], X_CENTRE)
-found, y_lvt, y_top = row(y_ring + RING + 0.6, islands, ["diode", "pbias", "vss"],
+found, y_lvt, y_top = row(y_ring + RING + 0.6, islands, ["diode", "pbias", "vss", "vin"],
                           ["vin", "diode", "gate", "pbias", "nbias", "kick", "nlimit"], True, RING_INSIDE, "vin")
 gather(found)
 y_ring_top = y_top + 0.5 + RING
@@ -224,22 +247,25 @@ buses[("vin", y_vin)].append(x_hold_vin)
 
 # RS AND ITS DUMMIES
 # The bottom head of Rs (sdeg) sits level with the bias row's sdeg bus, whose bus runs left into it.
+# A p-tap ring surrounds the three strips, as the divider's does, and takes vss from the straps of
+# the right dummy's heads, which cross it to the vss line.
 sdeg_y = [y for net, y in buses if net == "sdeg"][0]
-x_strips = [0.2, 2.61, 5.02]
+x_strips = [RING + RS_CLEAR + 0.2 + i * RS_PITCH for i in range(3)]
 y_rs = sdeg_y - 0.45 - 1.0 - 0.08
 (left_bottom, left_top), (rs_bottom, _), (right_bottom, _) = [resistor(x, y_rs, XRS) for x in x_strips]
-rect("rpm", x_strips[0] - 0.2, y_rs - 0.2, x_strips[-1] + XRS[0] + 0.2, y_rs + XRS[1] + 2 * HEAD + 0.2)
+rs_rpm = (x_strips[0] - 0.2, y_rs - 0.2, x_strips[-1] + XRS[0] + 0.2, y_rs + XRS[1] + 2 * HEAD + 0.2)
+rect("rpm", *rs_rpm)
+rs_ring = (rs_rpm[0] - RS_CLEAR - RING, rs_rpm[1] - RS_CLEAR - RING, rs_rpm[2] + RS_CLEAR + RING,
+           rs_rpm[3] + RS_CLEAR + RING)
+assert rs_ring[2] < X_VSS[0] - 0.3, "Rs's ring clears the vss line"
+tap_ring(*rs_ring, "psdm")
 x_rs = (rs_bottom[0] + rs_bottom[2]) / 2
 buses[("sdeg", sdeg_y)].append(x_rs)
 
-# dummy heads and the top of Rs on vss; the left dummy crosses the Rs head in metal2
-y_head = (rs_bottom[1] + rs_bottom[3]) / 2
+# dummy heads and the top of Rs on vss
 rect("met1", right_bottom[2], right_bottom[1], X_VSS[0] + 0.2, right_bottom[3])
-x_left = (left_bottom[0] + left_bottom[2]) / 2
-via(x_left, y_head - 0.45)
-via(X_VSS[0] + 0.5, y_head - 0.45)
-rect("met2", x_left - 0.2, y_head - 0.65, X_VSS[0] + 0.7, y_head - 0.25)
-rect("met1", left_top[0], left_top[1], X_VSS[0] + 0.2, left_top[3])
+rect("met1", rs_ring[0], left_bottom[1], left_bottom[0], left_bottom[3])
+rect("met1", rs_ring[0], left_top[1], X_VSS[0] + 0.2, left_top[3])
 rect("met1", X_VSS[0], y_nmos_top, X_VSS[1], max(left_top[3], well[1]))
 
 # MIM AND RZ
@@ -334,11 +360,11 @@ label("fb", gate_x(first_pair[0], pair_gates.index("fb")), y_pair - 0.9)
 tail_strips = tail_islands[0].strips
 label("isense", strap_x(tail_islands[0], tail_strips.index("isense")), y_tail + 5.0)
 label("xota_tail", strap_x(tail_islands[0], tail_strips.index("tail")), y_tail + 5.0)
-start_sense, k_first, reference = bias_islands[:3]
-label("nbias", strap_x(reference, 1), y_bias + 5.0)
-label("xbias_sdeg", strap_x(k_first, 0), y_bias + 5.0)
-label("xbias_pbias", strap_x(k_first, 1), y_bias + 5.0)
-label("xbias_kick", strap_x(start_sense, 0), y_bias + 5.0)
+start_sense, unit = bias_islands[:2]
+label("nbias", strap_x(unit, unit.strips.index("nbias")), y_bias + 5.0)
+label("xbias_sdeg", strap_x(unit, unit.strips.index("sdeg")), y_bias + 5.0)
+label("xbias_pbias", strap_x(unit, unit.strips.index("pbias")), y_bias + 5.0)
+label("xbias_kick", strap_x(start_sense, start_sense.strips.index("kick")), y_bias + 5.0)
 
 write(OUTPUT)
 write_stress(STRESS, OUTPUT)
