@@ -713,3 +713,24 @@ Trim judged at code 0 for its first loads
   code 0 until the first step at 30 us, and the load staircase begins at 20 us.
 - Fix: the judging deck drives the bits with constant sources at the chosen code, and a test holds
   a single code from the start.
+
+Tail current of the drawn core 41% above the schematic's
+--------------------------------------------------------
+
+- Seen: ``signoff sim signoff/kisal_core.toml stress``, the bias and tail of the schematic with
+  the sa and sb that the layout script measures on the landed drawing. The base tail read 16.0 uA
+  against 11.3 uA at tt (+41.1%), +54.7% at slow and +33.3% at fast, and the limiter's ceiling
+  +24%. The ratio of the lvt mirror load, output over diode, read -1.72% at tt.
+- Cause: the kit's nfet and pfet models carry the diffusion-length stress terms (saref and sbref
+  3 um). The bias unit sat alone with both gate edges 0.48 um from its diffusion's ends, K in two
+  islands of two fingers, and the tail deep in a 23-gate island, so the unit's threshold stood
+  about 8 mV above a tail finger's. The mirror load was D D O O O O D D, which left the diode's
+  fingers nearer the ends. Magic's extraction gives no sa and sb, so no simulation of the
+  extracted core saw either.
+- Fix: the unit and K in one island with two dummies at each end and one on each side of the
+  unit, so that every finger sits two to five gates from an end as the tail's fingers do. The
+  start-up copy, the limiter's replica, the lvt bias mirror and the limiter's copy have dummies on
+  both sides, the tail's island two more, and the mirror load is D O O D D O O D between two
+  dummies at each end. The same bench reads the tail at +0.06% (tt), -1.35% (slow) and +0.95%
+  (fast), the mirror load at -0.30%, -0.37% and -0.27%, and the limiter at +5.3%. The device
+  column grew by 17.5 um for the lvt row, and the core from 16,403 to 18,873 um2.
