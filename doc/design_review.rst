@@ -305,8 +305,8 @@ pass device and reference.
      - Rows ``discharge`` (tt, slow, fast) and ``discharge_crossings`` (the 42 crossings), worst
        1.66 us at ss_162_hot_high against 20 us; ``shutdown_current`` at tt; ``regulation_crossings`` at fs_198_hot_low;
        ``start_peak``, ``start_peak_10us`` and ``start_peak_enable`` at every corner and
-       crossing, and the layout fault ``hold_released_by_enable``, which the start_peak row
-       catches at fast with 50 uA.
+       crossing, and the fault ``hold_released_by_enable``, planted in the schematic and the
+       layout alike so that LVS passes, which the start_peak row catches at fast with 50 uA.
    * - R21
      - An on-chip reference with a high-impedance trim tap is pulled by fb through the pair's
        Cgs near the 50 uA crossing, and its supply ripple reaches the rail times 1.5.

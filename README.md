@@ -185,26 +185,30 @@ for is kept as the limit.
 
 ![drawn core](doc/kisal_core_layout.png)
 
-The core is drawn by `layout/kisal_core.py` (156.6 by 104.7 um, 16,403 um2) and rendered by
-`layout/render.py`. Rs is one straight 84 um strip with a dummy on each side. The NMOS devices
-share one p-tap ring with a tap bar between rows, and from the bottom they are placed as follows:
+The core is drawn by `layout/kisal_core.py` (176.3 by 107.1 um, 18,873 um2) and rendered by
+`layout/render.py`. Rs is one straight 84 um strip with a dummy on each side, in a p-tap ring of
+its own on vss. Every matched device has dummies on both sides, so that its diffusion ends lie as
+far out as those of its partner. The NMOS devices share one p-tap ring with a tap bar between rows,
+and from the bottom they are placed as follows:
 
-- The bias row holds the start-up sense device, the bias unit and K in common centroid, the
-  start-up injector, the limiter's replica (xmlu over xmll) in one island, and at its right end
-  the NMOS devices of the enable (the injector's switch, the shutdown pull-downs, the two
-  inverters' NMOS and the discharge device).
-- The tail row holds an end dummy, then the tail (T), the boost mirror's output (B) and diode (D)
-  and the limiter (C) in the order T T B B D D B B B B B B B B B B T T D C C C. The lone diode
-  finger shares its drain with the limiter, and the centroids of the diode and boost fingers lie
-  about 0.4 um apart.
+- The bias row holds the start-up sense device between two dummies a side, then the bias unit and
+  K in common centroid in one island (two dummies at each end and one between the unit and each
+  half of K), the start-up injector, the limiter's replica (xmlu over xmll) between dummies, and
+  at its right end the NMOS devices of the enable (the injector's switch, the shutdown pull-downs,
+  the two inverters' NMOS and the discharge device).
+- The tail row holds two dummies, then the tail (T), the boost mirror's output (B) and diode (D)
+  and the limiter (C) in the order T T B B D D B B B B B B B B B B T T D C C C, then two dummies.
+  The lone diode finger shares its drain with the limiter, and the centroids of the diode and
+  boost fingers lie about 0.4 um apart.
 - The two pair rows hold the pair in common centroid (ABBA over BAAB) with end dummies. The
   self-cascode fingers sit beside the pair fingers of their own side, four of each side in each
   row, and the upper row is the lower one with the sides swapped, so every device shares its
   centroid with its partner.
 
-The PMOS devices share one n-well: the mirror interdigitated with end dummies, then the limiter's
-copy xmlp beside the bias diode, the bias copy and the start-up pull-up. The tail row and the PMOS
-row set the width of the device column at 61 um, and the pair and bias rows fill about half of it.
+The PMOS devices share one n-well. The mirror load is D O O D D O O D between two dummies at each
+end, so that both its sides see the same diffusion ends. The bias diode and its copy share their
+vin strip between a dummy on each side, the limiter's copy sits between dummies as they do, and
+the start-up pull-up ends the row. The lvt row sets the width of the device column at 78.5 um.
 The regular-threshold PMOS devices of the enable (the gate hold, the inverters' PMOS and the
 mirror gate's pull-up) sit right of the metal3 trunks in an n-well and n-tap ring of their own
 with no lvtn, level with the lvt row and on its vin, gate and pbias buses. The 10 x 10 um MIM on
@@ -213,6 +217,35 @@ kick is beside them, above Rz.
 Cc is one 67 x 67 um MIM whose bottom plate is on `out`, with Rz (3 um long) above it. Magic's
 extraction adds 380 fF of metal capacitance between the plates of Cc in parallel with the device,
 about 4% of Cc, which costs about 0.25 dB of PSRR at slow and 85 C against the schematic.
+
+### What the extraction leaves out
+
+Magic's extraction gives each finger its W, L and junction areas, but neither sa and sb (the
+distances from a gate to the ends of its diffusion) nor wire resistance. The kit's nfet and pfet
+models carry stress terms (saref = sbref = 3 um), so every simulation of the extracted core takes
+them as absent. The stress bench (`signoff sim signoff/kisal_core.toml stress`) covers them for
+the devices whose ratios set the bias and the offset. The layout script measures sa and sb of every
+finger on its own drawing and writes them to `build/gds/kisal_core.stress.json`, tied to the GDS
+by its hash. The bench then simulates the bias, the tail, the boost mirror, the limiter and the
+mirror load three ways: with each finger's drawn sa and sb, with the fingers split but without sa
+and sb (as extracted), and as the schematic stands. It reads the tail current and the mirror
+load's ratio against the schematic's.
+
+| figure (schematic with the drawn sa and sb, against the schematic) | limit | tt | slow | fast |
+|---|---|---|---|---|
+| tail current, first drawing | | +41.1% | +54.7% | +33.3% |
+| tail current, present drawing | within 10% (aim 5%) | +0.06% | -1.35% | +0.95% |
+| mirror load ratio, first drawing | | -1.72% | -2.11% | -1.52% |
+| mirror load ratio, present drawing | within 1% | -0.30% | -0.37% | -0.27% |
+| limiter ceiling, present drawing (first drawing +24.3% at tt) | not a row | +5.3% | +5.6% | +5.2% |
+
+The present figures are from run C, the first drawing's from the same bench on the drawing before
+the dummies (`doc/failures.rst`). On the first drawing the bias unit stood alone with both gate
+edges 0.48 um from its diffusion ends, against a tail inside a 23-gate island, and the mirror
+load's diode side sat on the outer fingers. The limiter's replica still reads 5% high, because it
+has one dummy a side against the tail island's deep fingers, and no row holds it. Wire resistance
+is not checked by any bench. Each ohm of shared `vout` or `vss` metal costs 5 mV at the load at
+5 mA, so the drawn macro must take its `out` and `vss` taps at the load.
 
 ### Layout of the divider
 
