@@ -31,13 +31,16 @@ rload vout 0 {1.35 / max(iload, 1p)}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(en) v(vin) v(gate) v(xcore.xbias.sdeg) i(vsupply)
+save v(vout) v(en) v(vin) v(gate) v(vref) v(xcore.xbias.sdeg) i(vsupply)
 tran 10n 100u
 meas tran vdeg avg v(xcore.xbias.sdeg) from=55u to=60u
 meas tran isupply avg i(vsupply) from=95u to=100u
+meas tran vref_end avg v(vref) from=55u to=60u
+meas tran vref_peak max v(vref) from=20u to=60u
+let vref_over_pct = (vref_peak / vref_end - 1) * 100
 let bias_ua = vdeg / 19.65e3 * 1e6
 let shutdown_ua = -isupply * 1e6
-print bias_ua shutdown_ua
+print bias_ua shutdown_ua vref_over_pct
 wrdata enable.txt v(vout) v(en) v(vin) v(gate) i(vsupply)
 .endc
 .end

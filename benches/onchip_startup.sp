@@ -35,10 +35,13 @@ tran 10n $&stop
 meas tran vend avg v(vout) from=$&settled to=$&stop
 meas tran vdeg avg v(xcore.xbias.sdeg) from=$&settled to=$&stop
 meas tran peak_v max v(vout)
+meas tran vref_end avg v(vref) from=$&settled to=$&stop
+meas tran vref_peak max v(vref)
+let vref_over_pct = (vref_peak / vref_end - 1) * 100
 let bias_ua = vdeg / 19.65e3 * 1e6
 * A regulator that never comes up is written out too, so its settle time reads as
 * the whole run and fails the row rather than voiding the run.
-print bias_ua vend
+print bias_ua vend vref_over_pct
 wrdata startup.txt v(vout)
 .endc
 .end
