@@ -713,3 +713,25 @@ Trim judged at code 0 for its first loads
   code 0 until the first step at 30 us, and the load staircase begins at 20 us.
 - Fix: the judging deck drives the bits with constant sources at the chosen code, and a test holds
   a single code from the start.
+
+On-chip rail above the band after a start at ff, 1.98 V, -40 C
+--------------------------------------------------------------
+
+- Seen: ``signoff sim signoff/kisal_onchip.toml onchip_startup --corner ff_198_cold_low --at
+  ramp=100n --at iload=50u --at code=14`` on the extracted core and divider with the schematic
+  reference. The rail peaked at 1.448 V, 1.450 V after en rose and 1.408 V after a 200 ns en low
+  pulse (onchip_enable and onchip_enable_pulse), and vref reached 0.966 V against 0.897 V. No row
+  judged peak_v in the on-chip mode, and its start-up rows ran at tt, slow and fast only.
+- Cause: kick drove the gate of the injector, which pulled pgate to about 0.54 V. The amplifier
+  then took about 5 us to bring pgate back, while the output units charged the 10 pF hold
+  well past its final value.
+- Fix: the pull-up's surplus over the unit copy feeds a diode, whose mirror injects six times
+  that current into pgate. The injection is bounded by the pull-up and fades as the unit current
+  grows. The same runs peak at 1.3472 V, 1.3472 V and 1.3464 V, and vref passes its final value
+  by at most 0.053%. Rows for the three peaks run at the locked corners and the cold fast
+  crossings, and ``make crossings`` runs them at every crossing.
+- Still open: with the hold removed in a scratch copy, vref passes its final value by 48% at
+  ff, 1.98 V, -40 C (20% at slow, 25% at fast). Most of it comes from the amplifier, whose
+  mirror load starts with its gate near vin and is slow to answer when vb overtakes va. A
+  faster detector (a degenerated unit replica) removed the overshoot without the hold but
+  lengthened the start at slow to 29.7 us, against the 30 us row.
