@@ -3,7 +3,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-ROWS = ["start_peak_onchip", "enable_peak_onchip", "enable_pulse_peak_onchip"]
+ROWS = ["start_peak_onchip", "enable_peak_onchip", "enable_pulse_peak_onchip",
+        "start_overshoot_onchip", "enable_overshoot_onchip", "enable_pulse_overshoot_onchip"]
 
 
 def crossing_config(onchip: dict, crossings: dict, rows: list[str]) -> dict:
@@ -66,7 +67,7 @@ def dump(config: dict) -> str:
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Write the on-chip peak rows at every crossing.")
+    parser = argparse.ArgumentParser(description="Write the on-chip peak and overshoot rows at every crossing.")
     parser.add_argument("onchip", type=Path)
     parser.add_argument("crossings", type=Path)
     parser.add_argument("output", type=Path)

@@ -43,6 +43,13 @@ def test_rows_run_at_every_crossing_and_nothing_else():
     assert parsed["library"] == ONCHIP["library"]
 
 
+def test_rows_keep_the_order_asked_for():
+    for rows in (["start_peak_onchip", "phase_margin_onchip"], ["phase_margin_onchip", "start_peak_onchip"]):
+        config = onchip_crossings.crossing_config(ONCHIP, CROSSINGS, rows)
+        assert [spec["name"] for spec in config["spec"]] == rows
+        assert [bench["name"] for bench in config["bench"]] == ["onchip_startup", "onchip_loop"]
+
+
 def test_missing_row_fails():
     with pytest.raises(ValueError, match="no row"):
         onchip_crossings.crossing_config(ONCHIP, CROSSINGS, ["start_peak_onchip", "enable_peak_onchip"])
@@ -59,7 +66,7 @@ def test_crossings_without_corners_fail():
         onchip_crossings.crossing_config(ONCHIP, {}, ["start_peak_onchip"])
 
 
-def test_project_configurations_give_the_peak_rows_at_42_crossings(tmp_path):
+def test_project_configurations_give_the_peak_and_overshoot_rows_at_42_crossings(tmp_path):
     output = tmp_path / "crossings.toml"
     done = run(ROOT / "signoff/kisal_onchip.toml", ROOT / "signoff/kisal_crossings.toml", output)
     assert done.returncode == 0, done.stderr
@@ -68,6 +75,19 @@ def test_project_configurations_give_the_peak_rows_at_42_crossings(tmp_path):
     assert [spec["name"] for spec in parsed["spec"]] == onchip_crossings.ROWS
     assert all("corners" not in spec for spec in parsed["spec"])
     assert {bench["name"] for bench in parsed["bench"]} == {"onchip_startup", "onchip_enable", "onchip_enable_pulse"}
+
+
+def test_overshoot_rows_run_where_their_peak_rows_run(tmp_path):
+    output = tmp_path / "crossings.toml"
+    done = run(ROOT / "signoff/kisal_onchip.toml", ROOT / "signoff/kisal_crossings.toml", output)
+    assert done.returncode == 0, done.stderr
+    specs = {spec["name"]: spec for spec in tomllib.loads(output.read_text())["spec"]}
+    for bench in ("start", "enable", "enable_pulse"):
+        peak = specs[f"{bench}_peak_onchip"]
+        overshoot = specs[f"{bench}_overshoot_onchip"]
+        assert overshoot["figure"] == peak["figure"].replace(".peak_v", ".vref_over_pct")
+        assert overshoot["max"] == 0.5 and overshoot["unit"] == "%"
+        assert overshoot["at"] == peak["at"]
 
 
 def test_garbled_configuration_fails(tmp_path):
