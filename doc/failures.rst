@@ -735,3 +735,89 @@ On-chip rail above the band after a start at ff, 1.98 V, -40 C
   mirror load starts with its gate near vin and is slow to answer when vb overtakes va. A
   faster detector (a degenerated unit replica) removed the overshoot without the hold but
   lengthened the start at slow to 29.7 us, against the 30 us row.
+
+On-chip reference passes its settled value at fs, 1.98 V
+--------------------------------------------------------
+
+- Seen: ``make onchip-crossings`` with the bounded start-up current, on the extracted core and
+  divider with the schematic reference. vref passed its settled value by 0.62% after a 100 ns
+  supply ramp (onchip_startup) and by 0.66% after en rose (onchip_enable, 50 uA) at fs, 1.98 V,
+  -40 C, and by 0.53% after en rose at fs, 1.98 V, 85 C, against 0.5%. The same enable run with
+  the 10 pF hold commented out of the netlist passed it by 55.8% at fs, 1.98 V, -40 C and by
+  47.7% at ff, 1.98 V, -40 C.
+- Cause: nbias carried three 8/16 gates and lagged the mirror's current by about 1 us. The unit
+  copy xmss turned the injection off only once the current was about 1.5 times its final value,
+  with pgate at 0.86 V against 1.24 V settled (reference alone, no hold). The amplifier adds
+  to it. While the current
+  rises, va leads vb, so the pair pulls pgate down with its whole tail, and the load's gate,
+  floating up to 2.15 V, takes about 0.6 us to come down once vb passes va.
+- Fix: xmnb, xmt and xmss at 3/6, a seventh of the gate area, and the injection mirror at
+  twelve times (attempt 5 below).
+
+Each attempt was run on the reference alone in a scratch deck, with an en edge 10 us after a
+10 us supply ramp and 0.2 pF on vref, with the hold and with the hold commented out. The
+reference alone overshoots more than the whole regulator (1.05% with the hold at fs, 1.98 V,
+-40 C, for the 0.66% above), so these figures rank the attempts and no more. The settle time is
+from en until vref stays within 0.5% of its final value at ss, 1.62 V, -40 C, with the hold.
+The landed design gives 1.05% and 56.2% at fs, 1.98 V, -40 C and 18.8 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 12 12 9 25
+
+   * - No.
+     - Change
+     - Over, hold
+     - Over, no hold
+     - Settle
+     - Kept or dropped
+   * - 1
+     - The injection mirror at three times instead of six
+     - 0%
+     - 25.0%
+     - 25.6 us
+     - Dropped. The start at slow would pass 30 us.
+   * - 2
+     - 0.8 to 1.6 pF from va to vss, so that va rises at vb's pace
+     - 1.05%
+     - 56.0%
+     - 18.9 us
+     - Dropped. Nothing changes while nbias lags. With attempt 5 it gives 22% instead of 30%
+       without the hold, for 2.2 us more at slow.
+   * - 3
+     - A quarter unit sunk from each drain of the pair, so that the load never floats
+     - 2.43%
+     - 62.0%
+     - 18.2 us
+     - Dropped. vref moved by 2.4 mV, because the load's Vsg no longer matches vin - pgate.
+   * - 4
+     - xmnb, xmt and xmss at 2/4 with the sixfold mirror
+     - 0%
+     - 7.7%
+     - 25.5 us
+     - Dropped. The injection fades at a third of the final current, where va is still too low
+       for the pair to conduct, and the start stalls for about 2 us.
+   * - 5
+     - xmnb, xmt and xmss at 3/6 with a twelvefold mirror
+     - 0%
+     - 30.7%
+     - 19.9 us
+     - Kept. 4/8 with ten times gave 36.1% and 19.5 us, 2/4 with fourteen times 22.2% and
+       20.9 us.
+
+With attempt 5, ``signoff sim signoff/kisal_onchip.toml`` at its eight corners gives an
+overshoot of at most 0.0006% on onchip_startup, onchip_enable and onchip_enable_pulse. The start
+at ss, 1.62 V, -40 C settles in 25.1 us from a 10 us ramp (24.0 us before) and in 16.0 us after
+en (15.1 us), and sf, 1.62 V, -40 C with high passives needs 27.4 us from a 10 us ramp
+(26.9 us), with 30 us allowed. The reference draws 7.71 uA at tt (7.72 uA), the regulator
+114.44 uA, the drift is 0.343%, and the reference's PSRR at slow is 67.6 dB (69.5 dB), because
+the shorter tail tracks the supply less well. Rows judge vref_over_pct at 0.5% on the three
+benches where the peak rows run, and ``make onchip-crossings`` runs them at every crossing.
+Over the 42 crossings the highest overshoot is 0.0013% (sf, 1.62 V, -40 C, high passives, en
+edge at 5 mA), the highest rail 1.3639 V, and the longest start 27.4 us from a 10 us ramp and
+18.1 us after en, both at that same crossing.
+
+With the hold commented out of the regulator's netlist, vref still passes its final value by
+30.5% after en and by 28.8% after a 100 ns ramp at fs, 1.98 V, -40 C, and by 26.3% after en at
+ff, 1.98 V, -40 C. What is left is the amplifier's late answer (va leading vb and the floating
+load), which the hold covers.
