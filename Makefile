@@ -187,6 +187,8 @@ datasheet: setup gds
 	signoff sim signoff/kisal.toml supplystep --corner tt,slow,fast --at iload=50u,5m -j 3 --out build/datasheet/supplystep
 	signoff sim signoff/kisal_onchip.toml ref_temperature --corner tt,slow,fast --at code=$(TRIM_CODE) -j 3 \
 	  --out build/datasheet/ref_temperature
+	signoff sim signoff/kisal_onchip.toml onchip_noise --corner tt,slow,fast --at code=$(TRIM_CODE) -j 2 \
+	  --out build/datasheet/onchip_noise
 	$(PYTHON) -m kisal.datasheet $(if $(wildcard build/datasheet/landed/loadstep),--before build/datasheet/landed)
 
 # THE DESIGN BEFORE THE LOAD-ADAPTIVE BIAS

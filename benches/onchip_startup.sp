@@ -29,13 +29,30 @@ rload vout 0 {1.35 / iload}
 
 .control
 set num_threads=1
-let stop = ramp_time + 50u
+* 70 us after the ramp, so that the filter's bypass has ended at slow as well
+let stop = ramp_time + 70u
 let settled = stop - 5u
 tran 10n $&stop
 meas tran vend avg v(vout) from=$&settled to=$&stop
 meas tran vdeg avg v(xcore.xbias.sdeg) from=$&settled to=$&stop
 meas tran peak_v max v(vout)
 let bias_ua = vdeg / 19.65e3 * 1e6
+
+* FILTER BYPASS
+* bypassb's last rise through half the supply ends the bypass, which must stay off to the end.
+* vref then holds the tap's value with the switch's charge on it for seconds
+let bypass_off = v(xref.bypassb) - v(vin) / 2
+meas tran bypass_end when bypass_off=0 rise=last
+meas tran bypass_least min bypass_off from=$&settled to=$&stop
+meas tran vref_end avg v(vref) from=$&settled to=$&stop
+meas tran tap_end avg v(xref.tap) from=$&settled to=$&stop
+let bypass_end_us = bypass_end * 1e6
+let filter_offset_uv = abs(vref_end - tap_end) * 1e6
+if bypass_least gt 0
+  print bypass_end_us filter_offset_uv
+else
+  echo "the filter's bypass is still on at the end of the run"
+end
 * A regulator that never comes up is written out too, so its settle time reads as
 * the whole run and fails the row rather than voiding the run.
 print bias_ua vend

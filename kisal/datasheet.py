@@ -29,6 +29,9 @@ REFERENCE = Path("build/datasheet/ref_temperature")
 REFERENCE_COMMAND = ("signoff sim signoff/kisal_onchip.toml ref_temperature --corner tt,slow,fast --at code=CODE "
                      "--out build/datasheet/ref_temperature")
 NOISE_COMMAND = "signoff sim signoff/kisal.toml noise --corner tt,slow,fast --out build/datasheet/noise"
+ONCHIP_NOISE = Path("build/datasheet/onchip_noise")
+ONCHIP_NOISE_COMMAND = ("signoff sim signoff/kisal_onchip.toml onchip_noise --corner tt,slow,fast --at code=CODE "
+                        "--out build/datasheet/onchip_noise")
 STEPS = Path("build/datasheet")
 LOAD_STEP_COMMAND = "signoff sim signoff/kisal.toml loadstep --corner tt,slow,fast --out build/datasheet/loadstep"
 SUPPLY_STEP_COMMAND = ("signoff sim signoff/kisal.toml supplystep --corner tt,slow,fast --at iload=50u,5m "
@@ -298,6 +301,35 @@ def enable_run(folder) -> Enable:
 
 # DATA
 
+def noise_run(folder) -> tuple:
+    """The output noise density of one run, checked against its printed figure at 1 kHz, and its figures."""
+    figures = read_figures(folder / "run.log", ["density_1k_nv", "density_100k_nv", "integrated_uv"])
+    figures.update(read_figures(folder / "post.log", ["divider_uv"]))
+    if not figures["divider_uv"] > 0:
+        raise SheetError(f"{folder}: the divider's poly resistors make no noise")
+    frequency, density = curve(folder / "noise.txt", ("frequency", "density"), figures["density_1k_nv"], 1e3,
+                               scale=1e9, tolerance=1e-3 * figures["density_1k_nv"])
+    return frequency, density, figures
+
+
+def onchip_noise_runs(root=ONCHIP_NOISE) -> tuple:
+    """The output noise at tt, slow and fast on the on-chip reference, one run a corner at the code of the rows."""
+    spec = Path(root) / "spec" / "onchip_noise"
+    if not spec.is_dir():
+        raise SheetError(f"{root} holds no on-chip noise runs; run `{ONCHIP_NOISE_COMMAND}` first")
+    runs, folders = {}, []
+    for corner in CORNERS:
+        found = sorted(spec.glob(f"{corner}_code_*"))
+        if len(found) != 1:
+            raise SheetError(f"{spec} holds {len(found)} runs at {corner}, expected one")
+        runs[corner] = noise_run(found[0])
+        folders.append(found[0])
+    codes = {folder.name.split("_code_")[1] for folder in folders}
+    if len(codes) != 1:
+        raise SheetError(f"the on-chip noise runs were made at different codes: {sorted(codes)}")
+    return runs, one_view(folders), f"{float(codes.pop()):g}"
+
+
 @dataclass
 class Sheet:
     verdict: str
@@ -337,16 +369,7 @@ def gather(signoff=SIGNOFF, noise=NOISE, with_model=True) -> Sheet:
 
     regulation = {corner: regulation_levels(existing(spec / "regulation" / corner)) for corner in CORNERS}
 
-    noise_runs = {}
-    for corner in CORNERS:
-        folder = existing(noise_spec / corner)
-        figures = read_figures(folder / "run.log", ["density_1k_nv", "density_100k_nv", "integrated_uv"])
-        figures.update(read_figures(folder / "post.log", ["divider_uv"]))
-        if not figures["divider_uv"] > 0:
-            raise SheetError(f"{folder}: the divider's poly resistors make no noise")
-        frequency, density = curve(folder / "noise.txt", ("frequency", "density"), figures["density_1k_nv"], 1e3,
-                                   scale=1e9, tolerance=1e-3 * figures["density_1k_nv"])
-        noise_runs[corner] = (frequency, density, figures)
+    noise_runs = {corner: noise_run(existing(noise_spec / corner)) for corner in CORNERS}
 
     mismatch = mismatch_samples(spec / "mismatch")
     droops = {corner: droop_run(spec / "droop" / corner, with_model) for corner in CORNERS}
@@ -509,17 +532,28 @@ def plot_regulation(sheet, out, signoff):
                                                           f"{signoff}/spec/regulation/CORNER/run.log, v50u to v5m"))
 
 
-def plot_noise(sheet, out, noise):
+def plot_noise(sheet, out, noise, onchip=None):
+    """Both modes in one plot: the bench reference solid, the on-chip reference behind its filter dashed."""
     fig = figure()
     axes = fig.subplots()
     for corner, (frequency, density, figures) in sheet.noise.items():
         axes.loglog(frequency, density * 1e9, color=COLOURS[corner],
-                    label=f"{corner}: {figures['integrated_uv']:.1f} uV rms, 10 Hz to 100 kHz")
+                    label=f"{corner}, bench reference: {figures['integrated_uv']:.1f} uV rms, 10 Hz to 100 kHz")
+    view, command, files = sheet.noise_view, NOISE_COMMAND, f"{noise}/spec/noise/CORNER/noise.txt"
+    if onchip is not None:
+        runs, onchip_view, code = onchip
+        for corner, (frequency, density, figures) in runs.items():
+            axes.loglog(frequency, density * 1e9, color=COLOURS[corner], linestyle="--",
+                        label=f"{corner}, on-chip reference: {figures['integrated_uv']:.1f} uV rms")
+        if onchip_view != view:
+            view = f"{view} (bench reference); {onchip_view} (on-chip)"
+        command = f"{command}; {ONCHIP_NOISE_COMMAND.replace('CODE', code)}"
+        files = f"{files} and {ONCHIP_NOISE}/spec/onchip_noise/CORNER_code_{code}.0/noise.txt"
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("output noise density (nV/sqrt(Hz))")
     axes.set_title("Output noise at 5 mA, an estimate from ngspice .noise")
-    axes.legend(fontsize=8)
-    return save(fig, out / "noise.png", caption(sheet.noise_view, NOISE_COMMAND, f"{noise}/spec/noise/CORNER/noise.txt"))
+    axes.legend(fontsize=7)
+    return save(fig, out / "noise.png", caption(view, command, files))
 
 
 def plot_mismatch(sheet, out, signoff):
@@ -716,6 +750,7 @@ def main(arguments=None):
                         help="step runs of the design before the load-adaptive bias, drawn dashed")
     parser.add_argument("--onchip", type=Path, default=ONCHIP)
     parser.add_argument("--reference", type=Path, default=REFERENCE)
+    parser.add_argument("--onchip-noise", type=Path, default=ONCHIP_NOISE)
     parser.add_argument("--out", type=Path, default=PLOTS)
     parser.add_argument("--without-model", action="store_true",
                         help="draw the droop plot without the model curve, while model_searched.txt is not written")
@@ -729,6 +764,7 @@ def main(arguments=None):
     enables, enable_view = (None, None) if options.steps_only else gather_enable(options.signoff)
     trim = None if options.steps_only else trim_samples(options.onchip)
     reference = None if options.steps_only else reference_runs(options.reference)
+    onchip_noise = None if options.steps_only else onchip_noise_runs(options.onchip_noise)
     before = None if options.before is None else gather_steps(options.before)
     written = []
     with matplotlib.rc_context(STYLE):
@@ -736,7 +772,7 @@ def main(arguments=None):
             written += [plot_loop(sheet, options.out, options.signoff),
                         plot_psrr(sheet, options.out, options.signoff),
                         plot_regulation(sheet, options.out, options.signoff),
-                        plot_noise(sheet, options.out, options.noise),
+                        plot_noise(sheet, options.out, options.noise, onchip_noise),
                         plot_mismatch(sheet, options.out, options.signoff),
                         plot_droop(sheet, options.out, options.signoff, with_model)]
         written += [plot_load_step(steps, options.out, options.steps, before),

@@ -21,7 +21,10 @@ TYPICAL_TEMP = 27.0             # C
 RAMP = 10e-6                    # s, vin from 0 V
 WAKE = 12e-6                    # s, load leaves 0 A once vin is up
 FIRST = 30e-6                   # s, the first code's dwell begins
-DWELL = 4e-6                    # s, each code, about four time constants of the tap's MIM
+# Every code change keeps the filter's bypass on, so the rail follows the tap and its 10 pF
+# through some 210 kohm, with a time constant of 2.14 us in the sweep at tt. Ten microseconds
+# are 4.7 of them and leave 0.2% of a step at the read.
+DWELL = 10e-6                   # s, each code
 READ = 0.5e-6                   # s, averaged at the end of each dwell
 EDGE = 10e-9                    # s, code and load edges
 MAX_STEP = 10e-9                # s

@@ -285,3 +285,50 @@ def test_view_names_the_reference(tmp_path):
     assert view_of(tmp_path) == "schematic reference"
     (tmp_path / "cells.spice").write_text(CELLS + "* kisal_ref\n")
     assert view_of(tmp_path) == "extracted core with schematic pass device and divider, schematic reference"
+
+
+def write_noise_run(folder, scale=1.0, integrated=17.0):
+    """A noise run whose density falls as 1/sqrt(f) from 10 Hz, 100 nV/sqrt(Hz) at 1 kHz times scale."""
+    folder.mkdir(parents=True)
+    frequency = np.logspace(1, 7, 121)
+    density = scale * 1e-7 * np.sqrt(1e3 / frequency)
+    (folder / "noise.txt").write_text(" frequency density\n" + "".join(f"{f:.10e} {d:.10e}\n"
+                                                                      for f, d in zip(frequency, density)))
+    (folder / "run.log").write_text(f"density_1k_nv = {100 * scale:g}\ndensity_100k_nv = {10 * scale:g}\n"
+                                    f"integrated_uv = {integrated:g}\n")
+    (folder / "post.log").write_text("divider_uv = 3.6\n")
+    (folder / "cells.spice").write_text(CELLS)
+
+
+def test_onchip_noise_runs_at_one_code(tmp_path):
+    from kisal.datasheet import onchip_noise_runs
+    for number, corner in enumerate(("tt", "slow", "fast")):
+        write_noise_run(tmp_path / "spec" / "onchip_noise" / f"{corner}_code_14.0", scale=number + 1,
+                        integrated=17.0 + number)
+    runs, view, code = onchip_noise_runs(tmp_path)
+    assert code == "14" and view == "extracted core with schematic pass device and divider"
+    frequency, density, figures = runs["slow"]
+    assert density[np.argmin(np.abs(frequency - 1e3))] == pytest.approx(200e-9, rel=1e-6)
+    assert figures["integrated_uv"] == 18.0 and runs["fast"][2]["integrated_uv"] == 19.0
+
+
+def test_onchip_noise_at_two_codes_or_a_missing_corner_fails(tmp_path):
+    from kisal.datasheet import onchip_noise_runs
+    spec = tmp_path / "spec" / "onchip_noise"
+    for corner, code in (("tt", 14), ("slow", 14), ("fast", 15)):
+        write_noise_run(spec / f"{corner}_code_{code}.0")
+    with pytest.raises(SheetError, match="different codes"):
+        onchip_noise_runs(tmp_path)
+    shutil.rmtree(spec / "fast_code_15.0")
+    with pytest.raises(SheetError, match="0 runs at fast"):
+        onchip_noise_runs(tmp_path)
+
+
+def test_onchip_noise_curve_that_disagrees_with_its_figure_fails(tmp_path):
+    from kisal.datasheet import onchip_noise_runs
+    for corner in ("tt", "slow", "fast"):
+        write_noise_run(tmp_path / "spec" / "onchip_noise" / f"{corner}_code_14.0")
+    log = tmp_path / "spec" / "onchip_noise" / "tt_code_14.0" / "run.log"
+    log.write_text(log.read_text().replace("density_1k_nv = 100", "density_1k_nv = 200"))
+    with pytest.raises(SheetError, match="where its run printed"):
+        onchip_noise_runs(tmp_path)
