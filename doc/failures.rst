@@ -713,3 +713,46 @@ Trim judged at code 0 for its first loads
   code 0 until the first step at 30 us, and the load staircase begins at 20 us.
 - Fix: the judging deck drives the bits with constant sources at the chosen code, and a test holds
   a single code from the start.
+
+Noise filter's pseudo-resistor leaky when fast and hot
+------------------------------------------------------
+
+- Seen: ``signoff sim signoff/kisal_onchip.toml onchip_noise --corner tt,fast --at code=14``
+  (extracted core and divider, schematic reference) with an lvt pfet of 0.42 / 2 as the filter's
+  pseudo-resistor. The rail carried 17.1 uV rms at tt but 71.3 uV at fast, with 46 uV left on
+  vref and 26 uV of it from the pseudo-resistor itself.
+- Cause: at zero bias the lvt device conducts enough at ff and 85 C to lift the filter's corner
+  to about 10 Hz, so Q1's flicker passes and the device's own thermal noise is not filtered.
+- Fix: a standard-threshold pfet of 0.6 / 4. The rail reads 17.0 uV at tt, 16.2 uV at slow and
+  18.1 uV at fast, and vref 1.3 to 1.8 uV against the tap's 140 to 156 uV.
+
+Filter's bypass ends late when slow and early when fast
+-------------------------------------------------------
+
+- Seen: ``onchip_startup`` with a scratch 150 us run at tt, slow, fast and ff_198_cold_high.
+  With the detector at 0.42 / 4 the bypass ended 90 us after the supply started at slow, 28 us at
+  fast. With the timer's copy widened to 0.6 it ended at 20 us at fast, and vref was left 0.44 mV
+  below the tap, which still moved.
+- Cause: at ss, 1.62 V and -40 C the narrow detector needs timer within 0.15 V of its ceiling, where
+  the copy charging Ct has lost its headroom. The tap settles to 0.1 mV only 25 to 30 us after
+  the supply starts at fast.
+- Fix: the detector at 2 / 1 and the copy kept at 0.42. The bypass ends at 24 us at fast,
+  37 us at tt, 43 us at ff_198_cold_high and 59 us at slow, and leaves vref within 140 uV of
+  the tap at every corner of the on-chip configuration. The start-up bench runs 70 us past the
+  ramp so that it sees the end at slow.
+
+Filtered vref takes the pass gate's ripple
+------------------------------------------
+
+- Seen: ``signoff sim signoff/kisal_onchip.toml onchip_psrr --corner tt,fs_162_hot_high --at code=14``
+  with the filter. PSRR at 10 kHz fell from 48.2 to 44.4 dB at tt and from 41.0 to 38.5 dB at
+  fs_162_hot_high, below the 40 dB row. vref carried -50.6 dB of the supply against the tap's
+  -73.5 dB, in phase with the pass gate and 51 dB below it at both corners.
+- Cause: above the filter's corner vref is held only by its 10 pF. The pair's self-cascode has its
+  drain on the pass gate, which follows vin, and its gate-drain capacitance of about 40 fF now
+  couples that ripple into vref, which reaches the rail 1.5 times. Before the filter the tap's
+  200 kohm held vref.
+- Not yet fixed. Raising the hold to about 32 pF would meet the row, but through the tap's
+  200 kohm it held the start-up at tt to 1.205 V after 30 us. A precharge of the larger hold at
+  start-up, or a cascode between the self-cascode's drain and the pass gate in the amplifier,
+  are the candidates.
