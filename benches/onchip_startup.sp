@@ -36,6 +36,9 @@ tran 10n $&stop
 meas tran vend avg v(vout) from=$&settled to=$&stop
 meas tran vdeg avg v(xcore.xbias.sdeg) from=$&settled to=$&stop
 meas tran peak_v max v(vout)
+meas tran vref_end avg v(vref) from=$&settled to=$&stop
+meas tran vref_peak max v(vref)
+let vref_over_pct = (vref_peak / vref_end - 1) * 100
 let bias_ua = vdeg / 19.65e3 * 1e6
 
 * FILTER BYPASS
@@ -44,7 +47,6 @@ let bias_ua = vdeg / 19.65e3 * 1e6
 let bypass_off = v(xref.bypassb) - v(vin) / 2
 meas tran bypass_end when bypass_off=0 rise=last
 meas tran bypass_least min bypass_off from=$&settled to=$&stop
-meas tran vref_end avg v(vref) from=$&settled to=$&stop
 meas tran tap_end avg v(xref.tap) from=$&settled to=$&stop
 let bypass_end_us = bypass_end * 1e6
 let filter_offset_uv = abs(vref_end - tap_end) * 1e6
@@ -55,7 +57,7 @@ else
 end
 * A regulator that never comes up is written out too, so its settle time reads as
 * the whole run and fails the row rather than voiding the run.
-print bias_ua vend
+print bias_ua vend vref_over_pct
 wrdata startup.txt v(vout)
 .endc
 .end
