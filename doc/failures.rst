@@ -752,10 +752,75 @@ Filtered vref takes the pass gate's ripple
   drain on the pass gate, which follows vin, and its gate-drain capacitance of about 40 fF now
   couples that ripple into vref, which reaches the rail 1.5 times. Before the filter the tap's
   200 kohm held vref.
-- Not yet fixed. Raising the hold to about 32 pF would meet the row, but through the tap's
-  200 kohm it held the start-up at tt to 1.205 V after 30 us. A precharge of the larger hold at
-  start-up, or a cascode between the self-cascode's drain and the pass gate in the amplifier,
-  are the candidates.
+- Sizing: with the start-up check of the bench switched off, the hold gave 38.5, 40.4, 40.8,
+  41.2, 41.5 and 42.0 dB at fs_162_hot_high for 10, 20, 24, 31, 40 and 60 pF (vref at -48.3 dB
+  of the supply with 10 pF, -60.1 dB with 40 pF). A hold of 30 pF charged through the tap's
+  200 kohm left the tt rail at 1.205 V after 30 us.
+- Fix: a hold of 31 pF, charged by a follower from the tap in the first part of the filter's
+  count, then the bypass switch for the rest, and 10 pF moved onto the tap itself. The attempts
+  on the way are the next five entries. PSRR is 48.2 dB at tt, 46.0 dB at slow, 48.8 dB at fast
+  and 41.2 dB at fs_162_hot_high, rail noise 16.6 uV at tt, 15.8 uV at slow and 17.6 uV at fast,
+  the filter's DC offset 0.8 uV at fast, and the on-chip quiescent current 114.5 uA at tt.
+
+Precharge follower out of saturation
+------------------------------------
+
+- Seen: the first follower, a PMOS pair with a self-biased cascode mirror of nfet_01v8 4 / 4,
+  settled vref 43 mV above the tap at tt in a scratch start-up run with the follower held on.
+- Cause: at 8 uA the stacked mirror and cascode needed 1.45 V, which left the pair's input device
+  80 mV of drain-source voltage, so it left saturation and the other side had to balance it.
+- Fix: lvt nfets of W/L 8 for the mirror and its cascode, which stack to about 1.05 V and keep
+  both pair drains within some 0.15 V of each other. The follower's offset fell to 0.2 mV at tt.
+
+Follower's stop moves vref and the tap
+--------------------------------------
+
+- Seen: scratch start-up runs at tt. With the follower switched off at the handover, vref fell
+  5 mV as the mirror's stored charge drained it, and holding the output at the tap pulled the tap
+  12 mV down. With a larger pair, emptying its tail coupled 70 to 150 mV into the tap through the
+  pair's gate. At slow, switching the tail device at its source kicked pgate and lifted the tap
+  13 mV after the end, which left vref 2.3 mV off the tap.
+- Cause: every node of the follower that moves when it stops reaches vref or the tap through a
+  gate capacitance of picofarads, and the tail device's gate is the mirror's own pgate.
+- Fix: the follower takes its feedback from its own output, keeps running through the switch's
+  part of the count and stops only after the bypass has ended. An input switch opens a gate
+  before the tail stops, and the tail is a small device switched at its drain. The tap is then
+  back within 10 uV 14 us after the end at slow.
+
+Follower too slow at slow
+-------------------------
+
+- Seen: ``signoff sim signoff/kisal_onchip.toml onchip_startup --corner slow``. With an 8 uA tail,
+  a pair of W/L 4 and an output switch 2 um wide, the rail settled in 37.8 us (row 30 us) and
+  vref was left 2.3 mV off the tap.
+- Cause: at ss, 1.62 V and -40 C the output switch had some 20 kohm, the pair was in strong
+  inversion and vref was still 60 mV behind the tap at the handover.
+- Fix: a tail of W/L 16 on 6.1 kohm, a pair of W/L 16 and an output switch 8 um wide. The rail
+  settles in 23.6 us at slow and vref is within 10 uV of the tap.
+
+Open output switch leaks into vref when hot
+-------------------------------------------
+
+- Seen: ``onchip_psrr --corner fs_162_hot_high``. At the operating point vref sat 39 mV below the
+  tap and the rail at 1.287 V, so the bench found the regulator not alive.
+- Cause: with the follower stopped, its output floated near vss and the open output switch had
+  0.86 V across it. At 85 C its off current beat the filter's pseudo-resistor. Holding the
+  output at the tap instead let the stopped mirror's leakage pull the tap 7 mV down.
+- Fix: a T switch whose middle node is held at the tap once the follower has stopped, so the
+  device on vref sees no drain bias. vref is within 0.1 uV of the tap at that corner and 0.8 uV
+  at fast (onchip_noise).
+
+Filter offset after start-up at fs, 1.62 V, 85 C
+------------------------------------------------
+
+- Seen: ``signoff sim signoff/kisal_onchip.toml onchip_startup --corner fs_162_hot_high``. vref
+  ends 2.2 mV below the tap against the 300 uV row, while every other corner is within 270 uV.
+- Cause: the count there ends 13 us after the handover, against a time constant of about 10 us
+  for the tap with the hold through the switch, and the follower sits some 4 mV above the tap at
+  that corner (its pair's drains differ by 0.19 V and the devices' output resistance is low when
+  hot). The tap also still rises by a few millivolts after the handover.
+- Not yet fixed. A lower systematic offset of the follower at this corner, or a switch phase
+  that does not depend on the done detector's threshold, are the candidates.
 
 On-chip rail above the band after a start at ff, 1.98 V, -40 C
 --------------------------------------------------------------

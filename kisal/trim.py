@@ -21,9 +21,9 @@ TYPICAL_TEMP = 27.0             # C
 RAMP = 10e-6                    # s, vin from 0 V
 WAKE = 12e-6                    # s, load leaves 0 A once vin is up
 FIRST = 30e-6                   # s, the first code's dwell begins
-# Every code change keeps the filter's bypass on, so the rail follows the tap and its 10 pF
-# through some 210 kohm, with a time constant of 2.14 us in the sweep at tt. Ten microseconds
-# are 4.7 of them and leave 0.2% of a step at the read.
+# Every code change restarts the filter's count, and for about 12 us at tt the reference's
+# follower drives vref from the tap. The tap then settles alone with its 10 pF and the
+# follower's input, some 2.5 us by hand, so ten microseconds are about four of them.
 DWELL = 10e-6                   # s, each code
 READ = 0.5e-6                   # s, averaged at the end of each dwell
 EDGE = 10e-9                    # s, code and load edges
