@@ -810,11 +810,13 @@ Open output switch leaks into vref when hot
   device on vref sees no drain bias. vref is within 0.1 uV of the tap at that corner and 0.8 uV
   at fast (onchip_noise).
 
-Filter offset after start-up at fs, 1.62 V, 85 C
-------------------------------------------------
+Filter offset after start-up when hot
+-------------------------------------
 
-- Seen: ``signoff sim signoff/kisal_onchip.toml onchip_startup --corner fs_162_hot_high``. vref
-  ends 2.2 mV below the tap against the 300 uV row, while every other corner is within 270 uV.
+- Seen: ``signoff sim signoff/kisal_onchip.toml onchip_startup`` at each corner of the on-chip
+  configuration. vref ends 2244 uV off the tap at fs_162_hot_high, 2004 uV at fs_198_hot_low,
+  394 uV at tt_198_hot_low and 317 uV at ff_198_cold_low, against the 300 uV row. tt, slow,
+  fast and ff_198_cold_high give 171, 7, 126 and 257 uV.
 - Cause: the count there ends 13 us after the handover, against a time constant of about 10 us
   for the tap with the hold through the switch, and the follower sits some 4 mV above the tap at
   that corner (its pair's drains differ by 0.19 V and the devices' output resistance is low when
