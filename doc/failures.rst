@@ -821,8 +821,63 @@ Filter offset after start-up when hot
   for the tap with the hold through the switch, and the follower sits some 4 mV above the tap at
   that corner (its pair's drains differ by 0.19 V and the devices' output resistance is low when
   hot). The tap also still rises by a few millivolts after the handover.
-- Not yet fixed. A lower systematic offset of the follower at this corner, or a switch phase
-  that does not depend on the done detector's threshold, are the candidates.
+- Fix: the three attempts below. With all three, ``onchip_startup`` gives 189 uV at
+  fs_162_hot_high, 219 uV at fs_198_hot_low, 151 uV at tt_198_hot_low, 133 uV at
+  ff_198_cold_low, 41 uV at tt, 132 uV at fast and 208 uV at ff_198_cold_high, and the bypass
+  ends between 28.9 us (fast) and 66.9 us (slow).
+- Not yet fixed: slow gives 587 uV (7 uV before). The follower sits 1.4 mV below the tap
+  there and the switch's part of the count, now 0.16 V of timer near the top of its ramp, lasts
+  about 7 us against a time constant of some 15 us. A follower tail that does not fall to
+  1.3 uA at slow, or a handover that comes earlier only where the count is long, are the
+  candidates.
+
+Follower's pair near triode when hot
+------------------------------------
+
+- Seen: a scratch run of the start-up deck with timer forced, so that the follower drives vref
+  from 20 to 60 us. vref sat 4.0 mV above the tap at fs, 1.62 V, 85 C and 9 mV at fs, 1.98 V,
+  85 C, and 0.1 to 0.3 mV at tt and the cold corners.
+- Cause: the diode stack of the cascoded mirror held fin at 1.1 V, so the input device had
+  0.2 V of drain-source voltage, on the edge of saturation when hot. With its drain forced to
+  pre's voltage in a scratch copy the offset fell to 6 uV, and a self-cascode pair or a pair of
+  l 16 did not help.
+- Fix: a self-biased low-voltage cascode mirror, its resistor xrfm of l 72 dropping about 0.33 V
+  at 10 uA. The follower sits within 0.3 mV of the tap at every hot corner, 0.25 mV below it at
+  the cold fast corners and 1.4 mV below it at slow, where the 1.3 uA tail leaves the bottom
+  devices near triode. l 48 gave 1.7 mV at slow and 0.6 mV when hot, l 96 gave 1.1 mV at slow
+  and 0.9 mV above at fs, 1.98 V, 85 C.
+- With this alone fs_198_hot_low fell to 272 uV but fs_162_hot_high stayed at 2142 uV, because
+  the tap there was still 5.5 mV low at the handover and then settled with the hold on it.
+
+Tap still settling at the handover at fs, 1.62 V, 85 C
+-------------------------------------------------------
+
+- Seen: scratch start-up runs at fs_162_hot_high. The reference's pgate settles some 25 us after
+  the supply ramp (40 us into the run after the smaller nbias of the start-up was merged), and
+  the handover on the inverter's threshold came 13 us before done, with the tap 5 mV low. The
+  tap then settles through its own 270 kohm with the 41 pF of tap and hold, about 11 us.
+- Fix: the handover is a copy of the done detector with its gate on fix1 (0.82 of the tap), so
+  it comes 0.16 V of timer before done, at every corner after the tap has settled. fix2 left
+  the tap 1.4 mV low at this corner (217 uV). The detector's sink slows timer near the top, so
+  Ct went from 41 to 40 um square to keep the end at slow below 70 us.
+- With this alone the other hot corners failed (fs_198_hot_low 855 uV, fast 688 uV,
+  tt_198_hot_low 659 uV): a kick at the handover lifted vref and the tap by about 1 mV, which
+  the short switch phase could not remove.
+
+Handover kick into vref and the tap
+-----------------------------------
+
+- Seen: scratch start-up runs at fs_198_hot_low. At the handover the tap rose by 1.4 mV and
+  vref by 0.8 mV within 0.1 us, then decayed with the 11 us time constant.
+- Cause: joinb's 2 V edge reached the tap through the n-wells of xmfs and xmfo, which sat on the
+  tap, and vref through the charge that xmfs releases as it turns off. While xmfi was on, the
+  pair's gate also coupled the jump of its tail into the tap. A slow joinb did not help: its
+  starved pull-up hung on pgate and kicked the mirror, and with the switch already closed the
+  follower drove vref and the tap together.
+- Fix: the T switch in its own n-well (joint), xmfi opened at the handover on followoff, bypassb
+  waiting for joinb, three inverters squaring handed, and a dummy of 5 um on vref turned on by
+  followon. 8 um balanced fs_198_hot_low to 6 uV but left vref 0.3 to 0.7 mV low at the cold
+  corners and at fs_162_hot_high.
 
 On-chip rail above the band after a start at ff, 1.98 V, -40 C
 --------------------------------------------------------------
