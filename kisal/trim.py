@@ -21,9 +21,11 @@ TYPICAL_TEMP = 27.0             # C
 RAMP = 10e-6                    # s, vin from 0 V
 WAKE = 12e-6                    # s, load leaves 0 A once vin is up
 FIRST = 30e-6                   # s, the first code's dwell begins
-# Every code change restarts the filter's count, and for about 12 us at tt the reference's
-# follower drives vref from the tap. The tap then settles alone with its 10 pF and the
-# follower's input, some 2.5 us by hand, so ten microseconds are about four of them.
+# Every code change restarts the filter's count, and for some 25 us at tt the reference's
+# follower drives vref from the tap, so each reading is taken through the follower. Against a
+# 30 us dwell, the tap at the end of each 10 us dwell was within 73 uV at tt and 60 uV at
+# ff, 1.98 V, -40 C (212 uV on the first code), and vout moved alike at every code, by at most
+# 0.47 mV and 0.13 mV against steps of 3.1 mV.
 DWELL = 10e-6                   # s, each code
 READ = 0.5e-6                   # s, averaged at the end of each dwell
 EDGE = 10e-9                    # s, code and load edges
