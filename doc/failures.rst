@@ -735,6 +735,180 @@ Tail current of the drawn core 41% above the schematic's
   (fast), the mirror load at -0.30%, -0.37% and -0.27%, and the limiter at +5.3%. The device
   column grew by 17.5 um for the lvt row, and the core from 16,403 to 18,873 um2.
 
+Noise filter's pseudo-resistor leaky when fast and hot
+------------------------------------------------------
+
+- Seen: ``signoff sim signoff/kisal_onchip.toml onchip_noise --corner tt,fast --at code=14``
+  (extracted core and divider, schematic reference) with an lvt pfet of 0.42 / 2 as the filter's
+  pseudo-resistor. The rail carried 17.1 uV rms at tt but 71.3 uV at fast, with 46 uV left on
+  vref and 26 uV of it from the pseudo-resistor itself.
+- Cause: at zero bias the lvt device conducts enough at ff and 85 C to lift the filter's corner
+  to about 10 Hz, so Q1's flicker passes and the device's own thermal noise is not filtered.
+- Fix: a standard-threshold pfet of 0.6 / 4. The rail reads 17.0 uV at tt, 16.2 uV at slow and
+  18.1 uV at fast, and vref 1.3 to 1.8 uV against the tap's 140 to 156 uV.
+
+Filter's bypass ends late when slow and early when fast
+-------------------------------------------------------
+
+- Seen: ``onchip_startup`` with a scratch 150 us run at tt, slow, fast and ff_198_cold_high.
+  With the detector at 0.42 / 4 the bypass ended 90 us after the supply started at slow, 28 us at
+  fast. With the timer's copy widened to 0.6 it ended at 20 us at fast, and vref was left 0.44 mV
+  below the tap, which still moved.
+- Cause: at ss, 1.62 V and -40 C the narrow detector needs timer within 0.15 V of its ceiling, where
+  the copy charging Ct has lost its headroom. The tap settles to 0.1 mV only 25 to 30 us after
+  the supply starts at fast.
+- Fix: the detector at 2 / 1 and the copy kept at 0.42. The bypass ends at 24 us at fast,
+  37 us at tt, 43 us at ff_198_cold_high and 59 us at slow, and leaves vref within 140 uV of
+  the tap at every corner of the on-chip configuration. The start-up bench runs 70 us past the
+  ramp so that it sees the end at slow.
+
+Filtered vref takes the pass gate's ripple
+------------------------------------------
+
+- Seen: ``signoff sim signoff/kisal_onchip.toml onchip_psrr --corner tt,fs_162_hot_high --at code=14``
+  with the filter. PSRR at 10 kHz fell from 48.2 to 44.4 dB at tt and from 41.0 to 38.5 dB at
+  fs_162_hot_high, below the 40 dB row. vref carried -50.6 dB of the supply against the tap's
+  -73.5 dB, in phase with the pass gate and 51 dB below it at both corners.
+- Cause: above the filter's corner vref is held only by its 10 pF. The pair's self-cascode has its
+  drain on the pass gate, which follows vin, and its gate-drain capacitance of about 40 fF now
+  couples that ripple into vref, which reaches the rail 1.5 times. Before the filter the tap's
+  200 kohm held vref.
+- Sizing: with the start-up check of the bench switched off, the hold gave 38.5, 40.4, 40.8,
+  41.2, 41.5 and 42.0 dB at fs_162_hot_high for 10, 20, 24, 31, 40 and 60 pF (vref at -48.3 dB
+  of the supply with 10 pF, -60.1 dB with 40 pF). A hold of 30 pF charged through the tap's
+  200 kohm left the tt rail at 1.205 V after 30 us.
+- Fix: a hold of 31 pF, charged by a follower from the tap in the first part of the filter's
+  count, then the bypass switch for the rest, and 10 pF moved onto the tap itself. The attempts
+  on the way are the next five entries. PSRR is 48.2 dB at tt, 46.0 dB at slow, 48.8 dB at fast
+  and 41.2 dB at fs_162_hot_high, rail noise 16.6 uV at tt, 15.8 uV at slow and 17.6 uV at fast,
+  the filter's DC offset 0.8 uV at fast, and the on-chip quiescent current 114.5 uA at tt.
+
+Precharge follower out of saturation
+------------------------------------
+
+- Seen: the first follower, a PMOS pair with a self-biased cascode mirror of nfet_01v8 4 / 4,
+  settled vref 43 mV above the tap at tt in a scratch start-up run with the follower held on.
+- Cause: at 8 uA the stacked mirror and cascode needed 1.45 V, which left the pair's input device
+  80 mV of drain-source voltage, so it left saturation and the other side had to balance it.
+- Fix: lvt nfets of W/L 8 for the mirror and its cascode, which stack to about 1.05 V and keep
+  both pair drains within some 0.15 V of each other. The follower's offset fell to 0.2 mV at tt.
+
+Follower's stop moves vref and the tap
+--------------------------------------
+
+- Seen: scratch start-up runs at tt. With the follower switched off at the handover, vref fell
+  5 mV as the mirror's stored charge drained it, and holding the output at the tap pulled the tap
+  12 mV down. With a larger pair, emptying its tail coupled 70 to 150 mV into the tap through the
+  pair's gate. At slow, switching the tail device at its source kicked pgate and lifted the tap
+  13 mV after the end, which left vref 2.3 mV off the tap.
+- Cause: every node of the follower that moves when it stops reaches vref or the tap through a
+  gate capacitance of picofarads, and the tail device's gate is the mirror's own pgate.
+- Fix: the follower takes its feedback from its own output, keeps running through the switch's
+  part of the count and stops only after the bypass has ended. An input switch opens a gate
+  before the tail stops, and the tail is a small device switched at its drain. The tap is then
+  back within 10 uV 14 us after the end at slow.
+
+Follower too slow at slow
+-------------------------
+
+- Seen: ``signoff sim signoff/kisal_onchip.toml onchip_startup --corner slow``. With an 8 uA tail,
+  a pair of W/L 4 and an output switch 2 um wide, the rail settled in 37.8 us (row 30 us) and
+  vref was left 2.3 mV off the tap.
+- Cause: at ss, 1.62 V and -40 C the output switch had some 20 kohm, the pair was in strong
+  inversion and vref was still 60 mV behind the tap at the handover.
+- Fix: a tail of W/L 16 on 6.1 kohm, a pair of W/L 16 and an output switch 8 um wide. The rail
+  settles in 23.6 us at slow and vref is within 10 uV of the tap.
+
+Open output switch leaks into vref when hot
+-------------------------------------------
+
+- Seen: ``onchip_psrr --corner fs_162_hot_high``. At the operating point vref sat 39 mV below the
+  tap and the rail at 1.287 V, so the bench found the regulator not alive.
+- Cause: with the follower stopped, its output floated near vss and the open output switch had
+  0.86 V across it. At 85 C its off current beat the filter's pseudo-resistor. Holding the
+  output at the tap instead let the stopped mirror's leakage pull the tap 7 mV down.
+- Fix: a T switch whose middle node is held at the tap once the follower has stopped, so the
+  device on vref sees no drain bias. vref is within 0.1 uV of the tap at that corner and 0.8 uV
+  at fast (onchip_noise).
+
+Filter offset after start-up when hot
+-------------------------------------
+
+- Seen: ``signoff sim signoff/kisal_onchip.toml onchip_startup`` at each corner of the on-chip
+  configuration. vref ends 2244 uV off the tap at fs_162_hot_high, 2004 uV at fs_198_hot_low,
+  394 uV at tt_198_hot_low and 317 uV at ff_198_cold_low, against the 300 uV row. tt, slow,
+  fast and ff_198_cold_high give 171, 7, 126 and 257 uV.
+- Cause: the count there ends 13 us after the handover, against a time constant of about 10 us
+  for the tap with the hold through the switch, and the follower sits some 4 mV above the tap at
+  that corner (its pair's drains differ by 0.19 V and the devices' output resistance is low when
+  hot). The tap also still rises by a few millivolts after the handover.
+- Fix: the three attempts below. With all three, ``onchip_startup`` gives 189 uV at
+  fs_162_hot_high, 219 uV at fs_198_hot_low, 151 uV at tt_198_hot_low, 133 uV at
+  ff_198_cold_low, 41 uV at tt, 132 uV at fast and 208 uV at ff_198_cold_high, and the bypass
+  ends between 28.9 us (fast) and 66.9 us (slow).
+- Not yet fixed: slow gives 587 uV (7 uV before). The follower sits 1.4 mV below the tap
+  there and the switch's part of the count, now 0.16 V of timer near the top of its ramp, lasts
+  about 7 us against a time constant of some 15 us. A follower tail that does not fall to
+  1.3 uA at slow, or a handover that comes earlier only where the count is long, are the
+  candidates.
+- Two more attempts at slow, each a scratch change run with ``onchip_startup`` at 5 mA and a
+  10 us ramp. The handover detector's gate on fix2 or fix3, for a longer switch phase
+  everywhere, gave 377 and 268 uV at slow but 580 and 517 uV at fs_162_hot_high, where the tap
+  is still settling at the handover and settles more slowly with the hold on it. A follower
+  tail of eight units' W/L at l 4 on an eighth of a unit's degeneration, so that its current
+  spreads less over the corners, gave 209 uV at slow but 574 uV at fs_162_hot_high and 349 uV at
+  tt, and the start at slow took 27.8 us. Neither was kept. The row stays unmet at slow with
+  587 uV, listed in ``signoff/pending``. It is 0.07% of vref, about 0.9 mV at the rail, and it
+  decays with the filter's own time constant of seconds.
+
+Follower's pair near triode when hot
+------------------------------------
+
+- Seen: a scratch run of the start-up deck with timer forced, so that the follower drives vref
+  from 20 to 60 us. vref sat 4.0 mV above the tap at fs, 1.62 V, 85 C and 9 mV at fs, 1.98 V,
+  85 C, and 0.1 to 0.3 mV at tt and the cold corners.
+- Cause: the diode stack of the cascoded mirror held fin at 1.1 V, so the input device had
+  0.2 V of drain-source voltage, on the edge of saturation when hot. With its drain forced to
+  pre's voltage in a scratch copy the offset fell to 6 uV, and a self-cascode pair or a pair of
+  l 16 did not help.
+- Fix: a self-biased low-voltage cascode mirror, its resistor xrfm of l 72 dropping about 0.33 V
+  at 10 uA. The follower sits within 0.3 mV of the tap at every hot corner, 0.25 mV below it at
+  the cold fast corners and 1.4 mV below it at slow, where the 1.3 uA tail leaves the bottom
+  devices near triode. l 48 gave 1.7 mV at slow and 0.6 mV when hot, l 96 gave 1.1 mV at slow
+  and 0.9 mV above at fs, 1.98 V, 85 C.
+- With this alone fs_198_hot_low fell to 272 uV but fs_162_hot_high stayed at 2142 uV, because
+  the tap there was still 5.5 mV low at the handover and then settled with the hold on it.
+
+Tap still settling at the handover at fs, 1.62 V, 85 C
+-------------------------------------------------------
+
+- Seen: scratch start-up runs at fs_162_hot_high. The reference's pgate settles some 25 us after
+  the supply ramp (40 us into the run after the smaller nbias of the start-up was merged), and
+  the handover on the inverter's threshold came 13 us before done, with the tap 5 mV low. The
+  tap then settles through its own 270 kohm with the 41 pF of tap and hold, about 11 us.
+- Fix: the handover is a copy of the done detector with its gate on fix1 (0.82 of the tap), so
+  it comes 0.16 V of timer before done, at every corner after the tap has settled. fix2 left
+  the tap 1.4 mV low at this corner (217 uV). The detector's sink slows timer near the top, so
+  Ct went from 41 to 40 um square to keep the end at slow below 70 us.
+- With this alone the other hot corners failed (fs_198_hot_low 855 uV, fast 688 uV,
+  tt_198_hot_low 659 uV): a kick at the handover lifted vref and the tap by about 1 mV, which
+  the short switch phase could not remove.
+
+Handover kick into vref and the tap
+-----------------------------------
+
+- Seen: scratch start-up runs at fs_198_hot_low. At the handover the tap rose by 1.4 mV and
+  vref by 0.8 mV within 0.1 us, then decayed with the 11 us time constant.
+- Cause: joinb's 2 V edge reached the tap through the n-wells of xmfs and xmfo, which sat on the
+  tap, and vref through the charge that xmfs releases as it turns off. While xmfi was on, the
+  pair's gate also coupled the jump of its tail into the tap. A slow joinb did not help: its
+  starved pull-up hung on pgate and kicked the mirror, and with the switch already closed the
+  follower drove vref and the tap together.
+- Fix: the T switch in its own n-well (joint), xmfi opened at the handover on followoff, bypassb
+  waiting for joinb, three inverters squaring handed, and a dummy of 5 um on vref turned on by
+  followon. 8 um balanced fs_198_hot_low to 6 uV but left vref 0.3 to 0.7 mV low at the cold
+  corners and at fs_162_hot_high.
+
 On-chip rail above the band after a start at ff, 1.98 V, -40 C
 --------------------------------------------------------------
 
