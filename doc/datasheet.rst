@@ -22,7 +22,11 @@ Views and runs
 The core (bias, error amplifier, Cc and Rz, and the enable) and the divider are drawn and
 extracted. The pass device is schematic. Every transistor figure below is from that view unless
 it says otherwise, and the model figures are from the macromodel. The runs, all on 2026-12-24,
-are:
+are listed below. Runs A to D, F and J to L are on the core as drawn now, with dummies beside
+every matched device. The block figures of run E and the records of run G were made on the earlier
+drawing of the core, before the dummies, and were not made again. At tt, the only corner
+compared, two of the 27 block figures moved by more than 5% since: the amplifier's mirror time
+constants, 8.17 and 6.48 ns against 7.40 and 5.89 ns (``doc/records/model_tt.txt``).
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +63,8 @@ are:
      - SIGNOFF PASS
    * - K
      - ``signoff run signoff/kisal_onchip.toml``, the on-chip mode with the schematic reference
-     - SIGNOFF PASS
+     - SIGNOFF OPEN, with the row ``filter_offset`` missed at slow and listed in
+       ``signoff/pending``
    * - L
      - ``signoff run signoff/kisal_trim.toml``, the trim register's testbench and flow
      - SIGNOFF PASS
@@ -141,34 +146,34 @@ Characteristics
      - A, B
    * - droop under the searched pattern
      - at most 200 mV, stretch 150 mV
-     - 89.5 mV
-     - 72.2 mV
-     - 104.8 mV
-     - 110.0 mV (fs_198_hot_low)
+     - 89.7 mV
+     - 72.4 mV
+     - 105.1 mV
+     - 110.3 mV (fs_198_hot_low)
      - extracted
      - A, D
    * - searched droop less plain-step droop
      - at least 0 mV
+     - 0.002
      - 0
      - 0
-     - 0
-     - -0.005 to 0.005 mV
+     - -0.025 to 0.006 mV
      - extracted
      - A, D
    * - phase margin at 50 uA
      - at least 45 deg
-     - (56.6)
-     - 61.4
-     - 56.7
-     - 54.1 (tt_198_hot_low)
+     - (56.4)
+     - 61.2
+     - 56.5
+     - 53.9 (tt_198_hot_low)
      - extracted
      - A, B
    * - phase margin at 5 mA
      - at least 45 deg
-     - (61.1)
-     - 65.8
-     - 62.3
-     - 55.8 (ff_198_cold_high)
+     - (61.2)
+     - 66.0
+     - 62.5
+     - 56.1 (ff_198_cold_high)
      - extracted
      - A, B
    * - PSRR at 10 kHz, 5 mA
@@ -214,7 +219,7 @@ Characteristics
    * - start-up from a forced-off bias
      - at most 30 us
      -
-     - 2.6 us
+     - 2.7 us
      - 0.7 us
      - 2.7 us (sf_162_cold_high)
      - extracted
@@ -223,7 +228,7 @@ Characteristics
      - at most 1.3905 V
      - 1.358 V
      - 1.353 V
-     - 1.367 V
+     - 1.368 V
      - 1.374 V (fs_198_hot_low)
      - extracted
      - A, B
@@ -253,10 +258,10 @@ Characteristics
      - A, D
    * - discharge below 0.1 V after en falls, no load
      - at most 20 us
-     - 0.95 us
-     - 1.25 us
-     - 0.80 us
-     - 1.66 us (ss_162_hot_high)
+     - 0.99 us
+     - 1.31 us
+     - 0.83 us
+     - 1.73 us (ss_162_hot_high)
      - extracted
      - A, B
    * - supply current with en low, no load
@@ -298,10 +303,11 @@ reads up to 128.8 uA at the crossings with low passives, where the divider draws
 crossing configuration also prints the aims as stretch rows: PSRR at least 42 dB, phase margin
 at least 48 degrees at both loads and output error at most 1.5% at every crossing, all met
 (run B). The droop aim, no more than the 107.1 mV of the design before the load-adaptive bias,
-is met at tt, slow and fast and missed at fs_198_hot_low by 2.9 mV (Design failures, Droop at
+is met at tt, slow and fast and missed at fs_198_hot_low by 3.2 mV (Design failures, Droop at
 fs_198_hot_low above its aim). The output noise from 10 Hz to 100 kHz at 5 mA is 16.6 uV rms at tt,
 15.7 at slow and 17.6 at fast (run F), an estimate from ngspice ``.noise``, dominated by the
-flicker noise of the input pair.
+flicker noise of the input pair. On the on-chip reference it is 16.6, 15.8 and 17.6 uV rms
+(run K), because the reference's own 132 uV at its tap is filtered to under 1 uV at vref.
 
 Enable
 ------
@@ -665,7 +671,8 @@ Settled output against load current, tt, slow and fast (run A).
 .. image:: plots/noise.png
    :width: 80%
 
-Output noise density at 5 mA, an estimate from ``.noise`` (run F).
+Output noise density at 5 mA with the bench reference and with the on-chip reference, an
+estimate from ``.noise`` (run F).
 
 .. image:: plots/mismatch.png
    :width: 80%
@@ -773,8 +780,10 @@ On-chip mode
 output: the trim search steps the code from 0 to 31 and keeps the code nearest 1.35 V (14 for
 the nominal design), and every other row of the mode runs at that code. Each mismatch sample is
 trimmed on its own mismatch before it is judged. The figures are from ``signoff run
-signoff/kisal_onchip.toml`` (run K, SIGNOFF PASS) on the extracted core and divider with the
-schematic pass device and reference.
+signoff/kisal_onchip.toml`` (run K, SIGNOFF OPEN, with ``filter_offset`` missed at slow and
+pending) on the extracted core and divider with the schematic pass device and reference. The
+reference passes its tap to vref through a noise filter with a corner far below 10 Hz, bypassed
+at start-up, after en and after each change of the code.
 
 .. list-table:: On-chip mode (run K)
    :header-rows: 1
@@ -788,67 +797,109 @@ schematic pass device and reference.
      - Worst crossing
    * - output error after the trim, 50 uA to 5 mA
      - at most 3%
-     - 0.10%
-     - 0.40%
-     - 0.38%
-     - 1.04% (fs_198_hot_low)
+     - 0.19%
+     - 0.84%
+     - 0.55%
+     - 1.06% (fs_198_hot_low)
    * - trimmed mismatch samples in the band, 100 samples
      - at least 0.97
      -
      -
      -
-     - 1.00 (fs_198_hot_low, worst 1.30%)
+     - 1.00 (fs_198_hot_low, worst 1.42%)
    * - phase margin at 50 uA
      - at least 45 deg
-     - 57.2
-     - 62.0
-     - 57.5
-     - 54.9 (tt_198_hot_low)
+     - 56.7
+     - 61.5
+     - 56.9
+     - 54.3 (tt_198_hot_low)
    * - phase margin at 5 mA
      - at least 45 deg
      - 61.5
-     - 65.8
-     - 62.8
-     - 56.3 (ff_198_cold_high)
+     - 65.7
+     - 62.7
+     - 56.4 (ff_198_cold_high)
    * - rail PSRR at 10 kHz, 5 mA
      - at least 40 dB
      - 48.2 dB
      - 46.0 dB
-     - 49.1 dB
-     - 41.0 dB (fs_162_hot_high)
+     - 48.8 dB
+     - 41.2 dB (fs_162_hot_high)
+   * - rail noise, 10 Hz to 100 kHz, 5 mA
+     - at most 50 uV rms at tt
+     - 16.6 uV
+     - 15.8 uV
+     - 17.6 uV
+     -
    * - quiescent current with the reference
      - at most 120 uA at tt
-     - 114.4 uA
+     - 114.6 uA
      -
      -
      -
    * - start-up from a 10 us ramp
      - at most 30 us
-     - 14.2 us
-     - 18.7 us
-     - 12.2 us
+     - 18.1 us
+     - 24.9 us
+     - 16.6 us
      -
    * - start-up from en
      - at most 30 us
-     - 5.1 us
-     - 9.7 us
-     - 3.0 us
+     - 8.7 us
+     - 15.7 us
+     - 6.3 us
      -
+   * - peak output, 100 ns and 10 us ramps
+     - at most 1.3905 V
+     - 1.352 V
+     - 1.346 V
+     - 1.353 V
+     - 1.347 V (ff_198_cold_low)
+   * - peak output after en rises
+     - at most 1.3905 V
+     - 1.352 V
+     - 1.345 V
+     - 1.353 V
+     - 1.348 V (ff_198_cold_low)
+   * - peak output after a 200 ns en low pulse
+     - at most 1.3905 V
+     - 1.352 V
+     - 1.345 V
+     - 1.353 V
+     - 1.347 V (ff_198_cold_low)
+   * - vref above its settled value, start-up, en and pulse
+     - at most 0.5%
+     - 0.019%
+     - 0.019%
+     - 0.020%
+     - 0.12% (ff_198_cold_low, en)
+   * - end of the filter's bypass after a 10 us ramp
+     - at most 70 us
+     - 41.7 us
+     - 66.9 us
+     - 28.9 us
+     - 52.7 us (ff_198_cold_high)
+   * - vref against the tap after the bypass
+     - at most 300 uV
+     - 45 uV
+     - 587 uV, missed
+     - 132 uV
+     - 221 uV (fs_198_hot_low)
    * - reference drift, -40 to 85 C
      - at most 0.5% of 0.9 V
-     - 0.32%
-     - 0.33%
-     - 0.33%
+     - 0.35%
+     - 0.37%
+     - 0.36%
      -
-   * - reference rejection at 10 kHz
+   * - reference rejection at 10 kHz, at vref
      - at least 56 dB
-     - 84.7 dB
-     - 70.5 dB
-     - 87.7 dB
-     - 63.9 dB (fs_162_hot_high)
+     - 105.3 dB
+     - 106.4 dB
+     - 104.0 dB
+     - 104.0 dB (ff_198_cold_low)
    * - reference current
      - at most 12 uA at tt
-     - 7.7 uA
+     - 7.8 uA
      -
      -
      -
@@ -886,9 +937,13 @@ Layout
 .. image:: kisal_core_layout.png
    :width: 80%
 
-The drawn core, 156.6 x 104.7 um (16,403 um2), from ``layout/kisal_core.py`` (run C). The regular-threshold
-PMOS devices of the enable and the 10 x 10 um MIM on kick sit at its top right, beside the metal3
-trunks.
+The drawn core, 176.3 x 107.1 um (18,873 um2), from ``layout/kisal_core.py`` (run C). Every
+matched device has dummies on both sides, and Rs sits in a p-tap ring of its own at the left. The
+regular-threshold PMOS devices of the enable and the 10 x 10 um MIM on kick sit at its top right,
+beside the metal3 trunks. The extraction carries neither the devices' sa and sb nor wire
+resistance, so the stress bench of run C simulates the bias and the mirrors with the drawn sa and
+sb (tail current within 1.4% and mirror load ratio within 0.4% of the schematic's at tt, slow
+and fast).
 
 .. image:: kisal_divider_layout.png
    :width: 60%

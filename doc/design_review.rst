@@ -328,3 +328,107 @@ pass device and reference.
      - Rows ``trimmed_error`` (worst 1.04% at fs_198_hot_low), ``mismatch_trimmed`` (100 of 100
        samples in the band there, worst 1.30%), ``quiescent_onchip``, ``reference_drift`` (at
        most 0.33% at tt, slow and fast) and ``trim_code``; the trim search's own tests.
+
+Findings of the review of the landed design
+-------------------------------------------
+
+The landed design was read and run outside its rows: the on-chip reference, the enable and the
+on-chip mode by single-bench runs at named crossings, and the drawn core with the kit's stress
+terms applied by hand from the GDS. The findings below are those that concern what is built. The
+figures after the change are from ``signoff run signoff/kisal_onchip.toml`` and
+``signoff run signoff/kisal_core.toml`` (extracted core and divider, schematic pass device and
+reference) and from ``make onchip-crossings`` (``doc/records/crossings_onchip.txt``), unless the
+entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R23
+     - ff, 1.98 V, -40 C, low passives, 50 uA, code 14: a 100 ns supply ramp peaked the rail at
+       1.448 V, ``en`` rising at 1.450 V, and a 200 ns ``en`` low pulse at 1.408 V. The
+       reference's start-up device pulled pgate to about 0.54 V, and while the amplifier took
+       pgate back the output units overcharged the hold to 0.966 V against 0.897 V. The on-chip
+       configuration judged ``peak_v`` nowhere.
+     - serious, measured
+     - The pull-up's surplus over the unit copy is mirrored twelve times into pgate, so the
+       start-up current is bounded by the pull-up and fades as the unit current grows. The
+       amplifier's tail and the start-up copy take nbias from a 3/6 diode that follows the
+       current as it rises (8/16 lagged by about 1 us). The core's gate hold is still released
+       once the core's bias is alive, since vref no longer overshoots.
+     - Rows ``start_peak_onchip``, ``enable_peak_onchip`` and ``enable_pulse_peak_onchip``
+       (at most 1.3905 V, worst 1.3527 V) and three rows on vref's overshoot (at most 0.5%,
+       worst 0.12% at ff_198_cold_low), at tt, slow, fast and the cold fast crossings; all six at
+       the 42 crossings in ``make onchip-crossings``. With the hold removed in a scratch copy
+       vref still overshoots 26 to 31% when fast and cold, so the repair leans on the hold.
+   * - R24
+     - tt, 5 mA: 198.5 uV rms from 10 Hz to 100 kHz on the rail with the on-chip reference, against
+       16.6 uV with the bench reference. vref carried 132 uV, mostly Q1's flicker below a
+       few kHz.
+     - serious, measured
+     - vref sits behind a subthreshold PMOS pseudo-resistor and a 31 pF hold, with a corner
+       far below 10 Hz. A count on a copy of the unit current bypasses the filter at start-up,
+       after en and after each change of the code, first through a follower that charges the
+       hold, then through a switch that takes out the follower's offset. The hold is 31 pF,
+       because with 10 pF the pass gate's ripple, coupled into vref through the self-cascode,
+       took the rail's PSRR at fs_162_hot_high to 38.5 dB.
+     - Rows ``noise_onchip`` (16.6 uV at tt) and ``noise_onchip_corners`` (15.8 and 17.6 uV
+       at slow and fast); ``psrr_onchip`` (41.2 dB at fs_162_hot_high); ``filter_bypass_end``
+       (at most 70 us, worst 66.9 us at slow) and ``filter_offset`` (at most 300 uV, missed at
+       slow with 587 uV and pending, at most 221 uV elsewhere); the fault ``filter_bypass_stuck``,
+       caught by ``noise_onchip``.
+   * - R25
+     - The trim search dwelt 4 us a code, but the tap settles with about 2 us at ff, 1.98 V,
+       -40 C, so each reading lagged by about 15% of a step.
+     - minor
+     - The dwell is 10 us. Every code change restarts the filter's count, so the search reads
+       through the follower. Against a 30 us dwell the tap at the end of each 10 us dwell was
+       within 73 uV at tt and 60 uV at ff_198_cold_high, against steps of about 2 mV.
+     - Rows ``trim_code`` (14 at tt), ``trimmed_error`` (worst 1.06% at fs_198_hot_low)
+       and ``mismatch_trimmed`` (100 of 100 samples in the band); the trim search's tests.
+   * - R26
+     - The kit's nfet and pfet models carry stress terms (saref = sbref = 3 um), and the
+       extraction gives no sa or sb. The bias unit stood alone with both gate edges 0.48 um from
+       its diffusion ends, K in two short islands and the tail inside a 23-gate island. With the
+       drawn sa and sb the tail read +41.1% at tt (+54.7% at slow, +33.3% at fast).
+     - serious, measured
+     - Dummies on both sides of every matched device: the unit and K in one island with two
+       dummies at each end and one beside the unit, the start-up copy, the limiter's replica and
+       the lvt bias mirror between dummies, two more at each end of the tail's island. The core
+       grew from 16,403 to 18,873 um2. A stress bench simulates the bias, tail, boost, limiter
+       and mirror load with each finger's drawn sa and sb, which the layout script measures.
+     - Rows ``tail_stress`` (within 10%) and ``tail_stress_aim`` (5%) of the core: +0.06%,
+       -1.35% and +0.95% at tt, slow and fast.
+   * - R27
+     - The mirror load's diode side sat on the outer fingers (D D O O O O D D), so its ratio read
+       -1.72% at tt with the drawn sa and sb, about 1.2 mV at the rail.
+     - serious
+     - D O O D D O O D between two dummies at each end.
+     - Row ``mirror_stress`` (within 1%): -0.30%, -0.37% and -0.27%.
+   * - R28
+     - Wire resistance is not extracted. Each ohm of shared ``vout`` or ``vss`` metal costs 5 mV
+       at the load at 5 mA.
+     - minor
+     - None yet. The README says what the extraction leaves out, and the drawn macro will take
+       its ``out`` and ``vss`` taps at the load.
+     - Not covered. No bench reads wire resistance.
+   * - R29
+     - Rs lay outside the NMOS ring, its top 5.7 um from the lvt n-well on ``vin``, so substrate
+       noise could reach ``sdeg``. Not quantified.
+     - minor
+     - A p-tap ring on vss around Rs and its two dummies.
+     - DRC and LVS of the core (run C of the README). The coupling itself is not simulated.
+   * - R34
+     - A filter sized by kT/C alone (20 pF) gives 15.7 uV at 85 C, and a one-pole corner of a few
+       kHz leaves Q1's flicker, which lies mostly below it.
+     - serious
+     - The filter's corner is set far below 10 Hz by a pseudo-resistor rather than by kT/C, so
+       it reaches the flicker. The tap carries 132 uV at tt and vref 0.4 to 0.6 uV at tt, slow and fast. Every
+       resistor of the reference makes thermal noise in the simulation (their flicker reads
+       zero in the model cards).
+     - Row ``noise_onchip``, and the on-chip noise spectrum in the datasheet.

@@ -1016,3 +1016,27 @@ With the hold commented out of the regulator's netlist, vref still passes its fi
 30.5% after en and by 28.8% after a 100 ns ramp at fs, 1.98 V, -40 C, and by 26.3% after en at
 ff, 1.98 V, -40 C. What is left is the amplifier's late answer (va leading vb and the floating
 load), which the hold covers.
+
+Model check failed on the core drawn with dummies
+-------------------------------------------------
+
+- Seen: the faults check of ``signoff run signoff/kisal.toml`` on a clean clone. The fault
+  ``pass_half_width_moves_the_model`` counts only if ``make modelcheck`` passes without it, and it
+  failed: the amplifier's mirror time constants at tt read 8.17 and 6.48 ns against 7.40 and
+  5.89 ns in ``doc/records/model_tt.txt``.
+- Cause: the dummies beside the mirror and the boost add junction and gate capacitance to the
+  extracted core's mirror nodes, and the record was made on the earlier drawing.
+- Fix: the record was made again with the command of ``make records`` on the present drawing.
+
+Sign-off of the on-chip mode too long for CI
+--------------------------------------------
+
+- Seen: the first clean-clone run of ``.ci/run`` after the noise filter took 48 minutes, 34 of
+  them in the on-chip configuration, against 30 minutes for the whole of CI. Part of it ran beside
+  another sign-off run on the same machine, so the figure is high, but the trim search of the 100
+  mismatch samples dominated: each sweep of 32 codes at 10 us a code ran at a 10 ns maximum step.
+- Cause: the dwell grew from 4 to 10 us a code with the filter, so each sweep simulates 350 us
+  instead of 158 us, and the follower and the count add devices to every time step.
+- Fix: the sweep runs at a 50 ns maximum step. Its edges are breakpoints of its sources, and at
+  tt its readings agreed with those at 10 ns within 1 uV, with the same code. The judging run
+  keeps 10 ns for its load edges.

@@ -35,23 +35,25 @@ and passive extreme, and two at 1.8 V.
 | row | limit | tt | slow | fast | worst crossing | run |
 |---|---|---|---|---|---|---|
 | output error, 50 uA to 5 mA | at most 3% (aim 1.5% at the crossings) | 0.13% | 0.08% | 0.49% | 1.20% (fs_198_hot_low) | A, B |
-| droop under the searched pattern | at most 200 mV (stretch 150, aim 107.1) | 89.5 mV | 72.2 mV | 104.8 mV | 110.0 mV (fs_198_hot_low) | A, D |
-| searched droop less plain step droop | at least 0 mV | 0 | 0 | 0 | -0.005 to 0.005 mV | A, D |
-| phase margin at 50 uA | at least 45 degrees (aim 48) | (56.6) | 61.4 | 56.7 | 54.1 (tt_198_hot_low) | A, B |
-| phase margin at 5 mA | at least 45 degrees (aim 48) | (61.1) | 65.8 | 62.3 | 55.8 (ff_198_cold_high) | A, B |
+| droop under the searched pattern | at most 200 mV (stretch 150, aim 107.1) | 89.7 mV | 72.4 mV | 105.1 mV | 110.3 mV (fs_198_hot_low) | A, D |
+| searched droop less plain step droop | at least 0 mV | 0.002 | 0 | 0 | -0.025 to 0.006 mV | A, D |
+| phase margin at 50 uA | at least 45 degrees (aim 48) | (56.4) | 61.2 | 56.5 | 53.9 (tt_198_hot_low) | A, B |
+| phase margin at 5 mA | at least 45 degrees (aim 48) | (61.2) | 66.0 | 62.5 | 56.1 (ff_198_cold_high) | A, B |
 | PSRR at 10 kHz, 5 mA | at least 40 dB (aim 42) | 49.5 dB | 46.3 dB | 50.4 dB | 42.4 dB (fs_162_hot_high) | A, B |
 | PSRR, slow taken to 85 C (project row) | at least 40 dB | | 44.4 dB | | | A |
 | mismatch yield, 100 samples | at least 0.97 | | 1.00 (5 mA) | | 1.00 (fs_198_hot_low, 50 uA, and sf_162_cold_high, 5 mA) | A, B |
 | quiescent current, no load | at most 120 uA at tt (aim 110) | 106.8 uA | | | (not a row there) | A |
 | start-up from a 10 us ramp, 50 uA and 5 mA | at most 30 us | 9.7 us | 9.7 us | 9.7 us | 9.7 us | A, D |
-| start-up from a forced-off bias (project row) | at most 30 us | | 2.6 us | 0.7 us | 2.7 us (sf_162_cold_high) | A, D |
-| peak output, 100 ns supply ramp with en tied high, 50 uA and 5 mA (project row) | at most 1.3905 V | 1.358 V | 1.353 V | 1.367 V | 1.374 V (fs_198_hot_low) | A, B |
+| start-up from a forced-off bias (project row) | at most 30 us | | 2.7 us | 0.7 us | 2.7 us (sf_162_cold_high) | A, D |
+| peak output, 100 ns supply ramp with en tied high, 50 uA and 5 mA (project row) | at most 1.3905 V | 1.358 V | 1.353 V | 1.368 V | 1.374 V (fs_198_hot_low) | A, B |
 | peak output, 10 us supply ramp (project row) | at most 1.3905 V | 1.360 V | 1.358 V | 1.365 V | 1.376 V (fs_198_hot_high) | A, B |
 | peak output after en rises (project row) | at most 1.3905 V | 1.359 V | 1.353 V | 1.369 V | 1.375 V (fs_198_hot_low) | A, B |
 | settling after en rises (project row) | at most 30 us | 1.4 us | 2.7 us | 0.7 us | 2.7 us (sf_162_cold_high) | A, D |
-| discharge below 0.1 V after en falls, no load (project row) | at most 20 us | 0.95 us | 1.25 us | 0.80 us | 1.66 us (ss_162_hot_high) | A, B |
+| discharge below 0.1 V after en falls, no load (project row) | at most 20 us | 0.99 us | 1.31 us | 0.83 us | 1.73 us (ss_162_hot_high) | A, B |
 | supply current with en low, no load (project row) | at most 1 uA at tt | 0.031 uA | 0.003 uA | 8.3 uA | 26.2 uA (fs_198_hot_low), no limit there | A, G |
 | amplifier gain into the pass gate, 5 mA (core alone) | at least 37.5 dB | 51.2 dB | 43.8 dB | 52.5 dB | 43.0 dB (sf_162_cold_high) | C, D |
+| tail current with the drawn sa and sb, against the schematic (core alone) | within 10% (aim 5%) | +0.06% | -1.35% | +0.95% | | C |
+| mirror load ratio with the drawn sa and sb (core alone) | within 1% | -0.30% | -0.37% | -0.27% | | C |
 | divider ratio error (divider alone) | at most 691 ppm | 0 ppm | 0 ppm | 0 ppm | | E |
 | model droop against transistors (model) | within 15% (aim 5%) | 7.9% | 6.8% | 7.4% | 9.3% (sf_198_cold_high) | A, D |
 
@@ -67,16 +69,16 @@ The datasheet, with its plots, the macromodel's block figures at each corner and
 pattern at each corner, is `doc/datasheet.rst`.
 
 The phase margins at tt, in parentheses, are from `make sim BENCH=loop CORNER=tt AT=iload=50u`
-(and `5m`) and are not a row. The unity-gain frequency at 50 uA is 1.90 MHz at slow and 2.10 MHz
+(and `5m`) and are not a row. The unity-gain frequency at 50 uA is 1.90 MHz at slow and 2.09 MHz
 at fast. At the crossings with low passives the divider draws more, so the quiescent current reads
 up to 128.8 uA there (fs_198_hot_low), where the specification sets no limit. The aims in
 parentheses are project stretch rows, which gate nothing. Every aim is met except the droop's,
-which is met at tt, slow and fast and missed at fs_198_hot_low by 2.9 mV against the 107.1 mV of
+which is met at tt, slow and fast and missed at fs_198_hot_low by 3.2 mV against the 107.1 mV of
 the design before the load-adaptive bias (`doc/failures.rst`, with its attempts).
 
 The searched pattern is one slew-limited step at every corner and crossing, as expected for an
 overdamped loop at 2 to 4 mA, so the excess over the aligned plain step is zero within the
-simulator's noise of a few uV. The search runs on a bilinear macromodel whose parameters come
+simulator's noise, at most 25 uV (ss_198_cold_low, run D). The search runs on a bilinear macromodel whose parameters come
 from block runs of the core, the pass device and the divider at the same corner, inside the droop
 bench (`kisal/blocks.py`, `kisal/macromodel.py`). Its bilinear terms are the pass device's gm and
 the amplifier's boost, whose gm and output conductance run with the load between core runs at the
@@ -88,27 +90,42 @@ Trim register below.
 
 ### On-chip mode
 
-Every figure below is from `signoff run signoff/kisal_onchip.toml` (SIGNOFF PASS), on the extracted
-core and divider with the schematic pass device and reference. The crossings are those where the
-grid of the bench-reference mode is worst.
+Every figure below is from `signoff run signoff/kisal_onchip.toml` (SIGNOFF OPEN, with one row
+pending), on the extracted core and divider with the schematic pass device and reference. The
+crossings are those where the grid of the bench-reference mode is worst, and the cold fast ones
+where the reference's start-up overshot most.
 
 | row | limit | tt | slow | fast | worst crossing |
 |---|---|---|---|---|---|
-| output error after the trim, 50 uA to 5 mA | at most 3% | 0.10% | 0.40% | 0.38% | 1.04% (fs_198_hot_low) |
-| trimmed mismatch samples in the band at fs_198_hot_low, 50 uA to 5 mA | at least 0.97 | | | | 1.00 (100 samples, worst 1.30%) |
-| phase margin at 50 uA | at least 45 degrees | 57.2 | 62.0 | 57.5 | 54.9 (tt_198_hot_low) |
-| phase margin at 5 mA | at least 45 degrees | 61.5 | 65.8 | 62.8 | 56.3 (ff_198_cold_high) |
-| rail PSRR at 10 kHz, 5 mA | at least 40 dB | 48.2 dB | 46.0 dB | 49.1 dB | 41.0 dB (fs_162_hot_high) |
-| quiescent current with the reference, no load | at most 120 uA at tt | 114.4 uA | | | |
-| start-up from a 10 us ramp, en tied to vin | at most 30 us | 14.2 us | 18.7 us | 12.2 us | |
-| start-up from en with the supply up | at most 30 us | 5.1 us | 9.7 us | 3.0 us | |
-| reference drift from -40 to 85 C, at the trimmed code | at most 0.5% of 0.9 V | 0.32% | 0.33% | 0.33% | |
-| reference's own rejection at 10 kHz | at least 56 dB (aim 60) | 84.7 dB | 70.5 dB | 87.7 dB | 63.9 dB (fs_162_hot_high) |
-| reference current | at most 12 uA at tt | 7.7 uA | | | |
+| output error after the trim, 50 uA to 5 mA | at most 3% | 0.19% | 0.84% | 0.55% | 1.06% (fs_198_hot_low) |
+| trimmed mismatch samples in the band at fs_198_hot_low, 50 uA to 5 mA | at least 0.97 | | | | 1.00 (100 samples, worst 1.42%) |
+| phase margin at 50 uA | at least 45 degrees | 56.7 | 61.5 | 56.9 | 54.3 (tt_198_hot_low) |
+| phase margin at 5 mA | at least 45 degrees | 61.5 | 65.7 | 62.7 | 56.4 (ff_198_cold_high) |
+| rail PSRR at 10 kHz, 5 mA | at least 40 dB | 48.2 dB | 46.0 dB | 48.8 dB | 41.2 dB (fs_162_hot_high) |
+| rail noise from 10 Hz to 100 kHz, 5 mA | at most 50 uV rms at tt | 16.6 uV | 15.8 uV | 17.6 uV | |
+| quiescent current with the reference, no load | at most 120 uA at tt | 114.6 uA | | | |
+| start-up from a 10 us ramp, en tied to vin | at most 30 us | 18.1 us | 24.9 us | 16.6 us | |
+| start-up from en with the supply up | at most 30 us | 8.7 us | 15.7 us | 6.3 us | |
+| peak output, 100 ns and 10 us supply ramps, 50 uA and 5 mA | at most 1.3905 V | 1.352 V | 1.346 V | 1.353 V | 1.347 V (ff_198_cold_low) |
+| peak output after en rises | at most 1.3905 V | 1.352 V | 1.345 V | 1.353 V | 1.348 V (ff_198_cold_low) |
+| peak output after a 200 ns en low pulse | at most 1.3905 V | 1.352 V | 1.345 V | 1.353 V | 1.347 V (ff_198_cold_low) |
+| vref above its settled value at start-up, after en and after the pulse | at most 0.5% | 0.019% | 0.019% | 0.020% | 0.12% (ff_198_cold_low, en) |
+| end of the filter's start-up bypass after a 10 us ramp | at most 70 us | 41.7 us | 66.9 us | 28.9 us | 52.7 us (ff_198_cold_high) |
+| vref against the tap once the bypass has ended | at most 300 uV | 45 uV | 587 uV, missed | 132 uV | 221 uV (fs_198_hot_low) |
+| reference drift from -40 to 85 C, at the trimmed code | at most 0.5% of 0.9 V | 0.35% | 0.37% | 0.36% | |
+| reference's own rejection at 10 kHz, at vref | at least 56 dB (aim 60) | 105.3 dB | 106.4 dB | 104.0 dB | 104.0 dB (ff_198_cold_low) |
+| reference current | at most 12 uA at tt | 7.8 uA | | | |
 | trim monotonic in the code | 1 | 1 | 1 | 1 | 1 at every corner of the configuration |
 
-What is not built yet, and every unmet row, would be listed in `signoff/pending`, which is empty now. Design failures met
-on the way are in `doc/failures.rst`, and the review of the plan in `doc/design_review.rst`.
+The peak, overshoot and bypass rows run at tt, slow, fast and the cold fast crossings
+ff_198_cold_low and ff_198_cold_high (the bypass rows at every corner of the configuration), and
+`make onchip-crossings` runs the peak and overshoot rows at all 42 crossings. Only the worst
+crossing of the configuration's own corners is given here.
+
+Every unmet row and everything of the specification not built yet is listed in `signoff/pending`.
+It holds one row, `filter_offset`, missed at slow with 587 uV against 300 uV after five recorded
+attempts. Design failures met on the way are in `doc/failures.rst`, and the review of the plan and
+of the landed design in `doc/design_review.rst`.
 
 ## Design
 
@@ -294,9 +311,9 @@ edge in under 0.9 us). The design before the load-adaptive bias is recorded besi
 ## The on-chip reference and its trim
 
 `circuit/kisal_ldo_ref.sp` is the regulator on its own reference. `kisal_ref`, a first-order
-bandgap on the kit's vertical PNP (1 : 8 from separate instances), drives vref directly through a
-resistor string with a 5-bit trim, held by a 10 pF MIM. It draws 7.7 uA at tt. Its design note is
-`doc/reference.rst`. `kisal_ldo.sp` stays the top level with the bench reference.
+bandgap on the kit's vertical PNP (1 : 8 from separate instances), drives a tap through a resistor
+string with a 5-bit trim, and vref follows the tap through a low-pass filter with a corner far
+below 10 Hz and a 31 pF hold. It draws 7.8 uA at tt. Its design note is `doc/reference.rst`. `kisal_ldo.sp` stays the top level with the bench reference.
 
 | port of kisal_ldo_ref | direction | function |
 |---|---|---|
@@ -307,7 +324,7 @@ resistor string with a 5-bit trim, held by a 10 pF MIM. It draws 7.7 uA at tt. I
 
 The trim is made once, at tt and 27 C with 1 mA, at the regulator's output, so that it also takes
 out the amplifier's and the divider's offset. The trim search (`kisal/trim.py`, the command bench
-`trim`) steps the code from 0 to 31 in one transient, 4 us a code, reads the output at the end of
+`trim`) steps the code from 0 to 31 in one transient, 10 us a code, reads the output at the end of
 each step and chooses the code nearest 1.35 V. It refuses a run whose error does not change sign
 across the codes. It then judges the regulator at the run's own corner with that code, over the
 load staircase from 50 uA to 5 mA. A mismatch sample is trimmed on its own mismatch: the corner's
@@ -316,13 +333,31 @@ the kit draws the same mismatch from it (checked once on the regulator: sample 3
 at tt both ways). The other rows of the mode run at the code that the search chooses at tt
 (14), which the row `trim_code` holds.
 
-The rail's PSRR at fs_162_hot_high falls from 42.4 dB with the bench reference to 41.0 dB, within
-the 40 dB limit, because the reference passes its own ripple at 64 dB times 1.5. The start-up is
-slower than with the bench reference, because the rail waits for the reference's own start and its
-10 pF. The trim step is 0.23% of the output on average (1.6 to 2.5 mV at vref), so half a step
-and the drift use 4.2 to 4.3 mV of the 4.5 mV that the static-error budget gives the reference at
-tt, slow and fast. Under mismatch the drift runs from 0.30 to 0.46% over 100 samples of the
-reference alone (`doc/failures.rst`), so a sample on the largest step can pass that share, but the
+The reference's own noise at the tap is about 132 uV rms from 10 Hz to 100 kHz at tt, mostly Q1's
+flicker, and the rail would carry it 1.5 times (198.5 uV rms before the filter). Behind the filter
+the rail carries 16.6 uV rms at 5 mA at tt, as with the bench reference. The filter is bypassed at
+start-up, after en rises and after each change of the code. A follower first charges the hold from
+the tap, and a switch then takes out the follower's offset before the filter closes, between 29
+and 67 us after the supply starts. At slow, vref is left 587 uV off the tap, against our 300 uV
+row, and the filter's own time constant of seconds removes it (`signoff/pending`). Above the
+filter's corner only the hold keeps the pass gate's ripple, which the amplifier's self-cascode
+couples in, off vref, so the rail's PSRR at fs_162_hot_high is 41.2 dB against 42.4 dB with the
+bench reference.
+
+The reference starts from a bounded current, the pull-up's surplus over the unit copy mirrored
+twelve times into pgate. The first cut pulled pgate low through a gate driven from kick, and at ff,
+1.98 V, -40 C the rail peaked at 1.448 V after a 100 ns supply ramp and 1.450 V after en rose.
+Now the rail peaks at 1.3527 V at most, and vref passes its settled value by at most 0.12%, at
+the corners of `signoff run signoff/kisal_onchip.toml`. `make
+onchip-crossings` runs the same peak and overshoot rows at the 42 crossings
+(`doc/records/crossings_onchip.txt`). The start-up is slower than with the bench reference,
+because the rail waits for the reference's own start. The trim step is 0.23% of the output on average (1.6 to 2.5 mV at vref). With the filter the
+drift reads 0.35 to 0.37% at tt, slow and fast, against 0.33% before. The drift bench reads vref
+after each temperature's own start, so we take the rise to be the offset that the bypass leaves,
+which has not been checked. Half a step and the drift then use 4.4, 4.7 and 4.5 mV at tt, slow
+and fast, so slow passes the 4.5 mV that the static-error budget gives the reference by 0.2 mV.
+Under mismatch the drift of the reference alone ran from 0.30 to 0.46% over 100 samples before
+the filter (`doc/failures.rst`), so a sample on the largest step can pass that share, but the
 trimmed mismatch row, which holds the whole output error, has every sample in the band.
 
 ![trimmed codes](doc/plots/trim.png)
@@ -407,13 +442,14 @@ with the packages of `requirements.txt`):
 | `make` | the main job: `signoff run` on every configuration in `signoff/`, with the table of rows |
 | `make test` | the unit tests, then the same sign-off; CI runs this through `.ci/run` |
 | `make sim BENCH=loop CORNER=slow AT=iload=50u` | one bench at one corner while designing |
-| `make gds` | the core's and the divider's GDS from `layout/kisal_core.py` and `layout/kisal_divider.py` into `build/gds/` (made by `make` and `make test` too) |
+| `make gds` | the core's and the divider's GDS from `layout/kisal_core.py` and `layout/kisal_divider.py` into `build/gds/`, with the core's table of drawn sa and sb for the stress bench (made by `make` and `make test` too) |
 | `make layout-png` | the PNGs of the drawn core and divider under `doc/` |
 | `make records` | runs outside CI (droop pattern moved earlier, 100 ns and 1 ms supply ramps, load and supply steps, the macromodel's record at tt, the shutdown currents) into `doc/records/` |
 | `make step-records STEPS_TAG=_landed` | the load and supply steps alone, into records named with the tag |
 | `make modelcheck` | the macromodel at tt from block runs against its record, failing with "model moved" past 5% (the second entry of the pass-width fault) |
-| `make crossings` | every block's shortest bench at each crossing, outside CI, into `doc/records/crossings.txt` |
-| `make datasheet` | the noise, load step and supply step benches and the reference against temperature at tt, slow and fast, then the plots under `doc/plots/` from those runs and the last `signoff run` of `signoff/kisal.toml` and `signoff/kisal_onchip.toml` |
+| `make crossings` | every block's shortest bench at each crossing, outside CI, into `doc/records/crossings.txt`, after `make onchip-crossings` |
+| `make onchip-crossings` | the on-chip peak and overshoot rows at every crossing, from a configuration generated under `build/crossings/` by `kisal/onchip_crossings.py`, into `doc/records/crossings_onchip.txt` (`CROSSING_JOBS` sets the simulators at once, 8 by default) |
+| `make datasheet` | the noise benches of both modes, the load step and supply step benches and the reference against temperature at tt, slow and fast, then the plots under `doc/plots/` from those runs and the last `signoff run` of `signoff/kisal.toml` and `signoff/kisal_onchip.toml` |
 | `make landed-steps` | the load and supply steps of the design before the load-adaptive bias, from a worktree of that commit, which `make datasheet` then draws dashed |
 | `make trim-sim` | the trim register's testbench in Icarus Verilog, printing checks and failures |
 | `make trim-lint` | Verilator's lint and a Yosys synthesis of the trim register, failing on any warning |
@@ -433,7 +469,7 @@ list.
 |---|---|
 | `circuit/` | one hand-written SPICE subcircuit for each block, and the core and top levels |
 | `benches/` | ngspice decks for each row |
-| `kisal/` | the worst-case search, the macromodel and its block runs, the droop command bench, the measurements, the datasheet plots and the reader of the trim register's flow reports, in Python |
+| `kisal/` | the worst-case search, the macromodel and its block runs, the droop, trim and stress command benches, the measurements, the generator of the on-chip crossing configuration, the datasheet plots and the reader of the trim register's flow reports, in Python |
 | `rtl/` | the trim register in SystemVerilog and its testbench |
 | `flow/` | the trim register's OpenROAD configuration, constraints and slack script |
 | `layout/` | the klayout.db scripts that draw the core and the divider, their shared drawing functions (`draw.py`) and the renderer |
