@@ -312,18 +312,24 @@ def noise_run(folder) -> tuple:
     return frequency, density, figures
 
 
+def corner_folders(spec: Path) -> list:
+    """The one run folder CORNER_code_N of each corner of CORNERS under spec, in that order."""
+    folders = []
+    for corner in CORNERS:
+        found = sorted(spec.glob(f"{corner}_code_*"))
+        if len(found) != 1:
+            raise SheetError(f"{spec} holds {len(found)} runs at {corner}, expected one")
+        folders.append(found[0])
+    return folders
+
+
 def onchip_noise_runs(root=ONCHIP_NOISE) -> tuple:
     """The output noise at tt, slow and fast on the on-chip reference, one run a corner at the code of the rows."""
     spec = Path(root) / "spec" / "onchip_noise"
     if not spec.is_dir():
         raise SheetError(f"{root} holds no on-chip noise runs; run `{ONCHIP_NOISE_COMMAND}` first")
-    runs, folders = {}, []
-    for corner in CORNERS:
-        found = sorted(spec.glob(f"{corner}_code_*"))
-        if len(found) != 1:
-            raise SheetError(f"{spec} holds {len(found)} runs at {corner}, expected one")
-        runs[corner] = noise_run(found[0])
-        folders.append(found[0])
+    folders = corner_folders(spec)
+    runs = {corner: noise_run(folder) for corner, folder in zip(CORNERS, folders)}
     codes = {folder.name.split("_code_")[1] for folder in folders}
     if len(codes) != 1:
         raise SheetError(f"the on-chip noise runs were made at different codes: {sorted(codes)}")
@@ -431,17 +437,14 @@ def reference_runs(root=REFERENCE) -> tuple:
     spec = Path(root) / "spec" / "ref_temperature"
     if not spec.is_dir():
         raise SheetError(f"{root} holds no reference runs; run `{REFERENCE_COMMAND}` first")
-    runs, folders = {}, []
-    for corner in CORNERS:
-        found = sorted(spec.glob(f"{corner}_code_*"))
-        if len(found) != 1:
-            raise SheetError(f"{spec} holds {len(found)} runs at {corner}, expected one")
-        count = read_figures(found[0] / "run.log", ["temperatures"])["temperatures"]
-        table = read_wrdata(existing(found[0] / "ref_temperature.txt"), columns=2)
+    runs = {}
+    folders = corner_folders(spec)
+    for corner, folder in zip(CORNERS, folders):
+        count = read_figures(folder / "run.log", ["temperatures"])["temperatures"]
+        table = read_wrdata(existing(folder / "ref_temperature.txt"), columns=2)
         if len(table) != count:
-            raise SheetError(f"{found[0]}/ref_temperature.txt holds {len(table)} temperatures, its run printed {count:g}")
-        runs[corner] = (table[:, 0], table[:, 1], f"{float(found[0].name.split('_code_')[1]):g}")
-        folders.append(found[0])
+            raise SheetError(f"{folder}/ref_temperature.txt holds {len(table)} temperatures, its run printed {count:g}")
+        runs[corner] = (table[:, 0], table[:, 1], f"{float(folder.name.split('_code_')[1]):g}")
     return runs, one_view(folders)
 
 

@@ -1,6 +1,7 @@
 import math
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -122,3 +123,14 @@ def check_log(text: str, temp: float, deck: Path):
         raise BenchError(f"ngspice ran no analysis on {deck.name}")
     if any(abs(value - temp) > 0.01 for value in temperatures):
         raise BenchError(f"{deck.name} ran at {sorted(temperatures)} C, not at the corner's {temp} C")
+
+
+def run_command(bench, environment) -> int:
+    """A command bench at the corner that signoff gives in the environment, its figures printed a line each."""
+    try:
+        lines = bench(corner_from(environment))
+    except (BenchError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0

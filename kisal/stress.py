@@ -10,7 +10,7 @@ import numpy as np
 
 from .measure import read_wrdata
 from .netlist import cards, plain_words
-from .spice import BenchError, Corner, check_log, corner_from, run_ngspice
+from .spice import BenchError, Corner, check_log, run_command, run_ngspice
 
 # DRAWING
 STRESS = Path("build/gds/kisal_core.stress.json")  # written by layout/kisal_core.py with the GDS
@@ -323,13 +323,7 @@ def bench(corner: Corner, simulate=run_ngspice) -> list:
 
 
 def main(environment=os.environ) -> int:
-    try:
-        lines = bench(corner_from(environment))
-    except (BenchError, OSError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return run_command(bench, environment)
 
 
 if __name__ == "__main__":

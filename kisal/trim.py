@@ -8,7 +8,7 @@ import numpy as np
 
 from .band import BAND, BIAS_RANGE, BIAS_RESISTOR, NOMINAL
 from .measure import read_wrdata
-from .spice import BenchError, Corner, check_log, corner_from, run_ngspice, write_deck
+from .spice import BenchError, Corner, check_log, run_command, run_ngspice, write_deck
 
 # TRIM
 BITS = 5
@@ -236,13 +236,7 @@ def bench(corner: Corner, simulate=None) -> list:
 
 
 def main(environment=os.environ) -> int:
-    try:
-        lines = bench(corner_from(environment))
-    except (BenchError, OSError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return run_command(bench, environment)
 
 
 if __name__ == "__main__":
