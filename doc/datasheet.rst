@@ -21,10 +21,10 @@ Views and runs
 
 The core (bias, error amplifier, Cc and Rz, and the enable) and the divider are drawn and
 extracted. The pass device is schematic. Every transistor figure below is from that view unless
-it says otherwise, and the model figures are from the macromodel. The runs, all on 2026-12-24,
-are listed below. Runs A to D, F and J to L are on the core as drawn now, with dummies beside
-every matched device. The block figures of run E and the records of run G were made on the earlier
-drawing of the core, before the dummies, and were not made again. At tt, the only corner
+it says otherwise, and the model figures are from the macromodel. The runs are listed below.
+Runs A to D, F and J to L were made on 2026-12-25 on the core as drawn now, with dummies beside
+every matched device. The block figures of run E and the records of run G were made on 2026-12-24
+on the earlier drawing of the core, before the dummies, and were not made again. At tt, the only corner
 compared, two of the 27 block figures moved by more than 5% since: the amplifier's mirror time
 constants, 8.17 and 6.48 ns against 7.40 and 5.89 ns (``doc/records/model_tt.txt``).
 

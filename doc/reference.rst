@@ -168,7 +168,7 @@ Results
 
 All figures are on the schematic reference at code 14, from ``signoff run
 signoff/kisal_onchip.toml`` (SIGNOFF OPEN, with the row filter_offset pending) in the clean-clone
-run of ``.ci/run`` of 2026-12-24, and from ``signoff sim signoff/kisal_onchip.toml BENCH
+run of ``.ci/run`` of 2026-12-25, and from ``signoff sim signoff/kisal_onchip.toml BENCH
 --schematic --corner CORNER --at code=14`` for the figures that have no row at that corner (drift
 and supply currents at fs_162_hot_high, supply currents at slow and fast). vref is read behind
 the noise filter, once its bypass has ended.

@@ -26,7 +26,7 @@ guaranteed worst-case droop. A search finds the worst admissible load pattern (2
 
 The core (bias, error amplifier, Cc and Rz, and the enable) and the divider are drawn and
 extracted, and the pass device stays schematic. Every figure below is from that view, the
-extracted core and divider with the schematic pass device, and from the runs of 2026-12-24 named
+extracted core and divider with the schematic pass device, and from the runs of 2026-12-25 named
 under the table. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high passives) and
 fast (ff, 1.98 V, 85 C, low passives). The crossings are the 42 corners of
 `signoff/kisal_crossings.toml`, every process (tt, ss, ff, sf, fs) at each supply, temperature
@@ -63,7 +63,11 @@ and passive extreme, and two at 1.8 V.
 - D: `make crossings`, outside CI (`doc/records/crossings.txt`, and `doc/records/crossings_landed.txt`
   for the design before the load-adaptive bias).
 - E: `signoff run signoff/kisal_divider.toml` (SIGNOFF PASS, with DRC in KLayout and Magic and LVS).
-- G: `make records`, outside CI (`doc/records/shutdown.txt`).
+- G: `make records`, outside CI (`doc/records/shutdown.txt`), made on 2026-12-24 on the drawing of
+  the core before its dummies and not made again.
+
+Runs A, B, C and E, and the on-chip runs below, are from one run of `.ci/run` on a clean clone
+with an empty HOME, which took 23.4 minutes on 8 cores.
 
 The datasheet, with its plots, the macromodel's block figures at each corner and the worst load
 pattern at each corner, is `doc/datasheet.rst`.
@@ -409,7 +413,7 @@ routed design with its OpenRCX parasitics at each corner, the flow's KLayout dec
 GDS, and `kisal/flowreport.py` prints the figures.
 
 The figures below are from the routed layout with extracted parasitics, in the run `signoff run
-signoff/kisal_trim.toml` of 2026-12-24 (SIGNOFF PASS in 1 min 23 s, the planted fault caught).
+signoff/kisal_trim.toml` of 2026-12-25 (SIGNOFF PASS, the planted fault caught).
 
 | figure | value | row |
 |---|---|---|
