@@ -337,8 +337,9 @@ on-chip mode by single-bench runs at named crossings, and the drawn core with th
 terms applied by hand from the GDS. The findings below are those that concern what is built. The
 figures after the change are from ``signoff run signoff/kisal_onchip.toml`` and
 ``signoff run signoff/kisal_core.toml`` (extracted core and divider, schematic pass device and
-reference) and from ``make onchip-crossings`` (``doc/records/crossings_onchip.txt``), unless the
-entry names another run.
+reference) and from ``make onchip-crossings`` (``doc/records/crossings_onchip.txt``, made before
+the noise filter; on the final circuit only its start-up bench was run again, as the README
+says), unless the entry names another run.
 
 .. list-table::
    :header-rows: 1

@@ -860,6 +860,10 @@ Filter offset after start-up when hot
   tt, and the start at slow took 27.8 us. Neither was kept. The row stays unmet at slow with
   587 uV, listed in ``signoff/pending``. It is 0.07% of vref, about 0.9 mV at the rail, and it
   decays with the filter's own time constant of seconds.
+- The start-up bench at the 42 crossings, outside the row's corners, gives up to 977 uV at
+  sf, 1.62 V, -40 C with high passives, where the bypass also ends at 71.2 us against the 70 us
+  row and the start from a 10 us ramp takes 29.6 us. The slow, cold corners are where the
+  follower's tail is least, so the same cause is taken to hold there.
 
 Follower's pair near triode when hot
 ------------------------------------

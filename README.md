@@ -124,7 +124,14 @@ where the reference's start-up overshot most.
 The peak, overshoot and bypass rows run at tt, slow, fast and the cold fast crossings
 ff_198_cold_low and ff_198_cold_high (the bypass rows at every corner of the configuration), and
 `make onchip-crossings` runs the peak and overshoot rows at all 42 crossings. Only the worst
-crossing of the configuration's own corners is given here.
+crossing of the configuration's own corners is given here. The record of `make onchip-crossings`
+(`doc/records/crossings_onchip.txt`) was made before the noise filter was merged. On the final
+circuit the start-up bench was run again at the 42 crossings (100 ns and 10 us ramps, 50 uA and
+5 mA) through the same target, which was stopped before its en benches for lack of time, so no
+new record was written. It gave a peak of at most 1.3646 V (fs_198_hot_low) and a vref overshoot
+of at most 0.44% (ss_198_cold_low), both within their rows' limits. At sf_162_cold_high, where no
+on-chip row runs, the start from a 10 us ramp took 29.6 us against 30 us, the bypass ended at
+71.2 us against the 70 us of our row, and vref was left 977 uV off the tap.
 
 Every unmet row and everything of the specification not built yet is listed in `signoff/pending`.
 It holds one row, `filter_offset`, missed at slow with 587 uV against 300 uV after five recorded
