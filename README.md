@@ -66,8 +66,9 @@ and passive extreme, and two at 1.8 V.
 - G: `make records`, outside CI (`doc/records/shutdown.txt`), made on 2026-12-24 on the drawing of
   the core before its dummies and not made again.
 
-Runs A, B, C and E, and the on-chip runs below, are from one run of `.ci/run` on a clean clone
-with an empty HOME, which took 23.4 minutes on 8 cores.
+Runs A, B, C and E, and the on-chip runs below, are from a run of `.ci/run` on a clean clone with
+an empty HOME, which took 23.4 minutes on 8 cores. A second such run on the final code, after a
+change to the Python runner of the command benches alone, was also green, in 23.1 minutes.
 
 The datasheet, with its plots, the macromodel's block figures at each corner and the worst load
 pattern at each corner, is `doc/datasheet.rst`.
