@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .measure import read_wrdata
-from .netlist import cards, plain_words
+from .netlist import Subcircuit, plain_words, read_netlist
 from .spice import BenchError, Corner, check_log, run_command, run_ngspice
 
 # DRAWING
@@ -97,17 +97,11 @@ def check_drawing(path=STRESS):
 
 # SCHEMATIC WITH THE DRAWN FINGERS
 
-def subcircuit(path, name: str) -> list:
-    """The cards of one subcircuit of a schematic file, .subckt and .ends lines included."""
-    found, inside = [], False
-    for card in cards(Path(path).read_text()):
-        if card[0] == ".subckt" and card[1] == name:
-            inside = True
-        if inside:
-            found.append(card)
-            if card[0] == ".ends":
-                return found
-    raise BenchError(f"{path} holds no complete subcircuit {name}")
+def subcircuit(path, name: str) -> Subcircuit:
+    found = read_netlist(path).subcircuits.get(name)
+    if found is None:
+        raise BenchError(f"{path} holds no subcircuit {name}")
+    return found
 
 
 def is_mos(card) -> bool:
@@ -156,20 +150,19 @@ def fingers_of(table: dict, path: str) -> list:
 
 def bias_subcircuit(table: dict, view: str) -> str:
     """kisal_bias as stress_bias_VIEW, every MOS split into its drawn fingers."""
-    lines = []
-    for card in subcircuit(BIAS, "kisal_bias"):
-        if card[0] == ".subckt":
-            card = [".subckt", f"stress_bias_{view}"] + card[2:]
+    bias = subcircuit(BIAS, "kisal_bias")
+    lines = [" ".join([".subckt", f"stress_bias_{view}"] + bias.ports)]
+    for card in bias.cards:
         if is_mos(card):
             lines += [" ".join(part) for part in split(card, fingers_of(table, f"xbias.{card[0]}"), view)]
         else:
             lines.append(" ".join(card))
-    return "\n".join(lines)
+    return "\n".join(lines + [".ends kisal_bias"])
 
 
 def ota_device(table: dict, name: str, view: str, nets: dict, suffix: str) -> str:
     """One device of kisal_ota split into its drawn fingers, its nodes renamed by nets."""
-    found = [card for card in subcircuit(OTA, "kisal_ota") if card[0] == name]
+    found = [card for card in subcircuit(OTA, "kisal_ota").cards if card[0] == name]
     if len(found) != 1 or not is_mos(found[0]):
         raise BenchError(f"{OTA} has no MOS {name}")
     lines = []
