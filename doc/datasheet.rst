@@ -97,7 +97,8 @@ Ports
      - 0.9 V reference, fed through 1 kohm
    * - en
      - input
-     - enable, 1.8 V CMOS in the vin domain, active high; tied to vin when unused
+     - enable, 1.8 V CMOS in the vin domain, active high; tied to vin when unused, but some
+       supply ramps then take the rail above the band (Enable)
    * - vout
      - output
      - 1.35 V rail, 200 pF MIM load
@@ -208,7 +209,7 @@ Characteristics
      - no limit there
      - extracted
      - A
-   * - start-up from a 10 us ramp
+   * - start-up from a 10 us ramp, en tied high, vref ramping from 0 to 0.9 V with the supply
      - at most 30 us
      - 9.7 us
      - 9.7 us
@@ -224,7 +225,7 @@ Characteristics
      - 2.7 us (sf_162_cold_high)
      - extracted
      - A, D
-   * - peak output, 100 ns supply ramp, en tied high
+   * - peak output, 100 ns supply ramp, en tied high, vref ramping from 0 to 0.9 V with the supply
      - at most 1.3905 V
      - 1.358 V
      - 1.353 V
@@ -232,7 +233,7 @@ Characteristics
      - 1.374 V (fs_198_hot_low)
      - extracted
      - A, B
-   * - peak output, 10 us supply ramp, en tied high
+   * - peak output, 10 us supply ramp, en tied high, vref ramping from 0 to 0.9 V with the supply
      - at most 1.3905 V
      - 1.360 V
      - 1.358 V
@@ -317,8 +318,13 @@ nbias and the limiter's gate are at vss, the start-up injector is opened, the pa
 at vin and an NMOS of about 1 kohm discharges the rail. When it rises, the pass gate stays held
 until the start-up's dead-bias flag (kick) falls, which needs current in the NMOS half of the
 beta multiplier. The amplifier then takes the gate down at the slew of its tail current on Cc,
-and the rail rises without passing the top of the band. A supply ramp with ``en`` tied to vin
-is started the same way.
+and with the supply up the rail rises without passing the top of the band. A supply ramp with
+``en`` tied to vin is started the same way, but a ramp of 1 to 10 us takes the rail above the
+top of the band when vref is present before the supply, and a 1 us ramp at fast does so even
+with vref ramping with the supply (failing, no row). On a ramp the bias comes alive part-way up,
+so the hold lets go early: the amplifier pulls the gate down while the rail is below its target,
+and as the input goes on rising the gate climbs back only at the slew that the base tail sets
+on Cc, so the rail follows the input past 1.35 V. The start-up rows ramp vref with the supply.
 
 .. image:: plots/enable.png
    :width: 100%
@@ -330,10 +336,10 @@ The supply current with ``en`` low is the pass device's leakage into the dischar
 branch that ``en`` opens carries at most 8.3 nA at every corner and crossing (the bias mirror's
 copies at fs_198_hot_low, shutdown bench on the schematic, run G). The table gives the supply
 current 35 us after ``en`` falls with no load, the time from ``en`` falling until the rail stays
-under 0.1 V, and the highest output while the supply ramps from 0 V in 10 us with ``en`` low
-(enable bench, extracted core and divider, run G). Only the first is a row, at tt (1 uA). The
-last is not held by any row: below about 0.7 V of supply neither the hold nor the discharge
-device has gate drive, and the lvt pass device conducts at a Vsg of 0.1 V when hot (Design
+under 0.1 V, and the highest output while the supply ramps from 0 V in 10 us with ``en`` low and
+vref ramping with it (enable bench, extracted core and divider, run G); with vref held at 0.9 V
+the rail rises higher. Only the first is a row, at tt (1 uA). The last is not held by any row:
+below about 0.7 V of supply neither the hold nor the discharge device has gate drive, and the lvt pass device conducts at a Vsg of 0.1 V when hot (Design
 failures, Rail lifted while the supply ramps with en low).
 
 .. list-table:: With en low, no load (run G)
@@ -783,7 +789,8 @@ trimmed on its own mismatch before it is judged. The figures are from ``signoff 
 signoff/kisal_onchip.toml`` (run K, SIGNOFF OPEN, with ``filter_offset`` missed at slow and
 pending) on the extracted core and divider with the schematic pass device and reference. The
 reference passes its tap to vref through a noise filter with a corner far below 10 Hz, bypassed
-at start-up, after en and after each change of the code.
+at start-up and after en rises. A change of the code restarts the bypass too, but one made
+after the start-up bypass has ended takes the rail out of the band (below).
 
 .. list-table:: On-chip mode (run K)
    :header-rows: 1
@@ -849,7 +856,7 @@ at start-up, after en and after each change of the code.
      - 15.7 us
      - 6.3 us
      -
-   * - peak output, 100 ns and 10 us ramps
+   * - peak output, 100 ns and 10 us ramps, en tied high
      - at most 1.3905 V
      - 1.352 V
      - 1.346 V
@@ -861,13 +868,13 @@ at start-up, after en and after each change of the code.
      - 1.345 V
      - 1.353 V
      - 1.348 V (ff_198_cold_low)
-   * - peak output after a 200 ns en low pulse
+   * - peak output after en is low for 200 ns, 40 us after it rose
      - at most 1.3905 V
      - 1.352 V
      - 1.345 V
      - 1.353 V
      - 1.347 V (ff_198_cold_low)
-   * - vref above its settled value, start-up, en and pulse
+   * - vref above its settled value, start-up, en and pulse 40 us after en rose
      - at most 0.5%
      - 0.019%
      - 0.019%
@@ -903,6 +910,24 @@ at start-up, after en and after each change of the code.
      -
      -
      -
+
+The mode's start-up rows run three sequences: the supply ramping from 0 V in 100 ns or 10 us
+with en tied to vin, en rising with the supply up and the code already set, and en low for
+200 ns 40 us after it rose. Outside them, three cases take the rail or vref out of its limits
+(failing, no row):
+
+- A change of the code after the start-up bypass has ended takes the rail out of the band. While
+  the follower is stopped its tail node leaks toward ground, and when the count restarts the
+  follower, that node's jump couples through the well and source of the input device into the
+  tap, which the follower passes to vref. Load the code while en is low, before en rises, as in
+  the on-chip enable rows.
+- en low for 200 ns long after start-up takes vref past its settled value by more than the
+  row's 0.5%, by the same cause. The rail's peak stays below the top of the band.
+- With en tied to vin, a supply ramp of 1 ms leaves the rail below the band for a time of the
+  order of seconds: the bypass ends before the supply is up, while the tap is still short of its
+  value, and vref then follows the tap only through the filter, whose time constant is seconds.
+  With a supply slower than the rows' 10 us, en must rise after the supply is up, as in the
+  on-chip enable rows.
 
 The reference's own ports are vin, vss, en, trim4 to trim0 (trim4 the MSB, vref rising with
 the code) and vref. Its trim covers -3.6% to +3.5% of 0.9 V at tt in steps of 1.6 to 2.5 mV.

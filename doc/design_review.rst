@@ -433,3 +433,9 @@ says), unless the entry names another run.
        resistor of the reference makes thermal noise in the simulation (their flicker reads
        zero in the model cards).
      - Row ``noise_onchip``, and the on-chip noise spectrum in the datasheet.
+   * - R35
+     - Outside the rows, rail or vref leave their limits: code change after the bypass, late en
+       pulse, 1 ms ramp with en tied high, bench vref before the supply.
+     - serious
+     - None; the documents state the conditions.
+     - No row.

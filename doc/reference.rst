@@ -59,10 +59,11 @@ self-cascode couples in through some 40 fF. At fs, 1.62 V, 85 C the rail rejects
 10 kHz with a 10 pF hold, 41.2 dB with 31 pF and 41.5 dB with 40 pF.
 
 The tap's 200 kohm cannot charge 31 pF within the start-up time, so a count bypasses the filter
-at start-up, after en rises and after every change of the trim code:
+at start-up and after en rises:
 
 - A narrow, degenerated copy of the unit charges Ct (3.2 pF), so the count starts only once the
-  mirror conducts and the output units have headroom. Any edge on en or on a trim bit empties Ct.
+  mirror conducts and the output units have headroom, which on a slow supply ramp comes before
+  the supply is up (below). Any edge on en or on a trim bit empties Ct and restarts the count.
 - In the count's first part a follower amplifier (an lvt PMOS pair with a self-biased cascode
   mirror, its tail hung on pgate) charges the hold from the tap.
 - A copy of the end detector with its gate on fix1 (about 0.82 of the tap) hands over to a plain
@@ -75,7 +76,25 @@ The bypass ends between about 29 us (fast) and 67 us (slow) after the supply sta
 vref then follows the tap only with the filter's time constant, it also follows the tap's slow
 drift with temperature that slowly. The trim search dwells 10 us a code, and every code change
 restarts the count, so each reading is taken through the follower. Against a 30 us dwell the tap
-at the end of each dwell was within 73 uV at tt and 60 uV at ff, 1.98 V, -40 C.
+at the end of each dwell was within 73 uV at tt and 60 uV at ff, 1.98 V, -40 C. The search steps
+the code from power-up, while the follower still runs, so it never restarts the follower from
+rest.
+
+The rows cover the supply ramping from 0 V in 100 ns or 10 us with en tied to vin, en rising with
+the supply up and the code already set, and en low for 200 ns 40 us after it rose. Three other
+sequences take the rail or vref out of its limits (failing, no row):
+
+- A change of the code after the bypass has ended. While the follower is stopped, its tail node
+  (ftail) leaks toward ground. When the count restarts the follower, ftail jumps up and couples
+  through the well and source of the 128/8 input device xmfa into the tap, and the follower then
+  drives vref to the kicked tap, which takes the rail out of the band. The code is to be loaded
+  while en is low, before en rises, which is the sequence of the on-chip enable rows.
+- en low for 200 ns long after start-up, by the same cause: vref passes its settled value by more
+  than the 0.5% of its row, while the rail stays below the top of the band.
+- A supply ramp of 1 ms with en tied to vin. The count then ends before the supply is up, while
+  the tap is still short of its value, and vref follows the tap only through xmpr, whose time
+  constant is seconds, so the rail stays below the band for a time of that order. With a supply
+  slower than 10 us, en must rise after the supply is up.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -92,10 +111,12 @@ at the end of each dwell was within 73 uV at tt and 60 uV at ff, 1.98 V, -40 C.
      - ground
    * - en
      - input
-     - active high, 1.8 V CMOS in the vin domain
+     - active high, 1.8 V CMOS in the vin domain; tied to vin, the rows cover supply ramps of
+       100 ns and 10 us, and a 1 ms ramp leaves vref short of the tap (Noise filter)
    * - trim4 to trim0
      - input
-     - trim code, trim4 the MSB, CMOS levels in the vin domain; vref rises with the code
+     - trim code, trim4 the MSB, CMOS levels in the vin domain; vref rises with the code;
+       loaded while en is low (Noise filter)
    * - vref
      - output
      - about 0.9 V, held by 31 pF to vss behind the noise filter; no DC load allowed

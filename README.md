@@ -43,10 +43,10 @@ and passive extreme, and two at 1.8 V.
 | PSRR, slow taken to 85 C (project row) | at least 40 dB | | 44.4 dB | | | A |
 | mismatch yield, 100 samples | at least 0.97 | | 1.00 (5 mA) | | 1.00 (fs_198_hot_low, 50 uA, and sf_162_cold_high, 5 mA) | A, B |
 | quiescent current, no load | at most 120 uA at tt (aim 110) | 106.8 uA | | | (not a row there) | A |
-| start-up from a 10 us ramp, 50 uA and 5 mA | at most 30 us | 9.7 us | 9.7 us | 9.7 us | 9.7 us | A, D |
+| start-up from a 10 us ramp, en tied to vin, vref ramping from 0 to 0.9 V with the supply, 50 uA and 5 mA | at most 30 us | 9.7 us | 9.7 us | 9.7 us | 9.7 us | A, D |
 | start-up from a forced-off bias (project row) | at most 30 us | | 2.7 us | 0.7 us | 2.7 us (sf_162_cold_high) | A, D |
-| peak output, 100 ns supply ramp with en tied high, 50 uA and 5 mA (project row) | at most 1.3905 V | 1.358 V | 1.353 V | 1.368 V | 1.374 V (fs_198_hot_low) | A, B |
-| peak output, 10 us supply ramp (project row) | at most 1.3905 V | 1.360 V | 1.358 V | 1.365 V | 1.376 V (fs_198_hot_high) | A, B |
+| peak output, 100 ns supply ramp with en tied high, vref ramping from 0 to 0.9 V with the supply, 50 uA and 5 mA (project row) | at most 1.3905 V | 1.358 V | 1.353 V | 1.368 V | 1.374 V (fs_198_hot_low) | A, B |
+| peak output, 10 us supply ramp with en tied high, vref ramping from 0 to 0.9 V with the supply (project row) | at most 1.3905 V | 1.360 V | 1.358 V | 1.365 V | 1.376 V (fs_198_hot_high) | A, B |
 | peak output after en rises (project row) | at most 1.3905 V | 1.359 V | 1.353 V | 1.369 V | 1.375 V (fs_198_hot_low) | A, B |
 | settling after en rises (project row) | at most 30 us | 1.4 us | 2.7 us | 0.7 us | 2.7 us (sf_162_cold_high) | A, D |
 | discharge below 0.1 V after en falls, no load (project row) | at most 20 us | 0.99 us | 1.31 us | 0.83 us | 1.73 us (ss_162_hot_high) | A, B |
@@ -111,10 +111,10 @@ where the reference's start-up overshot most.
 | quiescent current with the reference, no load | at most 120 uA at tt | 114.6 uA | | | |
 | start-up from a 10 us ramp, en tied to vin | at most 30 us | 18.1 us | 24.9 us | 16.6 us | |
 | start-up from en with the supply up | at most 30 us | 8.7 us | 15.7 us | 6.3 us | |
-| peak output, 100 ns and 10 us supply ramps, 50 uA and 5 mA | at most 1.3905 V | 1.352 V | 1.346 V | 1.353 V | 1.347 V (ff_198_cold_low) |
+| peak output, 100 ns and 10 us supply ramps, en tied to vin, 50 uA and 5 mA | at most 1.3905 V | 1.352 V | 1.346 V | 1.353 V | 1.347 V (ff_198_cold_low) |
 | peak output after en rises | at most 1.3905 V | 1.352 V | 1.345 V | 1.353 V | 1.348 V (ff_198_cold_low) |
-| peak output after a 200 ns en low pulse | at most 1.3905 V | 1.352 V | 1.345 V | 1.353 V | 1.347 V (ff_198_cold_low) |
-| vref above its settled value at start-up, after en and after the pulse | at most 0.5% | 0.019% | 0.019% | 0.020% | 0.12% (ff_198_cold_low, en) |
+| peak output after en is low for 200 ns, 40 us after it rose | at most 1.3905 V | 1.352 V | 1.345 V | 1.353 V | 1.347 V (ff_198_cold_low) |
+| vref above its settled value at start-up, after en and after the pulse 40 us after en rose | at most 0.5% | 0.019% | 0.019% | 0.020% | 0.12% (ff_198_cold_low, en) |
 | end of the filter's start-up bypass after a 10 us ramp | at most 70 us | 41.7 us | 66.9 us | 28.9 us | 52.7 us (ff_198_cold_high) |
 | vref against the tap once the bypass has ended | at most 300 uV | 45 uV | 587 uV, missed | 132 uV | 221 uV (fs_198_hot_low) |
 | reference drift from -40 to 85 C, at the trimmed code | at most 0.5% of 0.9 V | 0.35% | 0.37% | 0.36% | |
@@ -133,6 +133,25 @@ new record was written. It gave a peak of at most 1.3646 V (fs_198_hot_low) and 
 of at most 0.44% (ss_198_cold_low), both within their rows' limits. At sf_162_cold_high, where no
 on-chip row runs, the start from a 10 us ramp took 29.6 us against 30 us, the bypass ended at
 71.2 us against the 70 us of our row, and vref was left 977 uV off the tap.
+
+The mode's start-up rows run three sequences: the supply ramping from 0 V in 100 ns or 10 us with
+`en` tied to vin, `en` rising with the supply up and the code already set, and `en` low for 200 ns
+40 us after it rose. Outside them, three cases take the rail or vref out of its limits (failing, no
+row):
+
+- A change of the code after the start-up bypass has ended takes the rail out of the band. While
+  the follower is stopped, its tail node (`ftail`) leaks toward ground. When the count restarts
+  the follower, that node jumps up and couples through the well and source of the input device
+  (xmfa) into the tap, and the follower drives vref to the kicked tap. The code is to be loaded
+  while `en` is low, before `en` rises, as in the on-chip enable rows. The trim search steps the
+  code every 10 us from power-up, while the follower still runs, so it never restarts it from rest.
+- `en` low for 200 ns long after start-up takes vref past its settled value by more than the
+  row's 0.5%, by the same cause. The rail's peak stays below the top of the band.
+- With `en` tied to vin, a supply ramp of 1 ms leaves the rail below the band for a time of the
+  order of seconds. The bypass ends before the supply is up, while the tap is still short of its
+  value, and vref then follows the tap only through the pseudo-resistor, whose time constant is
+  seconds. With a supply slower than the rows' 10 us, `en` must rise after the supply is up, as in
+  the on-chip enable rows.
 
 Every unmet row and everything of the specification not built yet is listed in `signoff/pending`.
 It holds one row, `filter_offset`, missed at slow with 587 uV against 300 uV after five recorded
@@ -169,7 +188,13 @@ with `en` tied to it, the hold lets the gate go only once the bias is alive. The
 whose gate is nbias, sinks more than the pull-up, which needs current in the NMOS half of the
 beta multiplier. A 10 x 10 um MIM from vin couples `kick` up with a fast supply ramp, so it reads
 dead until then. The amplifier then takes the gate down at the slew that its tail current sets on
-Cc, and the rail rises in 0.7 to 2.6 us without passing the top of the band.
+Cc. When `en` rises with the supply up, the rail rises in 0.7 to 2.6 us without passing the top
+of the band. With `en` tied to vin, a supply ramp of 1 to 10 us takes the rail above the top of
+the band when vref is present before the supply, and a 1 us ramp at fast does so even with vref
+ramping with the supply (failing, no row), whereas the start-up rows ramp vref with the supply.
+On a ramp the bias comes alive part-way up, so the hold lets go early. The amplifier pulls the
+gate down while the rail is below its target, and as the input goes on rising the gate climbs
+back only at the slew that the base tail sets on Cc, so the rail follows the input past 1.35 V.
 
 ### Ports
 
@@ -178,7 +203,7 @@ Cc, and the rail rises in 0.7 to 2.6 us without passing the top of the band.
 | vin | supply | 1.62 to 1.98 V input |
 | vss | supply | ground |
 | vref | input | 0.9 V reference, fed through 1 kohm |
-| en | input | enable, 1.8 V CMOS in the vin domain, active high; tie to vin when unused |
+| en | input | enable, 1.8 V CMOS in the vin domain, active high; tie to vin when unused, but some supply ramps then take the rail above the band (Blocks) |
 | vout | output | 1.35 V rail |
 
 ### Enable
@@ -190,10 +215,11 @@ is 8.3 nA, in the bias mirror's copies at fs_198_hot_low (shutdown bench on the 
 so the supply current with `en` low is the pass device's leakage into the discharged rail. It is
 0.031 uA at tt, 0.003 uA at slow, 8.3 uA at fast and 26.2 uA at fs_198_hot_low (enable bench,
 extracted core and divider, run G), and the discharge device holds the rail at 9 mV against it at
-fast. The hold and the discharge need about 0.7 V of supply to act, so while the supply ramps with
-`en` low the rail follows it to at most 0.35 V at tt and 0.51 V at fs_198_hot_high, and is back
-under 0.1 V once the supply passes about 1.2 V (`off_v` in `doc/records/shutdown.txt`; Design
-failures, Rail lifted while the supply ramps with en low).
+fast. The hold and the discharge need about 0.7 V of supply to act, so while the supply ramps
+in 10 us with `en` low and vref ramping with it, the rail follows it to at most 0.35 V at tt and
+0.51 V at fs_198_hot_high, and is back under 0.1 V once the supply passes about 1.2 V (`off_v` in
+`doc/records/shutdown.txt`; Design failures, Rail lifted while the supply ramps with en low).
+With vref held at 0.9 V the rail rises higher.
 
 ### Gain of the error amplifier
 
@@ -310,10 +336,10 @@ joining the two bottom units, and the ring from xrbot2 to the vss label), which 
 Mismatch between the units is random and belongs to the 14 mV, not to this row.
 
 Outside CI, `make records` moves the searched pattern 0, 5 and 10 ns earlier on transistors and
-runs 100 ns and 1 ms supply ramps (`doc/records/`). Every ramp starts the regulator, and the
-100 ns ramp at fast with 50 uA, which peaked at 1.59 V before the enable's gate hold, now peaks at
-1.367 V. It prints the supply current with `en` low at every corner and crossing, and the
-current of each branch that `en` opens (`doc/records/shutdown.txt`). It also steps the load from 50 uA to
+runs 100 ns and 1 ms supply ramps with vref ramping with the supply (`doc/records/`). Every ramp
+starts the regulator, and the 100 ns ramp at fast with 50 uA, which peaked at 1.59 V before the
+enable's gate hold, now peaks at 1.367 V. It prints the supply current with `en` low at every
+corner and crossing, and the current of each branch that `en` opens (`doc/records/shutdown.txt`). It also steps the load from 50 uA to
 5 mA and back at 0.2 mA/ns, and the supply from 1.62 to 1.98 V and back in 1 us. The load step
 dips by 306 to 428 mV at tt, slow and fast and settles within 1% in under 0.35 us (its falling
 edge in under 0.9 us). The design before the load-adaptive bias is recorded beside it in
@@ -330,8 +356,8 @@ below 10 Hz and a 31 pF hold. It draws 7.8 uA at tt. Its design note is `doc/ref
 | port of kisal_ldo_ref | direction | function |
 |---|---|---|
 | vin, vss | supply | 1.62 to 1.98 V input, ground |
-| en | input | enable of the regulator and the reference, active high |
-| trim4 to trim0 | input | trim code from the trim register, 1.8 V CMOS, trim4 the MSB; vref rises with the code |
+| en | input | enable of the regulator and the reference, active high; tied to vin, the rows cover supply ramps of 100 ns and 10 us, a 1 ms ramp leaves the rail out of the band for seconds (failing), and with a slower supply `en` rises after the supply is up (On-chip mode) |
+| trim4 to trim0 | input | trim code from the trim register, 1.8 V CMOS, trim4 the MSB; vref rises with the code; loaded while `en` is low, since a change after the start-up bypass takes the rail out of the band (On-chip mode) |
 | vout | output | 1.35 V rail |
 
 The trim is made once, at tt and 27 C with 1 mA, at the regulator's output, so that it also takes
@@ -348,13 +374,13 @@ at tt both ways). The other rows of the mode run at the code that the search cho
 The reference's own noise at the tap is about 132 uV rms from 10 Hz to 100 kHz at tt, mostly Q1's
 flicker, and the rail would carry it 1.5 times (198.5 uV rms before the filter). Behind the filter
 the rail carries 16.6 uV rms at 5 mA at tt, as with the bench reference. The filter is bypassed at
-start-up, after en rises and after each change of the code. A follower first charges the hold from
-the tap, and a switch then takes out the follower's offset before the filter closes, between 29
-and 67 us after the supply starts. At slow, vref is left 587 uV off the tap, against our 300 uV
-row, and the filter's own time constant of seconds removes it (`signoff/pending`). Above the
-filter's corner only the hold keeps the pass gate's ripple, which the amplifier's self-cascode
-couples in, off vref, so the rail's PSRR at fs_162_hot_high is 41.2 dB against 42.4 dB with the
-bench reference.
+start-up and after en rises. A change of the code restarts the bypass too, but once the start-up
+bypass has ended it takes the rail out of the band (On-chip mode). A follower first charges the hold
+from the tap, and a switch then takes out the follower's offset before the filter closes, between 29
+and 67 us after the supply starts. At slow, vref is left 587 uV off the tap, against our 300 uV row,
+and the filter's own time constant of seconds removes it (`signoff/pending`). Above the filter's
+corner only the hold keeps the pass gate's ripple, which the amplifier's self-cascode couples in,
+off vref, so the rail's PSRR at fs_162_hot_high is 41.2 dB against 42.4 dB with the bench reference.
 
 The reference starts from a bounded current, the pull-up's surplus over the unit copy mirrored
 twelve times into pgate. The first cut pulled pgate low through a gate driven from kick, and at ff,
