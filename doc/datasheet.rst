@@ -339,8 +339,9 @@ current 35 us after ``en`` falls with no load, the time from ``en`` falling unti
 under 0.1 V, and the highest output while the supply ramps from 0 V in 10 us with ``en`` low and
 vref ramping with it (enable bench, extracted core and divider, run G); with vref held at 0.9 V
 the rail rises higher. Only the first is a row, at tt (1 uA). The last is not held by any row:
-below about 0.7 V of supply neither the hold nor the discharge device has gate drive, and the lvt pass device conducts at a Vsg of 0.1 V when hot (Design
-failures, Rail lifted while the supply ramps with en low).
+below about 0.7 V of supply neither the hold nor the discharge device has gate drive, and the lvt
+pass device conducts at a Vsg of 0.1 V when hot (Design failures, Rail lifted while the supply
+ramps with en low).
 
 .. list-table:: With en low, no load (run G)
    :header-rows: 1

@@ -335,15 +335,15 @@ Wire resistance is not extracted. We estimate about 5 ohm of metal1 in the lower
 joining the two bottom units, and the ring from xrbot2 to the vss label), which is about 100 ppm.
 Mismatch between the units is random and belongs to the 14 mV, not to this row.
 
-Outside CI, `make records` moves the searched pattern 0, 5 and 10 ns earlier on transistors and
-runs 100 ns and 1 ms supply ramps with vref ramping with the supply (`doc/records/`). Every ramp
-starts the regulator, and the 100 ns ramp at fast with 50 uA, which peaked at 1.59 V before the
-enable's gate hold, now peaks at 1.367 V. It prints the supply current with `en` low at every
-corner and crossing, and the current of each branch that `en` opens (`doc/records/shutdown.txt`). It also steps the load from 50 uA to
-5 mA and back at 0.2 mA/ns, and the supply from 1.62 to 1.98 V and back in 1 us. The load step
-dips by 306 to 428 mV at tt, slow and fast and settles within 1% in under 0.35 us (its falling
-edge in under 0.9 us). The design before the load-adaptive bias is recorded beside it in
-`doc/records/load_steps_landed.txt` and `doc/records/supply_steps_landed.txt`, where the dip was
+Outside CI, `make records` moves the searched pattern 0, 5 and 10 ns earlier on transistors and runs
+100 ns and 1 ms supply ramps with vref ramping with the supply (`doc/records/`). Every ramp starts
+the regulator, and the 100 ns ramp at fast with 50 uA, which peaked at 1.59 V before the enable's
+gate hold, now peaks at 1.367 V. It prints the supply current with `en` low at every corner and
+crossing, and the current of each branch that `en` opens (`doc/records/shutdown.txt`). It also steps
+the load from 50 uA to 5 mA and back at 0.2 mA/ns, and the supply from 1.62 to 1.98 V and back in 1
+us. The load step dips by 306 to 428 mV at tt, slow and fast and settles within 1% in under 0.35 us
+(its falling edge in under 0.9 us). The design before the load-adaptive bias is recorded beside it
+in `doc/records/load_steps_landed.txt` and `doc/records/supply_steps_landed.txt`, where the dip was
 298 to 394 mV. The datasheet gives both, and why the light-load steps grew.
 
 ## The on-chip reference and its trim
@@ -374,13 +374,14 @@ at tt both ways). The other rows of the mode run at the code that the search cho
 The reference's own noise at the tap is about 132 uV rms from 10 Hz to 100 kHz at tt, mostly Q1's
 flicker, and the rail would carry it 1.5 times (198.5 uV rms before the filter). Behind the filter
 the rail carries 16.6 uV rms at 5 mA at tt, as with the bench reference. The filter is bypassed at
-start-up and after en rises. A change of the code restarts the bypass too, but once the start-up
-bypass has ended it takes the rail out of the band (On-chip mode). A follower first charges the hold
-from the tap, and a switch then takes out the follower's offset before the filter closes, between 29
-and 67 us after the supply starts. At slow, vref is left 587 uV off the tap, against our 300 uV row,
-and the filter's own time constant of seconds removes it (`signoff/pending`). Above the filter's
-corner only the hold keeps the pass gate's ripple, which the amplifier's self-cascode couples in,
-off vref, so the rail's PSRR at fs_162_hot_high is 41.2 dB against 42.4 dB with the bench reference.
+start-up and after en rises. A change of the code restarts the bypass too, but one made after the
+start-up bypass has ended takes the rail out of the band (On-chip mode). A follower first charges
+the hold from the tap, and a switch then takes out the follower's offset before the filter closes,
+between 29 and 67 us after the supply starts. At slow, vref is left 587 uV off the tap, against our
+300 uV row, and the filter's own time constant of seconds removes it (`signoff/pending`). Above the
+filter's corner only the hold keeps the pass gate's ripple, which the amplifier's self-cascode
+couples in, off vref, so the rail's PSRR at fs_162_hot_high is 41.2 dB against 42.4 dB with the
+bench reference.
 
 The reference starts from a bounded current, the pull-up's surplus over the unit copy mirrored
 twelve times into pgate. The first cut pulled pgate low through a gate driven from kick, and at ff,
